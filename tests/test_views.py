@@ -1,0 +1,47 @@
+# ===========================================================================
+# test_views.py     Layout and netlist drawn from the same sizes
+# ===========================================================================
+
+import re
+
+import klayout.db as db
+import pytest
+
+from miramp import layout as lay
+from miramp.cells import PRIMITIVES
+
+
+def drawn_gates(cell):
+    """(W, L) of every gate: Activ under GatPoly, L along x."""
+    layout = cell.layout()
+    activ = db.Region(cell.begin_shapes_rec(lay.layer(layout, "Activ")))
+    poly = db.Region(cell.begin_shapes_rec(lay.layer(layout, "GatPoly")))
+    gates = []
+    for polygon in (activ & poly).merged().each():
+        box = polygon.bbox()
+        gates.append((round(box.height() * lay.DBU, 3), round(box.width() * lay.DBU, 3)))
+    return sorted(gates)
+
+
+def written_gates(spice):
+    gates = []
+    for line in spice.lines:
+        width = float(re.search(r"\bw=([\d.]+)u", line).group(1))
+        length = float(re.search(r"\bl=([\d.]+)u", line).group(1))
+        gates.append((round(width, 3), round(length, 3)))
+    return sorted(gates)
+
+
+@pytest.mark.parametrize("name", sorted(PRIMITIVES))
+def test_layout_and_netlist_share_sizes(name):
+    builder, params = PRIMITIVES[name]
+    _, cell, spice = builder(name=name, **params)
+    assert drawn_gates(cell) == written_gates(spice)
+
+
+def test_halved_device_is_seen():
+    from miramp.primitives.diff_pair import DiffPair
+    pair = DiffPair(width=5.0, length=1.0)
+    _, cell = pair.layout()
+    spice = DiffPair(width=2.5, length=1.0).subcircuit()
+    assert drawn_gates(cell) != written_gates(spice)
