@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 BUILD   ?= build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views test pytest signoff clean
+.PHONY: all views test pytest signoff review clean
 
 all: views
 
@@ -30,3 +30,17 @@ test: views pytest signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# Plan cases of the design review, run outside CI
+REVIEW_DECKS := $(wildcard benches/review/*.sp)
+
+review:
+	@mkdir -p $(BUILD)/review
+	@for deck in $(REVIEW_DECKS); do \
+	    name=$$(basename $$deck .sp); \
+	    mkdir -p $(BUILD)/review/$$name; \
+	    cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/review/$$name/; \
+	    cp $$deck $(BUILD)/review/$$name/; \
+	    (cd $(BUILD)/review/$$name && PDK=ihp-sg13g2 ngspice -b $$name.sp > $$name.log 2>&1) || exit 1; \
+	    echo "== $$name"; grep -E '^vin' $(BUILD)/review/$$name/$$name.log; \
+	done

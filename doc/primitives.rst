@@ -1,0 +1,115 @@
+.. ===========================================================================
+.. primitives.rst    Datasheet of the layout primitives
+.. ===========================================================================
+
+==========================
+Layout primitives
+==========================
+
+1 Design
+========
+
+Each primitive is a Python class under miramp/primitives that draws its
+layout with klayout.db and SG13_dev PCells and writes its SPICE subcircuit
+by separate code from the same parameters. Devices are single-finger PCells
+(ng = 1) in one row, each with its own Activ. Sources and drains are taken up
+on Metal1 to horizontal Metal2 tracks above the row, and gates down to Metal2
+tracks below it. The row sits inside a guard ring that ties the body, p+ for
+NMOS and n+ in n-well for PMOS. Every port is labelled on metal in the top
+cell.
+
+The differential pair places its fingers ABBA (repeated for more fingers) with
+one dummy at each end, and the right half of the row is mirrored. The current
+mirror spreads the fingers of its input and outputs evenly and folds the order
+into a palindrome, with one dummy at each end. Dummies have drain, gate,
+source and body on the body net.
+
+A guard ring alone holds no device, so the ring's test cells enclose one
+device whose body the ring ties, and LVS then checks that connection.
+
+2 Ports
+=======
+
+The ports of each primitive are given in the table below.
+
+============== ================================ ==================================
+Primitive      Ports                            Meaning
+============== ================================ ==================================
+diff_pair      D1 D2 G1 G2 S B                  drains, gates, common source, body
+current_mirror IN OUT S B (OUT1, OUT2 ... )     diode input, outputs, source, body
+guard_ring     D G S RING                       test device, ring
+============== ================================ ==================================
+
+3 Parameters and checks
+=======================
+
+The generators stop with an error on the parameters in the table below.
+
+============== =====================================================================
+Primitive      Refused
+============== =====================================================================
+all MOS        finger width below 0.15 um, length below 0.13 um, either off the 5 nm grid
+diff_pair      fingers a side odd or below 2, no dummy
+current_mirror ratio not a whole number of at least 1, no output, no dummy
+guard_ring     width below 0.30 um, kind other than p or n, box under 0.42 um
+============== =====================================================================
+
+4 Cells signed off
+==================
+
+The configuration signoff/primitives.toml lists the cells in the table below.
+The sizes are those the comparator is planned with (input devices of
+10 um / 1 um a side, PMOS preamplifier load and mirror). The PMOS size is a
+first cut and follows the comparator sizing once that is in code.
+
+============== ===== ============ ======== ======= ===============
+Cell           Type  W per finger L        Fingers Ratio
+============== ===== ============ ======== ======= ===============
+diff_pair      nmos  5.0 um       1.0 um   2 a side
+current_mirror pmos  2.0 um       2.0 um   2 in    1
+guard_ring     nmos  1.0 um       1.0 um   1       p+ ring 0.5 um
+guard_ring_n   pmos  1.0 um       1.0 um   1       n+ ring 0.5 um
+============== ===== ============ ======== ======= ===============
+
+5 Results after extraction
+==========================
+
+The figures below come from ``signoff run signoff/primitives.toml`` on
+2026-12-21 (signoff 1.6c), with Magic extraction including wire resistance
+(parasitics = "rc"). DRC found no violation on the kit's deck (density and
+antenna rules not run), and LVS matched every device and port of each cell.
+
+The area and wiring figures are given in the table below.
+
+============== ========== ===========
+Cell           Area (um2) Wiring (fF)
+============== ========== ===========
+diff_pair      190.8      18.4
+current_mirror 204.6      20.7
+guard_ring     27.4       1.6
+guard_ring_n   33.1       2.3
+============== ========== ===========
+
+The matching rows are given in the table below. The pair is biased at 2.6 uA
+of tail current with both gates at 0.55 V and the drains held 0.37 V below
+VDD (benches/pair.sp). The mirror carries 0.52 uA with its output held at
+the input voltage (benches/mirror.sp). Mismatch is not simulated in these
+rows.
+
+============== ============= ============ ============ ============
+Row            Limit         tt           ss_cold      ff_hot
+============== ============= ============ ============ ============
+pair_offset    +/-0.1 mV     0.00046 mV   0.00045 mV   0.00046 mV
+mirror_error   +/-1 %        -0.0004 %    0.0002 %     -0.0019 %
+============== ============= ============ ============ ============
+
+The pair offset was compared with a hand estimate from the extracted source
+wiring. The resistances from the S label to the four input fingers differ by
+about 0.6 ohm, and 0.6 ohm at 0.65 uA a finger is about 0.4 uV, against
+0.46 uV simulated.
+
+6 Open
+======
+
+The rppd ladder segment and the triode-NMOS sub-ladder are not built yet.
+Their rows (ladder_unit_error, subladder_tap_error) stand in signoff/pending.
