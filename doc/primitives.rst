@@ -62,14 +62,20 @@ The sizes are those the comparator is planned with (input devices of
 10 um / 1 um a side, PMOS preamplifier load and mirror). The PMOS size is a
 first cut and follows the comparator sizing once that is in code.
 
-============== ===== ============ ======== ======= ===============
-Cell           Type  W per finger L        Fingers Ratio
-============== ===== ============ ======== ======= ===============
-diff_pair      nmos  5.0 um       1.0 um   2 a side
-current_mirror pmos  2.0 um       2.0 um   2 in    1
-guard_ring     nmos  1.0 um       1.0 um   1       p+ ring 0.5 um
-guard_ring_n   pmos  1.0 um       1.0 um   1       n+ ring 0.5 um
-============== ===== ============ ======== ======= ===============
+================ ===== ============ ======== ======== ===============
+Cell             Type  W per finger L        Fingers  Ratio or ring
+================ ===== ============ ======== ======== ===============
+diff_pair        nmos  5.0 um       1.0 um   2 a side
+current_mirror   pmos  2.0 um       2.0 um   2 in     1
+current_mirror_n nmos  5.0 um       1.0 um   2 in     1
+diff_pair_p      pmos  5.0 um       1.0 um   2 a side
+guard_ring       nmos  1.0 um       1.0 um   1        p+ ring 0.5 um
+guard_ring_n     pmos  1.0 um       1.0 um   1        n+ ring 0.5 um
+================ ===== ============ ======== ======== ===============
+
+The NMOS mirror is drawn at the size of the tail mirror. The PMOS pair is not
+used by the comparator and is listed so that the PMOS form of the generator
+is held clean in DRC and LVS.
 
 5 Results after extraction
 ==========================
@@ -81,14 +87,16 @@ antenna rules not run), and LVS matched every device and port of each cell.
 
 The area and wiring figures are given in the table below.
 
-============== ========== ===========
-Cell           Area (um2) Wiring (fF)
-============== ========== ===========
-diff_pair      190.8      18.4
-current_mirror 204.6      20.7
-guard_ring     27.4       1.6
-guard_ring_n   33.1       2.3
-============== ========== ===========
+================ ========== ===========
+Cell             Area (um2) Wiring (fF)
+================ ========== ===========
+diff_pair        190.8      18.4
+current_mirror   204.6      20.7
+current_mirror_n 180.2      17.0
+diff_pair_p      205.5      20.7
+guard_ring       27.4       1.6
+guard_ring_n     33.1       2.3
+================ ========== ===========
 
 The matching rows are given in the table below. The pair is biased at 2.6 uA
 of tail current with both gates at 0.55 V and the drains held 0.37 V below

@@ -5,13 +5,18 @@
 from miramp.primitives import current_mirror, diff_pair, guard_ring
 
 # Input pair: 10 um / 1 um a side in two 5 um fingers. Preamplifier load
-# and mirror: PMOS 4 um / 2 um a side in two fingers, ratio 1.
+# and mirror: PMOS 4 um / 2 um a side in two fingers, ratio 1. Tail mirror:
+# NMOS 10 um / 1 um, ratio 1. The PMOS pair is drawn for its checks only.
 
 PRIMITIVES = {
     "diff_pair": (diff_pair.build, dict(kind="nmos", width=5.0, length=1.0,
                                         fingers=2, dummies=1)),
     "current_mirror": (current_mirror.build, dict(kind="pmos", width=2.0, length=2.0,
                                                   fingers=2, ratios=(1,), dummies=1)),
+    "current_mirror_n": (current_mirror.build, dict(kind="nmos", width=5.0, length=1.0,
+                                                    fingers=2, ratios=(1,), dummies=1)),
+    "diff_pair_p": (diff_pair.build, dict(kind="pmos", width=5.0, length=1.0,
+                                          fingers=2, dummies=1)),
     "guard_ring": (guard_ring.build, dict(kind="p", width=0.5)),
     "guard_ring_n": (guard_ring.build, dict(kind="n", width=0.5)),
 }
