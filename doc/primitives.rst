@@ -77,6 +77,24 @@ The NMOS mirror is drawn at the size of the tail mirror. The PMOS pair is not
 used by the comparator and is listed so that the PMOS form of the generator
 is held clean in DRC and LVS.
 
+Five more cells hold the generators at the ends of their ranges, because some
+rules bind only at small sizes. They are listed in the table below and are
+checked in DRC, LVS and extraction only.
+
+============= ===== ============ ======== ========= ===============
+Cell          Type  W per finger L        Fingers   Ratio or ring
+============= ===== ============ ======== ========= ===============
+pair_min_n    nmos  0.15 um      0.13 um  2 a side
+pair_min_p    pmos  0.15 um      0.13 um  4 a side
+mirror_min_n  nmos  0.30 um      0.13 um  1 in      2 and 3
+mirror_long_p pmos  10.0 um      8.0 um   1 in      4
+ring_min_n    pmos  0.15 um      0.13 um  1         n+ ring 0.30 um
+============= ===== ============ ======== ========= ===============
+
+The PMOS rows of minimum width first failed pSD.b (pSD notch) because the
+PCells' own pSD reaches past the row's common pSD at that width. The row's
+pSD now covers the PCells' extent.
+
 5 Results after extraction
 ==========================
 

@@ -7,7 +7,7 @@ import os
 import sys
 
 from miramp import netlist
-from miramp.cells import PRIMITIVES
+from miramp.cells import CELLS
 
 
 def write(name, builder, params, out):
@@ -30,11 +30,11 @@ def main(argv=None):
     parser.add_argument("--out", default="build")
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     args = parser.parse_args(argv)
-    names = args.cells or list(PRIMITIVES)
+    names = args.cells or list(CELLS)
     for name in names:
-        if name not in PRIMITIVES:
+        if name not in CELLS:
             parser.error(f"unknown cell {name}")
-        builder, params = PRIMITIVES[name]
+        builder, params = CELLS[name]
         for path in write(name, builder, params, args.out):
             print(path)
     return 0

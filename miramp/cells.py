@@ -20,3 +20,20 @@ PRIMITIVES = {
     "guard_ring": (guard_ring.build, dict(kind="p", width=0.5)),
     "guard_ring_n": (guard_ring.build, dict(kind="n", width=0.5)),
 }
+
+# Generator extremes, held clean in DRC and LVS beside the cells in use,
+# because some rules bind only at small sizes (the pSD notch of a narrow
+# PMOS row).
+
+EXTREMES = {
+    "pair_min_n": (diff_pair.build, dict(kind="nmos", width=0.15, length=0.13, fingers=2)),
+    "pair_min_p": (diff_pair.build, dict(kind="pmos", width=0.15, length=0.13, fingers=4)),
+    "mirror_min_n": (current_mirror.build, dict(kind="nmos", width=0.3, length=0.13,
+                                                fingers=1, ratios=(2, 3))),
+    "mirror_long_p": (current_mirror.build, dict(kind="pmos", width=10.0, length=8.0,
+                                                 fingers=1, ratios=(4,))),
+    "ring_min_n": (guard_ring.build, dict(kind="n", width=0.3, device_width=0.15,
+                                          device_length=0.13)),
+}
+
+CELLS = {**PRIMITIVES, **EXTREMES}

@@ -5,19 +5,28 @@
 from dataclasses import dataclass
 
 from miramp import layout as lay
-from miramp import pdk
+from miramp import netlist, pdk
 from miramp.primitives.guard_ring import GuardRing
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 RING_KIND = {"nmos": "p", "pmos": "n"}
 
-DEVICE_GAP = 0.40
-TRACK_WIDTH = 0.30
-TRACK_PITCH = 0.70
-FIRST_TRACK = 0.60
-RING_CLEARANCE = 0.60
-RING_WIDTH = 0.50
-STRAP_X = -0.45
+# Row geometry (um); y = 0 is the bottom edge of Activ
+DEVICE_GAP        = 0.40
+TRACK_WIDTH       = 0.30
+TRACK_PITCH       = 0.70
+FIRST_TOP_TRACK   = 0.60
+FIRST_GATE_TRACK  = -0.95
+RING_CLEARANCE    = 0.60
+RING_WIDTH        = 0.50
+STRAP_X           = -0.45
+
+# Gate contact below Activ (y bottom, y top), held 0.14 um off Activ
+GATE_POLY         = (-0.47, -0.10)
+GATE_CONTACT      = (-0.40, -0.24)
+GATE_METAL        = (-0.45, -0.19)
+GATE_HEAD_MIN     = 0.30
+PSD_OVER_ROW      = 0.30
 
 
 @dataclass
@@ -68,6 +77,19 @@ class MosRow:
         return [(slot.name, slot.drain, slot.gate, slot.source, self.bulk)
                 for slot in self.slots]
 
+    def subcircuit(self, name, ports):
+        spice = netlist.Subcircuit(name, ports)
+        for device, drain, gate, source, bulk in self.devices():
+            spice.device(device, MODELS[self.kind], (drain, gate, source, bulk),
+                         w=self.width, l=self.length, ng=1)
+        return spice
+
+    def layout(self, name, ring=True):
+        layout = lay.new_layout()
+        cell = layout.create_cell(name)
+        self.draw(cell, ring=ring)
+        return layout, cell
+
     def draw(self, cell, ring=True, labels=True):
         layout = cell.layout()
         device = lay.pcell(layout, self.kind, w=f"{self.width}u", l=f"{self.length}u", ng="1")
@@ -76,12 +98,13 @@ class MosRow:
         ax2 = max(box[2] for box in activ)
         strips = sorted(lay.boxes(device, "Metal1"), key=lambda box: box[0])
         gate = lay.boxes(device, "GatPoly")[0]
+        implant = lay.boxes(device, "pSD")
         pitch = (ax2 - ax1) + DEVICE_GAP
         width = self.width
 
-        top_y = {net: width + FIRST_TRACK + index * TRACK_PITCH
+        top_y = {net: width + FIRST_TOP_TRACK + index * TRACK_PITCH
                  for index, net in enumerate(self.top_nets)}
-        bottom_y = {net: -0.45 - 0.5 - index * TRACK_PITCH
+        bottom_y = {net: FIRST_GATE_TRACK - index * TRACK_PITCH
                     for index, net in enumerate(self.bottom_nets)}
         top_end = max(top_y.values()) + TRACK_WIDTH / 2
         bottom_end = min(bottom_y.values()) - TRACK_WIDTH / 2
@@ -105,11 +128,14 @@ class MosRow:
 
             gx1, _, gx2, _ = shifted(gate)
             centre = (gx1 + gx2) / 2
-            half = max(gx2 - gx1, 0.30) / 2
-            lay.rect(cell, "GatPoly", centre - half, -0.47, centre + half, -0.10)
-            lay.contacts(cell, centre - half + 0.07, -0.40, centre + half - 0.07, -0.24)
-            lay.rect(cell, "Metal1", centre - half, -0.45, centre + half, -0.19)
-            lay.rect(cell, "Metal1", centre - 0.15, bottom_end, centre + 0.15, -0.19)
+            half = max(gx2 - gx1, GATE_HEAD_MIN) / 2
+            inset = pdk.RULES["cont_in_poly"]
+            lay.rect(cell, "GatPoly", centre - half, GATE_POLY[0], centre + half, GATE_POLY[1])
+            lay.contacts(cell, centre - half + inset, GATE_CONTACT[0],
+                         centre + half - inset, GATE_CONTACT[1])
+            lay.rect(cell, "Metal1", centre - half, GATE_METAL[0], centre + half, GATE_METAL[1])
+            lay.rect(cell, "Metal1", centre - TRACK_WIDTH / 2, bottom_end,
+                     centre + TRACK_WIDTH / 2, GATE_METAL[1])
             lay.via1(cell, centre, bottom_y[slot.gate])
 
         row_x2 = (len(self.slots) - 1) * pitch + (ax2 - ax1)
@@ -140,7 +166,9 @@ class MosRow:
         if self.kind == "pmos":
             # One pSD over the row: the PCells' own pSD leave notches below
             # pSD.b between fingers.
-            lay.rect(cell, "pSD", -0.3, -0.3, row_x2 + 0.3, width + 0.3)
+            low = min([box[1] for box in implant] + [-PSD_OVER_ROW])
+            high = max([box[3] for box in implant] + [width + PSD_OVER_ROW])
+            lay.rect(cell, "pSD", -PSD_OVER_ROW, low, row_x2 + PSD_OVER_ROW, high)
             margin = pdk.RULES["nwell_over_pactiv"]
             lay.rect(cell, "NWell", box[0] - margin, box[1] - margin,
                      box[2] + margin, box[3] + margin)

@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from miramp import layout as lay
-from miramp.cells import PRIMITIVES
+from miramp.cells import CELLS
 
 
 def drawn_gates(cell):
@@ -32,9 +32,9 @@ def written_gates(spice):
     return sorted(gates)
 
 
-@pytest.mark.parametrize("name", sorted(PRIMITIVES))
+@pytest.mark.parametrize("name", sorted(CELLS))
 def test_layout_and_netlist_share_sizes(name):
-    builder, params = PRIMITIVES[name]
+    builder, params = CELLS[name]
     _, cell, spice = builder(name=name, **params)
     assert drawn_gates(cell) == written_gates(spice)
 

@@ -2,9 +2,7 @@
 # current_mirror.py Interdigitated current mirror with dummies
 # ===========================================================================
 
-from miramp import layout as lay
-from miramp import netlist
-from miramp.mosrow import MODELS, MosRow, Slot, check_size
+from miramp.mosrow import MosRow, Slot, check_size
 
 
 def whole(ratio):
@@ -80,17 +78,10 @@ class CurrentMirror:
                       bottom_nets=["IN", "B"], bulk="B")
 
     def subcircuit(self, name="current_mirror"):
-        spice = netlist.Subcircuit(name, self.ports)
-        for device, drain, gate, source, bulk in self.row().devices():
-            spice.device(device, MODELS[self.kind], (drain, gate, source, bulk),
-                         w=self.width, l=self.length, ng=1)
-        return spice
+        return self.row().subcircuit(name, self.ports)
 
     def layout(self, name="current_mirror", ring=True):
-        layout = lay.new_layout()
-        cell = layout.create_cell(name)
-        self.row().draw(cell, ring=ring)
-        return layout, cell
+        return self.row().layout(name, ring=ring)
 
 
 def build(name="current_mirror", **params):

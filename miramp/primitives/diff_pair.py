@@ -2,9 +2,7 @@
 # diff_pair.py      Common-centroid differential pair with dummies
 # ===========================================================================
 
-from miramp import layout as lay
-from miramp import netlist
-from miramp.mosrow import MODELS, MosRow, Slot, check_size
+from miramp.mosrow import MosRow, Slot, check_size
 
 PORTS = ("D1", "D2", "G1", "G2", "S", "B")
 
@@ -47,17 +45,10 @@ class DiffPair:
                       top_nets=["D1", "D2", "S", "B"], bottom_nets=["G1", "G2", "B"], bulk="B")
 
     def subcircuit(self, name="diff_pair"):
-        spice = netlist.Subcircuit(name, PORTS)
-        for device, drain, gate, source, bulk in self.row().devices():
-            spice.device(device, MODELS[self.kind], (drain, gate, source, bulk),
-                         w=self.width, l=self.length, ng=1)
-        return spice
+        return self.row().subcircuit(name, PORTS)
 
     def layout(self, name="diff_pair", ring=True):
-        layout = lay.new_layout()
-        cell = layout.create_cell(name)
-        self.row().draw(cell, ring=ring)
-        return layout, cell
+        return self.row().layout(name, ring=ring)
 
 
 def build(name="diff_pair", **params):

@@ -3,7 +3,7 @@
 # ===========================================================================
 
 from miramp import layout as lay
-from miramp import netlist, pdk
+from miramp import pdk
 
 KINDS = ("p", "n")
 
@@ -82,16 +82,11 @@ def build(name="guard_ring", kind="p", width=0.5, device_width=1.0, device_lengt
     A ring alone holds no device, so LVS has nothing to match; the enclosed
     device makes the ring's connection to the body a checked net.
     """
-    from miramp.mosrow import MODELS, MosRow, Slot
+    from miramp.mosrow import MosRow, Slot
 
     device = "nmos" if kind == "p" else "pmos"
     row = MosRow(device, device_width, device_length, [Slot("M1", "G", "S", "D")],
                  top_nets=["D", "S"], bottom_nets=["G"], bulk="RING")
     row.ring_width = width
-    layout = lay.new_layout()
-    cell = layout.create_cell(name)
-    row.draw(cell, ring=True)
-    spice = netlist.Subcircuit(name, ["D", "G", "S", "RING"])
-    spice.device("M1", MODELS[device], ("D", "G", "S", "RING"),
-                 w=device_width, l=device_length, ng=1)
-    return layout, cell, spice
+    layout, cell = row.layout(name)
+    return layout, cell, row.subcircuit(name, ["D", "G", "S", "RING"])
