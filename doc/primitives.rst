@@ -134,7 +134,15 @@ wiring. The resistances from the S label to the four input fingers differ by
 about 0.6 ohm, and 0.6 ohm at 0.65 uA a finger is about 0.4 uV, against
 0.46 uV simulated.
 
-6 Open
+6 Run time
+==========
+
+``signoff run signoff/primitives.toml`` took 6.1 s of wall time on the
+8-core machine of 2026-12-21, after ``make views`` (0.6 s). The whole
+``bash .ci/run`` took 13 s to 14 s there. The run was not timed on a 2-core
+machine.
+
+7 Open
 ======
 
 The rppd ladder segment and the triode-NMOS sub-ladder are not built yet.
