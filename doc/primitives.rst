@@ -134,6 +134,11 @@ wiring. The resistances from the S label to the four input fingers differ by
 about 0.6 ohm, and 0.6 ohm at 0.65 uA a finger is about 0.4 uV, against
 0.46 uV simulated.
 
+The Metal2 tracks are stacked above and below the row, so the two sides of
+the pair do not see the same wiring. In the same extraction D1 carries
+4.2 fF and D2 5.2 fF, and G1 4.6 fF and G2 5.6 fF. No row measures this
+imbalance, which matters for a dynamic offset and not for the DC rows.
+
 6 Run time
 ==========
 
