@@ -47,7 +47,7 @@ has not been tried on this machine yet.
 | miramp/cells.py, miramp/build.py | the cells at their sizes, and the build |
 | benches/ | ngspice decks that signoff runs; benches/review holds plan cases |
 | signoff/ | NAME.toml, the locked NAME.limits.toml copies, pending |
-| tests/ | pytest; tests/cases (own inputs), tests/fixtures (taken from elsewhere), tests/faults (patches) |
+| tests/ | pytest; own test inputs will go in tests/cases, files taken from elsewhere in tests/fixtures and fault patches in tests/faults (none of the three exists yet) |
 | doc/ | datasheets and the design review table |
 
 ## 4 Open items
