@@ -36,4 +36,13 @@ EXTREMES = {
                                           device_length=0.13)),
 }
 
-CELLS = {**PRIMITIVES, **EXTREMES}
+# Whole-number sizes, given as int, must reach the netlist in um and not in
+# metres, which ngspice and LVS would read from a bare 'l=4'.
+
+WHOLE = {
+    "pair_whole_n": (diff_pair.build, dict(kind="nmos", width=2, length=4, fingers=2)),
+    "mirror_whole_p": (current_mirror.build, dict(kind="pmos", width=4, length=4,
+                                                  fingers=1, ratios=(1,))),
+}
+
+CELLS = {**PRIMITIVES, **EXTREMES, **WHOLE}

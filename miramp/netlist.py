@@ -13,12 +13,24 @@ class NetlistError(ValueError):
     pass
 
 
-def format_value(value):
-    """Lengths in um (floats) become '2.5u'; integers and strings pass through."""
-    if isinstance(value, (str, int)):
-        return str(value)
-    text = f"{value:.4f}".rstrip("0").rstrip(".")
+LENGTHS = ("w", "l")
+
+
+def format_length(value):
+    """A length in um, whole or not, becomes '2.5u' or '4u'; strings pass through."""
+    if isinstance(value, str):
+        return value
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise NetlistError(f"length {value!r} is not a number of um")
+    text = f"{float(value):.4f}".rstrip("0").rstrip(".")
     return f"{text}u"
+
+
+def format_value(name, value):
+    """Widths and lengths in um; counts and strings as given."""
+    if name in LENGTHS:
+        return format_length(value)
+    return str(value)
 
 
 class Subcircuit:
@@ -47,7 +59,7 @@ class Subcircuit:
         if "m" in params:
             raise NetlistError(f"{self.name}: write repeated devices, not m=")
         self._claim(name)
-        text = " ".join(f"{key}={format_value(value)}" for key, value in params.items())
+        text = " ".join(f"{key}={format_value(key, value)}" for key, value in params.items())
         self.lines.append(f"X{name} {' '.join(nodes)} {model} {text}".rstrip())
 
     def instance(self, name, child, nodes):

@@ -14,6 +14,18 @@ def test_kit_device_line():
     assert cell.lines == ["XM1 A B B B sg13_lv_nmos w=2.5u l=1u ng=1"]
 
 
+def test_whole_lengths_are_written_in_um():
+    cell = Subcircuit("top", ["A", "B"])
+    cell.device("M1", "sg13_lv_nmos", ("A", "B", "B", "B"), w=4, l=4, ng=2)
+    assert cell.lines == ["XM1 A B B B sg13_lv_nmos w=4u l=4u ng=2"]
+
+
+def test_length_not_a_number_fails():
+    cell = Subcircuit("top", ["A"])
+    with pytest.raises(NetlistError, match="not a number"):
+        cell.device("M1", "sg13_lv_nmos", ("A", "A", "A", "A"), w=[1], l=1.0)
+
+
 def test_multiplier_refused():
     cell = Subcircuit("top", ["A"])
     with pytest.raises(NetlistError, match="m="):
