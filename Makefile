@@ -31,6 +31,16 @@ test: views pytest signoff
 clean:
 	rm -rf $(BUILD)
 
+# Device tables of the sizing code, written into the package
+.PHONY: tables sizing
+tables:
+	$(PYTHON) -m miramp.sizing.sweep --out miramp/sizing/tables --run $(BUILD)/sweep
+
+# Comparator sizing: every choice recomputed, then the printout
+sizing:
+	@mkdir -p $(BUILD)/sizing
+	$(PYTHON) -m miramp.sizing.comparator --choose | tee $(BUILD)/sizing/comparator.txt
+
 # Plan cases of the design review, run outside CI
 REVIEW_DECKS := $(wildcard benches/review/*.sp)
 

@@ -147,11 +147,10 @@ simulated. The cases are given in the table below.
        current. At 0.55 V and 0.80 V the diodes carry 0.41 uA and 0.73 uA.
        Run: benches/review/bleed_030.sp.
      - high
-     - Proposed: VBP from a replica of the pair and tail with its inputs at
-       0.3 V, so that the bleed stays a fixed share of the smallest side
-       current, with noise and current recomputed for the resulting b. This
-       changes the architecture and needs the design review before the
-       comparator is designed.
+     - VBP comes from a replica of the pair and tail in the bias cell with
+       its gates at VRB, so every bleed carries b of the smallest side
+       current. The plan was revised and the revision had its own design
+       review (section 3).
      - pending row comparator:spec:noise_030 until the comparator exists;
        the noise, delay and supply rows at 0.30 V on ss_cold then cover it
    * - S4
@@ -162,10 +161,56 @@ simulated. The cases are given in the table below.
        plan's 4.9 uA worst case this is about 5.5 uA against 5 uA. Run:
        benches/review/steered_current.sp.
      - high
-     - Proposed: a clamp between the preamplifier outputs that passes the
-       idle side's bleed to the conducting side, and a budget for the fully
-       steered state. The supply bench measures settled current with the
-       ramp at the far end of the range. An architecture change, so it
-       needs the design review first.
+     - Each mirror output runs through a PMOS cascode with its gate at VBL
+       from a replica of the balanced mirror branch, which limits the
+       steered mirror current to about 1.1 times the balanced one. The
+       supply bench takes the larger of balance and the ramp at the far end
+       of the range. The clamp first proposed was rejected (case V2).
      - pending row comparator:spec:current_080_high until the comparator
        exists; the supply rows at every level and corner then cover it
+
+3 Review of the revised plan
+============================
+
+The plan was revised for cases S3 and S4, and the revision had one more
+design review by a reviewer with no part in it, given the specification,
+the plan and the locked limits. The two faults found, both shown with short simulations of a
+first-cut deck, are given in the table below. The sizing code
+(``python3 -m miramp.sizing.comparator``) computes the budgets named under
+the fixes, and doc/comparator.rst gives its printout for the chosen sizes.
+No comparator bench has run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The replica sets the bleed from the side current at 0.3 V, so at
+       0.8 V on ff_hot the bleed is only 0.51 of the side current. The
+       mirrors then carry 1.68 uA instead of 1.2 uA and the column draws
+       about 5.4 uA. Cutting I until 0.8 V fits gives 164 uV at 0.3 V. The
+       first-cut tail held I(0.3 V) / I(0.8 V) at 0.77 on ff_hot.
+     - high
+     - The current budget uses the bled fraction at each level, the tail
+       holds I(0.3 V) / I(0.8 V) of at least 0.85 at ff_hot, b and k rise
+       together, and the buffer is held to 0.5 uA at ff_hot. The noise
+       factors of the loads, mirrors and decision devices come from the
+       kit's device tables.
+     - sizing code tail-length table and trade table; comparator rows
+       current_080_low, current_080_high and noise_030 on every corner
+   * - V2
+     - At ff_hot the balanced preamplifier output is 0.28 V below VDD. A
+       clamp needs about 0.2 V of rise to carry the bleed and the bleed
+       needs about 0.12 V to stay saturated, so the steered column still
+       drew 0.16 uA to 0.23 uA more than at balance, and a lower clamp
+       raised the noise at 0.30 V to 159 uV to 220 uV.
+     - high
+     - Case S4 is handled by the cascodes at VBL. A clamp may be kept only
+       for the recovery of case S1, with its noise counted.
+     - comparator rows current_030_high to current_080_high and noise_030
+       to noise_080 on every corner

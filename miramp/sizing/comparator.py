@@ -1,0 +1,865 @@
+# ===========================================================================
+# comparator.py     Column comparator sizing from the device tables
+# ===========================================================================
+
+import argparse
+import dataclasses
+import math
+import sys
+
+from miramp.sizing.tables import CHARGE, DeviceTables, TableError, thermal_voltage
+
+CORNERS = {"tt": 1.20, "ss_cold": 1.08, "ff_hot": 1.32}
+LEVELS = (0.30, 0.55, 0.80)
+RANGE = (0.30, 0.80)
+STARTS = (0.010, 0.0625, 0.5)
+
+# ---------------------------------------------------------------------------
+# Limits and budgets
+# ---------------------------------------------------------------------------
+# The limits are the locked comparator rows. The budgets are the plan's
+# shares of them and are held by this code, not by sign-off.
+
+LIMITS = {
+    "noise":   150e-6,     # V rms, 1 Hz to 10 MHz
+    "offset":  3e-3,       # V, sigma
+    "delay":   80e-9,      # s, 250 uV overdrive, 20 fF
+    "current": 5e-6,       # A from VDD, settled and steered
+}
+
+BUDGETS = {
+    "offset":        2.3e-3,   # V, sigma, against the 3 mV row
+    "tail_ratio":    0.85,     # I(0.3 V) / I(0.8 V) at ff_hot
+    "steered":       1.10,     # steered over balanced mirror current at 0.8 V
+    "buffer":        0.5e-6,   # A at ff_hot
+    "current":       4.6e-6,   # A, worst settled or steered, against 5 uA
+    "buffer_delay":  15e-9,    # s, buffer and inverter share of the delay
+    "latch_sigma":   5.0,      # margin on the summed threshold mismatch
+}
+
+OVERDRIVE = 250e-6
+LOAD = 20e-15
+NOISE_BAND = (1.0, 1e7)
+
+# Pelgrom coefficients of the plan's 40-sample Monte Carlo at tt (V um)
+AVT = {"nmos": 3.3e-3, "pmos": 2.1e-3}
+
+WIRE = 3e-15
+PAIR_HEADROOM = 0.4
+
+
+class SizingError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Sizes
+# ---------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Sizing:
+    """Every device of the comparator in um, the tail current in A."""
+
+    tail_current:   float = 3.10e-6    # tail at its own diode reference
+    tail_width:     float = 10.0
+    tail_length:    float = 8.0
+    input_width:    float = 10.0
+    input_length:   float = 1.0
+    bleed_fraction: float = 0.80       # of the side current at 0.3 V
+    bleed_width:    float = 2.0
+    bleed_length:   float = 4.0
+    load_width:     float = 2.0        # diode load, one mirror finger
+    load_length:    float = 2.0
+    mirror_ratio:   int = 1
+    cascode_width:  float = 2.0
+    cascode_length: float = 1.0
+    saturation:     float = 3.0        # mirror VSD at balance, 0.3 V, in VT
+    diode_width:    float = 1.5        # decision diode, beta A
+    decision_fingers: tuple = (5, 3)   # A and B fingers of one unit
+    decision_length: float = 1.0
+    source_width:   float = 10.0       # common-source diode
+    source_length:  float = 1.0
+    buffer_width:   float = 0.3        # four input devices
+    buffer_length:  float = 0.5
+    buffer_tail_width: float = 0.3     # triode tails
+    buffer_tail_length: float = 8.0
+    floor_current:  float = 0.15e-6    # mirror-biased, beside each tail
+    inverter_width: float = 0.5
+    inverter_length: float = 0.13
+
+    @property
+    def ratio(self):
+        return self.decision_fingers[1] / self.decision_fingers[0]
+
+    @property
+    def decision_widths(self):
+        unit = self.diode_width / self.decision_fingers[0]
+        return unit * self.decision_fingers[0], unit * self.decision_fingers[1]
+
+    def check(self):
+        if not 0.0 <= self.bleed_fraction < 1.0:
+            raise SizingError(f"bled fraction {self.bleed_fraction} outside 0 to 1")
+        if int(self.mirror_ratio) != self.mirror_ratio or self.mirror_ratio < 1:
+            raise SizingError(f"mirror ratio {self.mirror_ratio} is not a whole number")
+        if not 0.0 < self.ratio < 1.0:
+            raise SizingError(f"beta B / beta A = {self.ratio:.3f} must lie below 1")
+
+
+# ---------------------------------------------------------------------------
+# Solvers
+# ---------------------------------------------------------------------------
+
+def bisect(function, low, high, steps=60):
+    """Root of a function that rises from low to high."""
+    f_low, f_high = function(low), function(high)
+    if f_low > 0 or f_high < 0:
+        raise SizingError(f"no root between {low:.4g} and {high:.4g} "
+                          f"({f_low:.3g}, {f_high:.3g})")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if function(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def worst(values, key=None):
+    """(corner, value) of the greatest value; ties keep the first corner."""
+    if not values:
+        raise SizingError("no values to pick the worst from")
+    pick = None
+    for corner, value in values.items():
+        measure = value if key is None else key(value)
+        if measure is None or isinstance(measure, float) and math.isnan(measure):
+            raise SizingError(f"{corner}: no value")
+        if pick is None or measure > pick[2]:
+            pick = (corner, value, measure)
+    return pick[0], pick[1]
+
+
+# ---------------------------------------------------------------------------
+# Model
+# ---------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Point:
+    corner: str
+    level: float
+    side: float = 0.0
+    tail_node: float = 0.0
+    bleed: float = 0.0
+    bled: float = 0.0
+    diode: float = 0.0
+    mirror: float = 0.0
+    steered_diode: float = 0.0
+    steered_mirror: float = 0.0
+    steered_tail: float = 0.0
+    buffer: float = 0.0
+    balanced_current: float = 0.0
+    steered_current: float = 0.0
+    white: float = 0.0
+    flicker: float = 0.0
+    noise: float = 0.0
+    factor: float = 0.0
+    offset: float = 0.0
+    offset_parts: dict = dataclasses.field(default_factory=dict)
+    node: float = 0.0
+    input_capacitance: float = 0.0
+    node_capacitance: float = 0.0
+    ratio_limit: float = 0.0
+    bleed_headroom: float = 0.0
+    recovery: float = 0.0
+    decision: float = 0.0
+    output: float = 0.0
+
+    @property
+    def current(self):
+        return max(self.balanced_current, self.steered_current)
+
+    @property
+    def delay(self):
+        return self.recovery + self.decision + self.output
+
+
+class Comparator:
+
+    def __init__(self, sizing=None, tables=None):
+        self.sizing = sizing or Sizing()
+        self.sizing.check()
+        self.tables = tables or DeviceTables()
+        self._cache = {}
+
+    # tail and pair
+
+    def bias_gate(self, corner):
+        s = self.sizing
+        return bisect(lambda vgs: self.tables.drain_current(
+            "nmos", corner, s.tail_length, s.tail_width, vgs, vgs) - s.tail_current, 0.02, 1.0)
+
+    def tail(self, corner, level):
+        """Side current and tail node with both gates at one level."""
+        key = ("tail", corner, level)
+        if key in self._cache:
+            return self._cache[key]
+        s = self.sizing
+        gate = self.bias_gate(corner)
+
+        def current(node):
+            return self.tables.drain_current("nmos", corner, s.tail_length, s.tail_width,
+                                             gate, node)
+
+        # the pair's drains sit near one load VSG below VDD
+        drain = CORNERS[corner] - PAIR_HEADROOM
+
+        def balance(node):
+            side = current(node) / 2
+            vgs = self.tables.vgs("nmos", corner, s.input_length, s.input_width, side, node,
+                                  drain - node)
+            return node + vgs - level
+
+        node = bisect(balance, 1e-3, level)
+        self._cache[key] = (current(node) / 2, node)
+        return self._cache[key]
+
+    def tail_ratio(self, corner):
+        return self.tail(corner, 0.30)[0] / self.tail(corner, 0.80)[0]
+
+    # loads and mirrors
+
+    def mirror_current(self, corner, diode, vbl):
+        """Mirror output through the cascode, given the diode current."""
+        s = self.sizing
+        vdd = CORNERS[corner]
+        load = self.tables.point("pmos", corner, s.load_length, s.load_width, diode)
+        width = s.load_width * s.mirror_ratio
+        reference = self.tables.drain_current("pmos", corner, s.load_length, width,
+                                              load.vgs, load.vgs)
+        wanted = diode * s.mirror_ratio
+
+        def model(current):
+            cascode = self.tables.vgs("pmos", corner, s.cascode_length, s.cascode_width,
+                                      current)
+            vsd = vdd - vbl - cascode
+            if vsd <= 0:
+                return 0.0
+            return wanted * self.tables.drain_current(
+                "pmos", corner, s.load_length, width, load.vgs, vsd) / reference
+
+        high = wanted * self.tables.drain_current(
+            "pmos", corner, s.load_length, width, load.vgs, vdd) / reference
+        return bisect(lambda current: current - model(current), wanted * 1e-4, high)
+
+    def limit_voltage(self, corner):
+        """VBL from the replica: mirror VSD at balance at 0.3 V of saturation VT."""
+        s = self.sizing
+        vdd = CORNERS[corner]
+        side = self.tail(corner, 0.30)[0]
+        diode = side * (1 - s.bleed_fraction)
+        vsd = s.saturation * thermal_voltage(corner)
+        load = self.tables.point("pmos", corner, s.load_length, s.load_width, diode)
+        width = s.load_width * s.mirror_ratio
+        current = diode * s.mirror_ratio * (
+            self.tables.drain_current("pmos", corner, s.load_length, width, load.vgs, vsd)
+            / self.tables.drain_current("pmos", corner, s.load_length, width,
+                                        load.vgs, load.vgs))
+        cascode = self.tables.vgs("pmos", corner, s.cascode_length, s.cascode_width, current)
+        return vdd - vsd - cascode
+
+    # decision stage
+
+    def decision_points(self, corner, node_current):
+        s = self.sizing
+        width_a, width_b = s.decision_widths
+        source = self.tables.point("nmos", corner, s.source_length, s.source_width,
+                                   2 * node_current)
+        # both loads see one gate voltage at balance, so they split by width
+        share_a = node_current * width_a / (width_a + width_b)
+        share_b = node_current - share_a
+        device_a = self.tables.point("nmos", corner, s.decision_length, width_a, share_a,
+                                     source.vgs)
+        device_b = self.tables.point("nmos", corner, s.decision_length, width_b, share_b,
+                                     source.vgs)
+        return source, device_a, device_b
+
+    # output buffer
+
+    def buffer(self, corner, level_in):
+        """Self-biased amplifier current at balance, inputs at the node level."""
+        key = ("buffer", corner, round(level_in, 6))
+        if key in self._cache:
+            return self._cache[key]
+        s = self.sizing
+        vdd = CORNERS[corner]
+        length, width, floor = s.buffer_length, s.buffer_width, s.floor_current
+        tail_length, tail_width = s.buffer_tail_length, s.buffer_tail_width
+        table = self.tables
+
+        def nmos_branch(bias):
+            def excess(source):
+                tail = table.drain_current("nmos", corner, tail_length, tail_width,
+                                           bias, source)
+                branch = table.drain_current("nmos", corner, length, width,
+                                             level_in - source, bias - source)
+                return tail + floor - 2 * branch
+            top = min(bias, level_in)
+            if excess(0.0) >= 0:
+                source = 0.0
+            else:
+                source = bisect(excess, 0.0, top, steps=32)
+            return table.drain_current("nmos", corner, length, width,
+                                       level_in - source, bias - source)
+
+        def pmos_branch(bias):
+            def excess(source):
+                tail = table.drain_current("pmos", corner, tail_length, tail_width,
+                                           vdd - bias, vdd - source)
+                branch = table.drain_current("pmos", corner, length, width,
+                                             source - level_in, source - bias)
+                return -(tail + floor - 2 * branch)
+            bottom = max(bias, level_in)
+            if -excess(vdd) >= 0:
+                source = vdd
+            else:
+                source = bisect(excess, bottom, vdd, steps=32)
+            return table.drain_current("pmos", corner, length, width,
+                                       source - level_in, source - bias)
+
+        # one side may be unable to carry the other's floor; it then sets the current
+        low, high = 1e-3, vdd - 1e-3
+        if nmos_branch(low) >= pmos_branch(low):
+            bias, current = low, 2 * pmos_branch(low)
+        elif nmos_branch(high) <= pmos_branch(high):
+            bias, current = high, 2 * nmos_branch(high)
+        else:
+            bias = bisect(lambda v: nmos_branch(v) - pmos_branch(v), low, high, steps=32)
+            current = 2 * nmos_branch(bias)
+        self._cache[key] = (current, bias)
+        return self._cache[key]
+
+    def inverter_drive(self, corner):
+        s = self.sizing
+        vdd = CORNERS[corner]
+        return min(self.tables.drain_current(kind, corner, 1.0, s.inverter_width
+                                             / s.inverter_length, vdd, vdd / 2)
+                   for kind in ("nmos", "pmos"))
+
+    # one corner and level
+
+    def evaluate(self, corner, level, with_buffer=True):
+        s = self.sizing
+        vdd = CORNERS[corner]
+        vt = thermal_voltage(corner)
+        point = Point(corner, level)
+        tables = self.tables
+
+        # preamplifier at balance
+        point.side, point.tail_node = self.tail(corner, level)
+        point.bleed = s.bleed_fraction * self.tail(corner, 0.30)[0]
+        point.bled = point.bleed / point.side
+        point.diode = point.side - point.bleed
+        if point.diode <= 0:
+            raise SizingError(f"{corner} {level:.2f} V: the bleed takes the whole side current")
+        pair = tables.point("nmos", corner, s.input_length, s.input_width, point.side,
+                            point.tail_node)
+        load = tables.point("pmos", corner, s.load_length, s.load_width, point.diode)
+        bleed = tables.point("pmos", corner, s.bleed_length, s.bleed_width, point.bleed)
+        point.bleed_headroom = load.vgs - 2.0 / bleed.gm_id
+        point.input_capacitance = pair.cgg
+
+        # mirrors through the cascodes
+        vbl = self.limit_voltage(corner)
+        point.mirror = self.mirror_current(corner, point.diode, vbl)
+        gain = point.mirror / point.diode
+        mirror = tables.point("pmos", corner, s.load_length,
+                              s.load_width * s.mirror_ratio, point.mirror)
+
+        # ramp at the far end of the range
+        far = max(level, RANGE[1] if level <= 0.55 else RANGE[0])
+        steered_side = self.tail(corner, far)[0]
+        point.steered_tail = 2 * steered_side
+        point.steered_diode = 2 * steered_side - point.bleed
+        point.steered_mirror = self.mirror_current(corner, point.steered_diode, vbl)
+
+        # decision stage
+        source, device_a, device_b = self.decision_points(corner, point.mirror)
+        point.node = source.vgs + device_a.vgs
+        width_a, width_b = s.decision_widths
+        point.ratio_limit = math.exp(
+            -0.5 * BUDGETS["latch_sigma"] * AVT["nmos"]
+            * math.sqrt(1 / (width_a * s.decision_length) + 1 / (width_b * s.decision_length))
+            * device_a.gm_id)
+
+        # output buffer
+        if with_buffer:
+            point.buffer, _ = self.buffer(corner, point.node)
+        point.balanced_current = 2 * point.side + 2 * point.mirror + point.buffer
+        point.steered_current = point.steered_tail + point.steered_mirror + point.buffer
+
+        # input noise
+        at_output = [pair, load, bleed]
+        at_node = [mirror, device_a, device_b]
+        white = sum(d.white for d in at_output) + sum(d.white for d in at_node) / gain ** 2
+        flicker = (sum(d.flicker for d in at_output)
+                   + sum(d.flicker for d in at_node) / gain ** 2)
+        low, high = NOISE_BAND
+        refer = 2.0 / pair.gm ** 2
+        point.white = math.sqrt(refer * white * (high - low))
+        point.flicker = math.sqrt(refer * flicker * math.log(high / low))
+        point.noise = math.hypot(point.white, point.flicker)
+        point.factor = white / (2 * CHARGE * point.side)
+
+        # input offset, sigma
+        area = lambda width, length: width * length
+        parts = {
+            "pair": AVT["nmos"] / math.sqrt(area(s.input_width, s.input_length)),
+            "bleed": bleed.gm * AVT["pmos"] / math.sqrt(area(s.bleed_width, s.bleed_length))
+                     / pair.gm,
+            "mirror": math.sqrt(2) * load.gm_id * AVT["pmos"] * math.sqrt(
+                0.5 / area(s.load_width, s.load_length)
+                + 0.5 / area(s.load_width * s.mirror_ratio, s.load_length))
+                * point.diode / pair.gm,
+            "decision": math.hypot(
+                device_a.gm * AVT["nmos"] / math.sqrt(area(width_a, s.decision_length)),
+                device_b.gm * AVT["nmos"] / math.sqrt(area(width_b, s.decision_length)))
+                / (gain * pair.gm),
+        }
+        point.offset_parts = parts
+        point.offset = math.sqrt(sum(value ** 2 for value in parts.values()))
+
+        # delay: recovery, decision and buffer
+        buffer_gates = 2 / 3 * s.buffer_width * s.buffer_length * (
+            tables.oxide("nmos", corner, s.buffer_length)
+            + tables.oxide("pmos", corner, s.buffer_length))
+        point.node_capacitance = device_a.cgg + device_b.cgg + buffer_gates + WIRE
+        effective = device_a.gm - device_b.gm
+        if effective <= 0:
+            point.decision = math.inf
+        else:
+            tau = point.node_capacitance / effective
+            final = gain * pair.gm * OVERDRIVE / effective
+            start_size = min(max(STARTS), max(level - RANGE[0], RANGE[1] - level))
+            start = min(gain * pair.gm * start_size / effective, device_a.vgs)
+            point.decision = tau * math.log(1 + start / final)
+
+            # a start that starves the ramp side turns its diode load off
+            starved = 2 * point.side / (1 + math.exp(start_size * pair.gm_id))
+            if starved < point.bleed:
+                # the bleed is off near VDD, so the first part of the swing runs on
+                # the whole side current and only the rest on the diode's share
+                output_capacitance = load.cgg + mirror.cgg + WIRE
+                knee = min(2.0 / bleed.gm_id, load.vgs)
+                point.recovery = output_capacitance * (knee / point.side
+                                                       + (load.vgs - knee) / point.diode)
+        if with_buffer:
+            inverter = s.inverter_width * s.inverter_length * (
+                tables.oxide("nmos", corner, 0.5) + tables.oxide("pmos", corner, 0.5)) + WIRE
+            slew = max(point.buffer, 1e-12)
+            point.output = (inverter * vdd / 2 / slew
+                            + LOAD * vdd / 2 / self.inverter_drive(corner))
+        return point
+
+    def all_points(self):
+        return {(corner, level): self.evaluate(corner, level)
+                for corner in CORNERS for level in LEVELS}
+
+
+# ---------------------------------------------------------------------------
+# Rows
+# ---------------------------------------------------------------------------
+
+LIMITS_IN_UNITS = {
+    # name prefix: (unit, scale, low, high, stretch)
+    "noise":        ("uV", 1e6, None, 150.0, False),
+    "offset_sigma": ("mV", 1e3, None, 3.0, False),
+    "offset":       ("mV", 1e3, -0.5, 0.5, False),
+    "hysteresis":   ("mV", 1e3, None, 0.25, False),
+    "offset_spread": ("mV", 1e3, None, 0.25, True),
+    "delay_rise":   ("ns", 1e9, None, 80.0, False),
+    "delay_fall":   ("ns", 1e9, None, 80.0, False),
+    "current":      ("uA", 1e6, None, 5.0, False),
+    "input_cap":    ("fF", 1e15, None, 40.0, False),
+}
+
+
+def level_name(level):
+    return f"{round(level * 100):03d}"
+
+
+def predictions(points, ratio):
+    """Every locked comparator row as (name, kind, {corner: value in SI})."""
+    def at(level, figure):
+        values = {}
+        for corner in CORNERS:
+            if (corner, level) not in points:
+                raise SizingError(f"no prediction at {corner} {level:.2f} V")
+            values[corner] = figure(points[(corner, level)])
+        return values
+
+    rows = []
+    for level in LEVELS:
+        rows.append((f"noise_{level_name(level)}", "noise", at(level, lambda p: p.noise)))
+    for level in LEVELS:
+        rows.append((f"offset_sigma_{level_name(level)}", "offset_sigma",
+                     at(level, lambda p: p.offset)))
+    # the nominal circuit is symmetric, and below the latch limit the loop has
+    # no hysteresis; above it the row is failed outright
+    for level in LEVELS:
+        rows.append((f"offset_{level_name(level)}", "offset", at(level, lambda p: 0.0)))
+    for level in LEVELS:
+        rows.append((f"hysteresis_{level_name(level)}", "hysteresis",
+                     at(level, lambda p: 0.0 if ratio <= p.ratio_limit else math.inf)))
+    low, high = min(LEVELS), max(LEVELS)
+    spread = {}
+    for corner in CORNERS:
+        first, last = points[(corner, low)].offset_parts, points[(corner, high)].offset_parts
+        if set(first) != set(last):
+            raise SizingError(f"{corner}: offset parts differ between levels")
+        spread[corner] = math.sqrt(sum((last[name] - first[name]) ** 2 for name in first))
+    rows.append(("offset_spread", "offset_spread", spread))
+    for direction in ("rise", "fall"):
+        for level in LEVELS:
+            rows.append((f"delay_{direction}_{level_name(level)}", f"delay_{direction}",
+                         at(level, lambda p: p.delay)))
+    for level in LEVELS:
+        for state in ("low", "high"):
+            rows.append((f"current_{level_name(level)}_{state}", "current",
+                         at(level, lambda p: p.current)))
+    # a ramp passes through every settled state, so the largest bounds it
+    rows.append(("current_ramp", "current",
+                 {corner: max(points[(corner, level)].current for level in LEVELS)
+                  for corner in CORNERS}))
+    rows.append(("input_cap", "input_cap",
+                 {corner: max(points[(corner, level)].input_capacitance for level in LEVELS)
+                  for corner in CORNERS}))
+    return rows
+
+
+def misses(points, ratio=None):
+    """Rows whose prediction passes its limit, as (row, corner, value in row units)."""
+    ratio = Sizing().ratio if ratio is None else ratio
+    found = []
+    for name, kind, values in predictions(points, ratio):
+        unit, scale, low, high, stretch = LIMITS_IN_UNITS[kind]
+        for corner, value in values.items():
+            if value is None or isinstance(value, float) and math.isnan(value):
+                raise SizingError(f"{name} at {corner} has no prediction")
+            scaled = value * scale
+            if high is not None and scaled > high or low is not None and scaled < low:
+                found.append((name, corner, scaled, stretch))
+    return found
+
+
+def budget_misses(comparator, points):
+    """Plan budgets the chosen sizes break."""
+    s = comparator.sizing
+    found = []
+    ratio = comparator.tail_ratio("ff_hot")
+    if ratio < BUDGETS["tail_ratio"]:
+        found.append(("tail_ratio", "ff_hot", ratio))
+    for (corner, level), point in sorted(points.items()):
+        steered = point.steered_mirror / (2 * point.mirror)
+        if level == max(LEVELS) and steered > BUDGETS["steered"]:
+            found.append(("steered", f"{corner} {level:.2f}", steered))
+        if s.ratio > point.ratio_limit:
+            found.append(("latch", f"{corner} {level:.2f}", point.ratio_limit))
+        if point.offset > BUDGETS["offset"]:
+            found.append(("offset", f"{corner} {level:.2f}", point.offset))
+        if point.bleed_headroom < 0:
+            found.append(("bleed_headroom", f"{corner} {level:.2f}", point.bleed_headroom))
+    buffer = max(point.buffer for (corner, _), point in points.items() if corner == "ff_hot")
+    if buffer > BUDGETS["buffer"]:
+        found.append(("buffer", "ff_hot", buffer))
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Choices
+# ---------------------------------------------------------------------------
+
+def tail_lengths(tables, sizing, corner="ff_hot"):
+    """I(0.3 V) / I(0.8 V) for each tabulated tail length."""
+    ratios = {}
+    for length in tables.lengths("nmos"):
+        if length < 1:
+            continue
+        trial = dataclasses.replace(sizing, tail_length=length)
+        ratios[length] = Comparator(trial, tables).tail_ratio(corner)
+    return ratios
+
+
+def shortest_tail(ratios, target=BUDGETS["tail_ratio"]):
+    for length in sorted(ratios):
+        if ratios[length] >= target:
+            return length
+    raise SizingError(f"no tail length reaches I(0.3 V) / I(0.8 V) = {target}")
+
+
+def decision_ratio(limit, largest=5):
+    """Largest finger ratio B / A at or below the latch limit."""
+    best = None
+    for fingers_a in range(2, largest + 1):
+        for fingers_b in range(1, fingers_a):
+            ratio = fingers_b / fingers_a
+            if ratio <= limit and (best is None or ratio > best[1] / best[0]):
+                best = (fingers_a, fingers_b)
+    if best is None:
+        raise SizingError(f"no finger ratio at or below {limit:.3f}")
+    return best
+
+
+def least_inside(rows, budget, what):
+    """Row with the least first figure among those whose second is within budget."""
+    inside = [row for row in rows if row[1] <= budget]
+    if not inside:
+        raise SizingError(f"no {what} within budget")
+    return min(inside, key=lambda row: row[0])
+
+
+def worst_figures(model, levels=LEVELS, buffer=None):
+    """Greatest noise and current over corners and levels, buffer given per corner."""
+    noise, current = 0.0, 0.0
+    for corner in CORNERS:
+        for level in levels:
+            point = model.evaluate(corner, level, with_buffer=buffer is None)
+            extra = 0.0 if buffer is None else buffer[corner]
+            noise = max(noise, point.noise)
+            current = max(current, point.current + extra)
+    return noise, current
+
+
+# The recovery after a coarse step runs on the diode's share (1 - b) I, so b
+# stays at or below 0.8 and k at or below 4 until the delay bench has run.
+
+def choose_bleed_and_mirror(tables, sizing, buffer, fractions=(0.6, 0.7, 0.75, 0.8),
+                            ratios=(1, 2, 3, 4), currents=None, lengths=None):
+    """Least worst noise with the worst current inside its budget, over b, k,
+    the tail current and the tail lengths that hold I(0.3 V) / I(0.8 V)."""
+    currents = currents or [round(1.8e-6 + 0.1e-6 * step, 9) for step in range(15)]
+    lengths = lengths or [length for length in tables.lengths("nmos") if length >= 1]
+    found = []
+    for length in lengths:
+        for tail_current in currents:
+            held = dataclasses.replace(sizing, tail_length=length, tail_current=tail_current)
+            try:
+                if Comparator(held, tables).tail_ratio("ff_hot") < BUDGETS["tail_ratio"]:
+                    continue
+            except (SizingError, TableError):
+                continue
+            for fraction in fractions:
+                for ratio in ratios:
+                    trial = dataclasses.replace(held, bleed_fraction=fraction,
+                                                mirror_ratio=ratio)
+                    try:
+                        noise, current = worst_figures(Comparator(trial, tables),
+                                                       buffer=buffer)
+                    except (SizingError, TableError):
+                        continue
+                    found.append((noise, current, fraction, ratio, tail_current, length))
+    best = least_inside(found, BUDGETS["current"],
+                        "bled fraction, mirror ratio and tail current keeps the current")
+    return best, found
+
+
+def choose_buffer(tables, sizing, sources=(4.0, 10.0, 40.0),
+                  floors=(0.0, 0.05e-6, 0.1e-6, 0.15e-6, 0.2e-6)):
+    """Decision-node level, buffer tail length and floor: the least buffer current
+    whose slowest corner stays within the buffer's share of the delay."""
+    rows = []
+    for source in sources:
+        for length in tables.lengths("nmos"):
+            for floor in floors:
+                trial = dataclasses.replace(sizing, source_width=source,
+                                            buffer_tail_length=length, floor_current=floor)
+                model = Comparator(trial, tables)
+                try:
+                    points = [model.evaluate(corner, level)
+                              for corner in CORNERS for level in LEVELS]
+                except (SizingError, TableError):
+                    continue
+                if max(p.buffer for p in points if p.corner == "ff_hot") > BUDGETS["buffer"]:
+                    continue
+                current = max(p.buffer for p in points)
+                slow = max(p.output for p in points)
+                rows.append((current, slow, source, length, floor))
+    best = least_inside(rows, BUDGETS["buffer_delay"], "buffer is fast enough")
+    return best, rows
+
+
+def choose_once(tables, sizing, log):
+    """Every choice of the sizing in order, from the tables and budgets."""
+    (current, slow, source, length, floor), _ = choose_buffer(tables, sizing)
+    sizing = dataclasses.replace(sizing, source_width=source, buffer_tail_length=length,
+                                 floor_current=floor)
+    log(f"common-source diode {source:g} um wide, buffer tail {length:g} um, floor "
+        f"{floor * 1e6:.2f} uA: {current * 1e6:.2f} uA at most, {slow * 1e9:.1f} ns "
+        f"at its slowest corner")
+
+    model = Comparator(sizing, tables)
+    buffer = {corner: max(model.evaluate(corner, level).buffer for level in LEVELS)
+              for corner in CORNERS}
+    best, found = choose_bleed_and_mirror(tables, sizing, buffer)
+    noise, current, fraction, ratio, tail_current, length = best
+    sizing = dataclasses.replace(sizing, bleed_fraction=fraction, mirror_ratio=ratio,
+                                 tail_current=tail_current, tail_length=length)
+    log(f"b {fraction:.2f}, k {ratio}, tail {tail_current * 1e6:.2f} uA and {length:g} um "
+        f"(I(0.3)/I(0.8) {Comparator(sizing, tables).tail_ratio('ff_hot'):.3f} at ff_hot): "
+        f"worst noise {noise * 1e6:.1f} uV, worst current {current * 1e6:.2f} uA "
+        f"({len(found)} points scanned)")
+
+    limit = min(point.ratio_limit for point in Comparator(sizing, tables).all_points().values())
+    fingers = decision_ratio(limit)
+    sizing = dataclasses.replace(sizing, decision_fingers=fingers)
+    log(f"beta B / beta A {fingers[1]}/{fingers[0]} against a 5 sigma limit of {limit:.3f}")
+    return sizing
+
+
+def choose(tables, sizing=None, log=print, rounds=4):
+    """Choices repeated from the given sizes until they no longer change."""
+    sizing = sizing or Sizing()
+    for number in range(1, rounds + 1):
+        log(f"round {number}")
+        chosen = choose_once(tables, sizing, log)
+        if chosen == sizing:
+            return chosen
+        sizing = chosen
+    raise SizingError(f"the choices still change after {rounds} rounds")
+
+
+def trade(tables, sizing, fractions=(0.6, 0.7, 0.8, 0.85, 0.9), ratios=(1, 2, 3, 4),
+          corners=("ff_hot", "ss_cold")):
+    """Current at 0.8 V against noise at 0.3 V over b and k (buffer left out)."""
+    rows = []
+    for corner in corners:
+        for fraction in fractions:
+            for ratio in ratios:
+                trial = dataclasses.replace(sizing, bleed_fraction=fraction,
+                                            mirror_ratio=ratio)
+                model = Comparator(trial, tables)
+                try:
+                    noise = model.evaluate(corner, 0.30, with_buffer=False).noise
+                    current = model.evaluate(corner, 0.80, with_buffer=False).current
+                except SizingError:
+                    noise = current = math.nan
+                rows.append((corner, fraction, ratio, current, noise))
+    return rows
+
+
+# ---------------------------------------------------------------------------
+# Printout
+# ---------------------------------------------------------------------------
+
+def table(lines, header):
+    widths = [max(len(str(row[i])) for row in [header] + lines) for i in range(len(header))]
+    out = ["  ".join(str(cell).rjust(width) for cell, width in zip(header, widths))]
+    out.append("  ".join("-" * width for width in widths))
+    out += ["  ".join(str(cell).rjust(width) for cell, width in zip(row, widths))
+            for row in lines]
+    return "\n".join(out)
+
+
+def report(comparator, with_trade=True):
+    s = comparator.sizing
+    tables = comparator.tables
+    text = []
+
+    text.append("Sizes (um, A)")
+    text.append(table([(name, value) for name, value in dataclasses.asdict(s).items()],
+                      ("size", "value")))
+
+    ratios = tail_lengths(tables, s)
+    text.append("\nTail length at ff_hot")
+    text.append(table([(f"{length:g}", f"{ratio:.3f}") for length, ratio in ratios.items()],
+                      ("L um", "I(0.3)/I(0.8)")))
+    try:
+        text.append(f"shortest tail at {BUDGETS['tail_ratio']}: {shortest_tail(ratios):g} um")
+    except SizingError as error:
+        text.append(f"miss: {error}")
+
+    points = comparator.all_points()
+    lines = []
+    for (corner, level), p in points.items():
+        lines.append((corner, f"{level:.2f}", f"{p.side * 1e6:.3f}", f"{p.bled:.3f}",
+                      f"{p.diode * 1e6:.3f}", f"{p.mirror * 1e6:.3f}",
+                      f"{p.steered_mirror * 1e6:.3f}", f"{p.buffer * 1e6:.3f}",
+                      f"{p.balanced_current * 1e6:.2f}", f"{p.steered_current * 1e6:.2f}"))
+    text.append("\nCurrents (uA)")
+    text.append(table(lines, ("corner", "level", "side", "b", "diode", "mirror",
+                              "steered", "buffer", "balanced", "steered_total")))
+
+    lines = []
+    for (corner, level), p in points.items():
+        lines.append((corner, f"{level:.2f}", f"{p.factor:.2f}", f"{p.white * 1e6:.1f}",
+                      f"{p.flicker * 1e6:.1f}", f"{p.noise * 1e6:.1f}",
+                      f"{p.offset * 1e3:.2f}",
+                      " ".join(f"{k}={v * 1e3:.2f}" for k, v in p.offset_parts.items())))
+    text.append("\nNoise (uV rms, 1 Hz to 10 MHz) and offset (mV sigma)")
+    text.append(table(lines, ("corner", "level", "F", "white", "flicker", "noise",
+                              "offset", "offset parts")))
+
+    lines = []
+    for (corner, level), p in points.items():
+        lines.append((corner, f"{level:.2f}", f"{p.node:.3f}",
+                      f"{p.node_capacitance * 1e15:.1f}", f"{p.ratio_limit:.3f}",
+                      f"{p.bleed_headroom:.3f}", f"{p.recovery * 1e9:.1f}",
+                      f"{p.decision * 1e9:.1f}", f"{p.output * 1e9:.1f}",
+                      f"{p.delay * 1e9:.1f}"))
+    text.append("\nDecision stage and delay (V, fF, ns)")
+    text.append(table(lines, ("corner", "level", "node", "C", "r_max", "headroom",
+                              "recovery", "decision", "buffer", "delay")))
+
+    lines = []
+    for name, kind, values in predictions(points, s.ratio):
+        unit, scale, low, high, stretch = LIMITS_IN_UNITS[kind]
+        corner, value = worst(values, key=lambda v: abs(v) if low is not None else v)
+        limit = f"{low:g} to {high:g}" if low is not None else f"{high:g}"
+        verdict = "miss" if value * scale > high or low is not None and value * scale < low \
+            else "meets"
+        lines.append((name, *(f"{values[c] * scale:.2f}" for c in CORNERS), corner,
+                      limit, unit, verdict + (" (stretch)" if stretch else "")))
+    text.append("\nRows: prediction at every corner, worst corner and limit")
+    text.append(table(lines, ("row", *CORNERS, "worst", "limit", "unit", "")))
+
+    budget = budget_misses(comparator, points)
+    text.append("\nBudgets missed: " + (", ".join(f"{n} {w} {v:.3g}" for n, w, v in budget)
+                                         if budget else "none"))
+
+    if with_trade:
+        lines = [(corner, f"{b:.2f}", k, f"{current * 1e6:.2f}", f"{noise * 1e6:.1f}")
+                 for corner, b, k, current, noise in trade(tables, s)]
+        text.append("\nTrade, without buffer: current at 0.8 V against noise at 0.3 V")
+        text.append(table(lines, ("corner", "b", "k", "current uA", "noise uV")))
+    return "\n".join(text), points
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m miramp.sizing.comparator")
+    parser.add_argument("--tables", help="folder of mos.csv and output.csv")
+    parser.add_argument("--no-trade", action="store_true")
+    parser.add_argument("--choose", action="store_true",
+                        help="recompute every choice and compare it with the sizes in use")
+    args = parser.parse_args(argv)
+    try:
+        tables = DeviceTables(args.tables) if args.tables else DeviceTables()
+        if args.choose:
+            chosen = choose(tables)
+            print("chosen sizes are a fixed point of the choices")
+            if chosen != Sizing():
+                print("sizes in use differ from the choice:")
+                for name, value in dataclasses.asdict(chosen).items():
+                    if value != getattr(Sizing(), name):
+                        print(f"  {name}: chosen {value}, in use {getattr(Sizing(), name)}")
+            print()
+        text, points = report(Comparator(Sizing(), tables), not args.no_trade)
+    except (TableError, SizingError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 2
+    print(text)
+    found = misses(points, Sizing().ratio)
+    print("\nRow misses: " + (", ".join(f"{n} at {c}" + (" (stretch)" if stretch else "")
+                                        for n, c, _, stretch in found) if found else "none"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

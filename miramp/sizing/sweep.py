@@ -1,0 +1,378 @@
+# ===========================================================================
+# sweep.py          Device tables from ngspice sweeps of the kit
+# ===========================================================================
+
+import argparse
+import math
+import os
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+
+from miramp import pdk
+
+GENERATOR = "python3 -m miramp.sizing.sweep"
+BANNER = f"# written by {GENERATOR}; do not edit"
+
+CHARGE = 1.602176634e-19
+WIDTH_UM = 4                 # width of the separate noise check
+WIDTHS = (1, 4, 16)
+PARALLEL = 4
+RUN_TIMEOUT = 900
+
+CORNERS = {
+    "tt":      ("mos_tt", 27),
+    "ss_cold": ("mos_ss", -40),
+    "ff_hot":  ("mos_ff", 85),
+}
+DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+MOS_COLUMNS = ("kind", "corner", "length_um", "width_um", "vsb", "vgs", "vds", "id_per_um",
+               "gm_id", "gds_id", "cgg_per_um", "noise_1k", "noise_1m")
+OUTPUT_COLUMNS = ("kind", "corner", "length_um", "width_um", "vgs", "vds", "id_per_um")
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+def steps(start, stop, step):
+    count = round((stop - start) / step)
+    return tuple(round(start + index * step, 6) for index in range(count + 1))
+
+
+# ---------------------------------------------------------------------------
+# Grids
+# ---------------------------------------------------------------------------
+
+MOS_LENGTHS = (0.5, 1, 2, 4, 8)
+MOS_VSB = {"nmos": (0, 0.3, 0.6), "pmos": (0,)}
+MOS_VGS = steps(0.05, 0.85, 0.025)
+MOS_VDS = (0.4,)
+
+OUTPUT_LENGTHS = (0.5, 1, 2, 4, 8)
+OUTPUT_VGS = steps(0.1, 0.7, 0.05)
+OUTPUT_VDS = (0.01, 0.02, 0.03, 0.05, 0.075, 0.1, 0.2, 0.4, 0.6, 0.8)
+
+NOISE_LOW = 1e3
+NOISE_HIGH = 1e6
+
+
+@dataclass(frozen=True)
+class Job:
+    table: str
+    kind: str
+    corner: str
+    length: float
+    width: float
+    vsb: float
+    vgs: tuple
+    vds: tuple
+
+    @property
+    def name(self):
+        return (f"{self.table}_{self.kind}_{self.corner}_l{self.length:g}"
+                f"_w{self.width:g}_vsb{self.vsb:g}")
+
+    @property
+    def noise(self):
+        return self.table == "mos"
+
+    def points(self):
+        return [(gate, drain) for gate in self.vgs for drain in self.vds]
+
+
+def jobs():
+    listed = []
+    for kind in DEVICES:
+        for corner in CORNERS:
+            for length in MOS_LENGTHS:
+                for width in WIDTHS:
+                    for vsb in MOS_VSB[kind]:
+                        listed.append(Job("mos", kind, corner, length, width, vsb,
+                                          MOS_VGS, MOS_VDS))
+            for length in OUTPUT_LENGTHS:
+                for width in WIDTHS:
+                    listed.append(Job("output", kind, corner, length, width, 0,
+                                      OUTPUT_VGS, OUTPUT_VDS))
+    return listed
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+# Lines echoed by the decks: a tag, the ngspice plot name, then the values
+LINES = {
+    "bias": ("id", "gm", "gds", "cgg", "vgs", "vds", "vsb"),
+    "noise": ("f_low", "f_high", "s_low", "s_high"),
+}
+
+
+def deck(job):
+    model, temperature = CORNERS[job.corner]
+    device = DEVICES[job.kind]
+    sign = 1 if job.kind == "nmos" else -1
+    probe = f"@n.xm.n{device}"
+    gates = " ".join(f"{sign * value:g}" for value in job.vgs)
+    drains = " ".join(f"{sign * value:g}" for value in job.vds)
+    bias = " ".join(f"$&{probe}[{name}]" for name in LINES["bias"][1:])
+
+    # device and sources
+    lines = [
+        f"* {job.name}",
+        f".lib cornerMOSlv.lib {model}",
+        f".temp {temperature}",
+        "",
+        "vg g 0 dc 0 ac 1",
+        "vd d 0 dc 0",
+        f"vb b 0 dc {-sign * job.vsb:g}",
+        f"xm d g 0 b {device} w={job.width:g}u l={job.length:g}u ng=1",
+        "hs out 0 vd 1",
+        "",
+    ]
+
+    # bias loop
+    lines += [
+        ".control",
+        f"foreach gate {gates}",
+        f"  foreach drain {drains}",
+        "    alter vg dc = $gate",
+        "    alter vd dc = $drain",
+        "    op",
+        f"    echo \"bias $curplot $&i(vd) {bias}\"",
+    ]
+    if job.noise:
+        # The spectrum is the plot before the integrated noise that the
+        # analysis leaves current.
+        lines += [
+            f"    noise v(out) vg dec 1 {NOISE_LOW:g} {NOISE_HIGH:g}",
+            "    setplot previous",
+            "    let f_low = frequency[0]",
+            "    let f_high = frequency[length(frequency) - 1]",
+            "    let s_low = onoise_spectrum[0]^2",
+            "    let s_high = onoise_spectrum[length(frequency) - 1]^2",
+            "    echo \"noise $curplot $&f_low $&f_high $&s_low $&s_high\"",
+        ]
+    lines += ["  end", "end", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# Running
+# ---------------------------------------------------------------------------
+
+def spiceinit():
+    if shutil.which("ngspice") is None:
+        raise SweepError("ngspice is not on PATH")
+    try:
+        root = pdk.kit_root()
+    except pdk.KitError as error:
+        raise SweepError(str(error)) from None
+    path = os.path.join(root, "libs.tech", "ngspice", ".spiceinit")
+    if not os.path.isfile(path):
+        raise SweepError(f"kit has no ngspice .spiceinit at {path}")
+    return path
+
+
+def run_deck(text, folder, init, name="deck"):
+    os.makedirs(folder, exist_ok=True)
+    shutil.copy(init, os.path.join(folder, ".spiceinit"))
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(text)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                text=True, timeout=RUN_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise SweepError(f"{folder}: ngspice ran longer than {RUN_TIMEOUT} s") from None
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as handle:
+        handle.write(result.stdout)
+    if result.returncode != 0:
+        reasons = [line.strip() for line in result.stdout.splitlines()
+                   if line.lower().startswith("error")]
+        reason = f": {reasons[0]}" if reasons else ""
+        raise SweepError(f"{log}: ngspice exited with status {result.returncode}{reason}")
+    return result.stdout
+
+
+# ---------------------------------------------------------------------------
+# Parsing
+# ---------------------------------------------------------------------------
+
+def parse_log(text, lines=LINES):
+    records = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        head = fields[0].lower()
+        if head.startswith(("error", "fatal")) or "aborted" in line.lower():
+            raise SweepError(f"line {number}: ngspice reports: {line.strip()}")
+        if fields[0] not in lines:
+            continue
+        names = lines[fields[0]]
+        if len(fields) != len(names) + 2:
+            raise SweepError(f"line {number}: {len(fields) - 2} values after "
+                             f"'{fields[0]}', expected {len(names)}: {line.strip()}")
+        values = {}
+        for name, text_value in zip(names, fields[2:]):
+            try:
+                value = float(text_value)
+            except ValueError:
+                raise SweepError(f"line {number}: {name} '{text_value}' "
+                                 f"is not a number") from None
+            if not math.isfinite(value):
+                raise SweepError(f"line {number}: {name} is {text_value}")
+            values[name] = value
+        records.append((fields[0], fields[1], values))
+    return records
+
+
+def check_plots(records, tag, prefix):
+    """Each line from a fresh plot; a failed analysis leaves an old one current."""
+    plots = [plot for line_tag, plot, _ in records if line_tag == tag]
+    if len(set(plots)) != len(plots) or any(not plot.startswith(prefix) for plot in plots):
+        raise SweepError(f"'{tag}' lines do not come from fresh {prefix} plots: "
+                         f"an analysis failed")
+
+
+def points(job, text):
+    records = parse_log(text)
+    check_plots(records, "bias", "op")
+    check_plots(records, "noise", "noise")
+    biases = [values for tag, _, values in records if tag == "bias"]
+    noises = [values for tag, _, values in records if tag == "noise"]
+
+    # one line per grid point
+    grid = job.points()
+    if len(biases) != len(grid):
+        raise SweepError(f"{len(biases)} operating points, expected {len(grid)}")
+    if job.noise and len(noises) != len(grid):
+        raise SweepError(f"{len(noises)} noise spectra, expected {len(grid)}")
+
+    # bias and noise of each point
+    result = []
+    for index, (gate, drain) in enumerate(grid):
+        bias = biases[index]
+        # PSP reports its terminal voltages as magnitudes for either polarity
+        for name, wanted in (("vgs", gate), ("vds", drain), ("vsb", job.vsb)):
+            if abs(bias[name] - wanted) > 1e-4:
+                raise SweepError(f"{name} {bias[name]:g} at point {index}, "
+                                 f"expected {wanted:g}")
+        if bias["id"] == 0:
+            raise SweepError(f"zero drain current at vgs {gate:g}")
+        point = dict(bias)
+        if job.noise:
+            noise = noises[index]
+            if (abs(noise["f_low"] / NOISE_LOW - 1) > 1e-6
+                    or abs(noise["f_high"] / NOISE_HIGH - 1) > 1e-6):
+                raise SweepError(f"noise at {noise['f_low']:g} and "
+                                 f"{noise['f_high']:g} Hz, expected {NOISE_LOW:g} "
+                                 f"and {NOISE_HIGH:g}")
+            point.update(noise)
+        result.append((gate, drain, point))
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Rows
+# ---------------------------------------------------------------------------
+
+def rows(job, text):
+    listed = []
+    for gate, drain, point in points(job, text):
+        # ID is the drain terminal current, junction leakage included, since
+        # the noise is sensed in that same branch.
+        current = abs(point["id"])
+        head = (job.kind, job.corner, job.length, job.width)
+
+        # output curves
+        if job.table == "output":
+            listed.append(head + (gate, drain, current / job.width))
+            continue
+
+        # small-signal and noise
+        shot = 2 * CHARGE * current
+        listed.append(head + (
+            job.vsb, gate, drain,
+            current / job.width,
+            abs(point["gm"]) / current,
+            abs(point["gds"]) / current,
+            abs(point["cgg"]) / job.width,
+            point["s_low"] / shot,
+            point["s_high"] / shot,
+        ))
+    return listed
+
+
+def write_table(path, columns, table):
+    """Whole table to a side file first, so a failure leaves no partial table."""
+    partial = path + ".partial"
+    with open(partial, "w") as handle:
+        handle.write(BANNER + "\n")
+        handle.write(",".join(columns) + "\n")
+        for row in sorted(table):
+            handle.write(",".join(value if isinstance(value, str) else f"{value:.5g}"
+                                  for value in row) + "\n")
+    os.replace(partial, path)
+
+
+# ---------------------------------------------------------------------------
+# Entry
+# ---------------------------------------------------------------------------
+
+def sweep(out, run):
+    init = spiceinit()
+    listed = jobs()
+
+    def one(job):
+        return job, run_deck(deck(job), os.path.join(run, job.name), init)
+
+    # four ngspice runs at a time
+    tables = {"mos": [], "output": []}
+    pool = ThreadPoolExecutor(max_workers=PARALLEL)
+    try:
+        for job, text in pool.map(one, listed):
+            try:
+                tables[job.table] += rows(job, text)
+            except SweepError as error:
+                raise SweepError(f"{os.path.join(run, job.name)}: {error}") from None
+    finally:
+        pool.shutdown(cancel_futures=True)
+
+    # both tables
+    os.makedirs(out, exist_ok=True)
+    written = {}
+    for table, columns in (("mos", MOS_COLUMNS), ("output", OUTPUT_COLUMNS)):
+        path = os.path.join(out, f"{table}.csv")
+        write_table(path, columns, tables[table])
+        written[path] = len(tables[table])
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the device tables from ngspice sweeps.")
+    parser.add_argument("--out", default=os.path.join("miramp", "sizing", "tables"))
+    parser.add_argument("--run", default=os.path.join("build", "sweep"))
+    args = parser.parse_args(argv)
+
+    start = time.monotonic()
+    try:
+        written = sweep(args.out, args.run)
+    except SweepError as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 1
+    for path, count in written.items():
+        print(f"{path}: {count} rows")
+    print(f"sweep: {time.monotonic() - start:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,79 @@
+# ===========================================================================
+# test_sizing_bench.py  Sizing's tail solve against an ngspice run
+# ===========================================================================
+
+import dataclasses
+import re
+
+import pytest
+
+from miramp.sizing import sweep
+from miramp.sizing.comparator import CORNERS, Comparator, Sizing
+from miramp.sizing.tables import TEMPERATURE
+
+MODELS = {"tt": "mos_tt", "ss_cold": "mos_ss", "ff_hot": "mos_ff"}
+
+
+def deck(corner, sizing):
+    s = sizing
+    return f"""pair and tail at the chosen sizes
+.lib cornerMOSlv.lib {MODELS[corner]}
+.temp {TEMPERATURE[corner]}
+vdd vdd 0 {CORNERS[corner]}
+iref vdd bias {s.tail_current}
+xdiode bias bias 0 0 sg13_lv_nmos w={s.tail_width}u l={s.tail_length}u ng=1
+xtail tail bias 0 0 sg13_lv_nmos w={s.tail_width}u l={s.tail_length}u ng=1
+xleft left gate tail 0 sg13_lv_nmos w={s.input_width}u l={s.input_length}u ng=1
+xright right gate tail 0 sg13_lv_nmos w={s.input_width}u l={s.input_length}u ng=1
+vleft vdd left 0.4
+vright vdd right 0.4
+vgate gate 0 0.30
+.control
+op
+print i(vleft)
+alter vgate dc 0.80
+op
+print i(vleft)
+.endc
+.end
+"""
+
+
+def side_currents(text):
+    found = [float(value) for value in re.findall(r"^i\(vleft\)\s*=\s*(\S+)", text, re.M)]
+    if len(found) != 2:
+        raise AssertionError(f"expected two side currents, found {found}")
+    return found
+
+
+def simulated(tmp_path, corner, sizing):
+    return side_currents(sweep.run_deck(deck(corner, sizing), str(tmp_path),
+                                        sweep.spiceinit()))
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_side_current_matches_ngspice(tmp_path, corner):
+    sizing = Sizing()
+    low, high = simulated(tmp_path, corner, sizing)
+    model = Comparator(sizing)
+    assert model.tail(corner, 0.30)[0] == pytest.approx(low, rel=0.05)
+    assert model.tail(corner, 0.80)[0] == pytest.approx(high, rel=0.05)
+
+
+# Listed miss: with a 2.4 uA tail at tt the model gives 0.821 against 0.844.
+EARLIER = dataclasses.replace(Sizing(), tail_current=2.4e-6)
+
+
+@pytest.mark.parametrize("corner, sizing", [
+    ("tt", Sizing()), ("ss_cold", Sizing()), ("ff_hot", Sizing()),
+    pytest.param("tt", EARLIER, marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: tail ratio 0.022 below ngspice, 2.4 uA tail at tt")),
+])
+def test_tail_ratio_matches_ngspice(tmp_path, corner, sizing):
+    low, high = simulated(tmp_path, corner, sizing)
+    assert Comparator(sizing).tail_ratio(corner) == pytest.approx(low / high, abs=0.02)
+
+
+def test_garbled_bench_output_fails():
+    with pytest.raises(AssertionError, match="two side currents"):
+        side_currents("i(vleft) = 1.0e-6\nerror\n")

@@ -14,6 +14,12 @@ On a fresh machine with the tools below, from the repository root:
     make          # every GDS and SPICE view into build/
     make test     # pytest, then `signoff run` on every signoff/NAME.toml
 
+`make tables` rewrites the device tables of the sizing code from ngspice
+sweeps of the kit (about 10 s), and `make sizing` recomputes the comparator
+sizing from them and prints its predictions (a few minutes). Both run outside
+CI. The tables are committed, and pytest compares one table entry and the
+sizing's tail current with separate ngspice runs.
+
 `make test` fails when any sign-off verdict is SIGNOFF FAIL or SIGNOFF ERROR.
 A verdict of SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending. Only a last line of SIGNOFF PASS is signed off.
@@ -45,6 +51,7 @@ has not been tried on this machine yet.
 | miramp/netlist.py | SPICE writer |
 | miramp/primitives | diff_pair, current_mirror, guard_ring |
 | miramp/cells.py, miramp/build.py | the cells at their sizes, and the build |
+| miramp/sizing | device tables (sweep.py writes tables/*.csv), their lookup, and the comparator sizing |
 | benches/ | ngspice decks that signoff runs; benches/review holds plan cases |
 | signoff/ | NAME.toml, the locked NAME.limits.toml copies, pending |
 | tests/ | pytest; own test inputs will go in tests/cases, files taken from elsewhere in tests/fixtures and fault patches in tests/faults (none of the three exists yet) |
