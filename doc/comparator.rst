@@ -96,8 +96,11 @@ with the schematic. The tail length of 8 um gives I(0.3 V) / I(0.8 V) of
 4 Operating points
 ==================
 
-The currents predicted at balance and with the ramp at the far end of the
-range are given in the table below, in uA. The far end is 0.8 V for the
+The figures of sections 3 to 6 were printed by
+``python3 -m miramp.sizing.comparator`` on 2026-12-21 from the committed
+tables, and ``make sizing`` prints the same after its choices. The currents
+predicted at balance and with the ramp at the far end of the range are given
+in the table below, in uA. The far end is 0.8 V for the
 levels 0.30 V and 0.55 V and 0.3 V for 0.80 V. The bled fraction b falls
 with the level because the bleed is set from the side current at 0.3 V.
 
@@ -124,9 +127,8 @@ raises the noise factor F (section 5).
 5 Predicted figures
 ===================
 
-The predictions for every locked comparator row are given in the table
-below. They were printed by ``python3 -m miramp.sizing.comparator`` on
-2026-12-21 from the committed tables. Noise is in uV rms from 1 Hz to
+The predictions for every locked comparator row, with the limits read from
+signoff/comparator.limits.toml, are given in the table below. Noise is in uV rms from 1 Hz to
 10 MHz, offset, hysteresis and spread in mV, delay in ns, current in uA and
 capacitance in fF.
 

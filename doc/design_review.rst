@@ -214,3 +214,59 @@ No comparator bench has run yet.
        for the recovery of case S1, with its noise counted.
      - comparator rows current_030_high to current_080_high and noise_030
        to noise_080 on every corner
+
+4 Sizing run against the findings
+=================================
+
+The comparator sizing (``python3 -m miramp.sizing.comparator``, run on
+2026-12-21 from the committed device tables) predicts each finding's figure
+before any comparator bench exists. The predictions and the tests of the
+code that computes them are given in the table below. They are predictions
+of the sizing model, not simulations of the comparator, and the rows named
+above still cover each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - Case
+     - Sizing prediction (doc/comparator.rst, section 5)
+     - Test of the computation
+   * - R1
+     - worst current 4.52 uA (tt, 0.80 V); delay 60.5 ns to 63.1 ns at
+       0.55 V and 0.80 V on ss_cold, 131.5 ns at 0.30 V (see S1)
+     - tests/test_sizing.py (current and delay just past the limit);
+       tests/test_sizing_bench.py (tail current against ngspice)
+   * - R2
+     - worst noise 136.9 uV (ff_hot, 0.80 V), noise factor F 2.2 to 5.0
+     - tests/test_sizing.py (noise just past the limit); tests/test_sweep.py
+       (table noise against a resistor-loaded bench)
+   * - R3
+     - offset sigma at most 1.70 mV (ss_cold, 0.80 V), of which 1.29 mV
+       from the decision stage
+     - tests/test_sizing.py (offset just past the limit and the budget)
+   * - R4
+     - beta B / beta A = 0.6 against a 5 sigma latch limit of 0.658 at worst
+     - tests/test_sizing.py (ratio just past the latch limit)
+   * - R5
+     - offset_spread 0.88 mV sigma on ss_cold, a miss of the stretch row
+     - tests/test_sizing.py (spread just past and at the limit)
+   * - S1
+     - recovery 92.1 ns of a 131.5 ns delay at 0.30 V on ss_cold, a miss
+     - tests/test_sizing.py (delay just past the limit)
+   * - S3
+     - with the replica bleed the diode keeps 0.157 uA of 0.783 uA at
+       0.30 V on ss_cold
+     - tests/test_sizing.py (bleed headroom budget)
+   * - S4
+     - fully steered 4.40 uA against 4.48 uA balanced at 0.80 V on ff_hot
+     - tests/test_sizing.py (steered budget at 0.8 V)
+   * - V1
+     - I(0.3 V) / I(0.8 V) 0.890 at ff_hot with the 8 um tail; trade table
+       over b and k
+     - tests/test_sizing.py (tail ratio budget);
+       tests/test_sizing_bench.py (ratio against ngspice, one listed miss)
+   * - V2
+     - no clamp is kept; the cascodes at VBL hold the steered current
+     - none beyond S4
+

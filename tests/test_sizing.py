@@ -257,3 +257,45 @@ def test_printout_has_every_row_at_every_level(capsys):
         assert row in text
     for corner in comparator.CORNERS:
         assert corner in text
+
+
+# ---------------------------------------------------------------------------
+# Locked limits
+# ---------------------------------------------------------------------------
+
+def test_every_locked_row_has_a_prediction():
+    names = [name for name, _ in comparator.predictions(points_with(), 0.8)]
+    assert sorted(names) == sorted(comparator.LOCKED)
+
+
+def test_limits_come_from_the_locked_file():
+    assert LIMITS["noise"] == pytest.approx(150e-6)
+    assert comparator.CORNERS == {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(SizingError, match="locked limits missing"):
+        comparator.read_limits(str(tmp_path / "comparator.limits.toml"))
+
+
+def test_row_in_unknown_unit_fails(tmp_path):
+    text = open(comparator.LIMITS_FILE).read().replace('unit   = "uV"', 'unit   = "V"', 1)
+    path = tmp_path / "comparator.limits.toml"
+    path.write_text(text)
+    with pytest.raises(SizingError, match="unit V"):
+        comparator.read_limits(str(path))
+
+
+def test_corner_foreign_to_the_tables_fails(tmp_path):
+    text = open(comparator.LIMITS_FILE).read().replace("temp    = -40", "temp    = -55", 1)
+    path = tmp_path / "comparator.limits.toml"
+    path.write_text(text)
+    with pytest.raises(SizingError, match="ss_cold does not match"):
+        comparator.read_limits(str(path))
+
+
+def test_garbled_limits_file_fails(tmp_path):
+    path = tmp_path / "comparator.limits.toml"
+    path.write_text("[[spec]\nname = 1\n")
+    with pytest.raises(SizingError):
+        comparator.read_limits(str(path))

@@ -11,13 +11,10 @@ from miramp.sizing import sweep
 from miramp.sizing.comparator import CORNERS, Comparator, Sizing
 from miramp.sizing.tables import TEMPERATURE
 
-MODELS = {"tt": "mos_tt", "ss_cold": "mos_ss", "ff_hot": "mos_ff"}
-
-
 def deck(corner, sizing):
     s = sizing
     return f"""pair and tail at the chosen sizes
-.lib cornerMOSlv.lib {MODELS[corner]}
+.lib cornerMOSlv.lib {sweep.CORNERS[corner][0]}
 .temp {TEMPERATURE[corner]}
 vdd vdd 0 {CORNERS[corner]}
 iref vdd bias {s.tail_current}

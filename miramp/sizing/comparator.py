@@ -5,27 +5,74 @@
 import argparse
 import dataclasses
 import math
+import os
 import sys
+import tomllib
 
-from miramp.sizing.tables import CHARGE, DeviceTables, TableError, thermal_voltage
+from miramp.sizing.tables import (CHARGE, TEMPERATURE, DeviceTables, TableError,
+                                  thermal_voltage)
 
-CORNERS = {"tt": 1.20, "ss_cold": 1.08, "ff_hot": 1.32}
 LEVELS = (0.30, 0.55, 0.80)
 RANGE = (0.30, 0.80)
-STARTS = (0.010, 0.0625, 0.5)
+
+# Of the 10 mV, 62.5 mV and 0.5 V starts, the largest is the longest in this
+# model, because recovery and decision both grow with the start.
+LONGEST_START = 0.5
+
+
+class SizingError(ValueError):
+    pass
+
 
 # ---------------------------------------------------------------------------
-# Limits and budgets
+# Locked limits and corners
 # ---------------------------------------------------------------------------
-# The limits are the locked comparator rows. The budgets are the plan's
-# shares of them and are held by this code, not by sign-off.
 
-LIMITS = {
-    "noise":   150e-6,     # V rms, 1 Hz to 10 MHz
-    "offset":  3e-3,       # V, sigma
-    "delay":   80e-9,      # s, 250 uV overdrive, 20 fF
-    "current": 5e-6,       # A from VDD, settled and steered
-}
+LIMITS_FILE = os.path.join(os.path.dirname(__file__), os.pardir, os.pardir,
+                           "signoff", "comparator.limits.toml")
+SCALES = {"uV": 1e6, "mV": 1e3, "ns": 1e9, "uA": 1e6, "fF": 1e15}
+
+
+def read_limits(path=LIMITS_FILE):
+    """Rows as {name: (unit, scale, min, max, stretch)} and corners as {name: vdd}."""
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SizingError(f"{path}: locked limits missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
+    corners = {}
+    for corner in data.get("corner", []):
+        name = corner.get("name")
+        if name not in TEMPERATURE or corner.get("temp") != TEMPERATURE[name]:
+            raise SizingError(f"{path}: corner {name} does not match the device tables")
+        corners[name] = float(corner["vdd"])
+    rows = {}
+    for row in data.get("spec", []):
+        unit = row.get("unit")
+        if unit not in SCALES or "max" not in row:
+            raise SizingError(f"{path}: row {row.get('name')} has unit {unit} "
+                              f"or no max")
+        rows[row["name"]] = (unit, SCALES[unit], row.get("min"), row["max"],
+                             bool(row.get("stretch", False)))
+    if not corners or not rows:
+        raise SizingError(f"{path}: no corners or no rows")
+    return rows, corners
+
+
+LOCKED, CORNERS = read_limits()
+
+# binding limits in SI, for the budgets and the tests
+LIMITS = {key: LOCKED[row][3] / LOCKED[row][1] for key, row in (
+    ("noise", "noise_030"), ("offset", "offset_sigma_030"),
+    ("delay", "delay_rise_030"), ("current", "current_080_high"))}
+
+# ---------------------------------------------------------------------------
+# Budgets
+# ---------------------------------------------------------------------------
+# The budgets are the plan's shares of the limits and are held by this code,
+# not by sign-off.
 
 BUDGETS = {
     "offset":        2.3e-3,   # V, sigma, against the 3 mV row
@@ -46,10 +93,6 @@ AVT = {"nmos": 3.3e-3, "pmos": 2.1e-3}
 
 WIRE = 3e-15
 PAIR_HEADROOM = 0.4
-
-
-class SizingError(ValueError):
-    pass
 
 
 # ---------------------------------------------------------------------------
@@ -349,7 +392,6 @@ class Comparator:
     def evaluate(self, corner, level, with_buffer=True):
         s = self.sizing
         vdd = CORNERS[corner]
-        vt = thermal_voltage(corner)
         point = Point(corner, level)
         tables = self.tables
 
@@ -438,7 +480,7 @@ class Comparator:
         else:
             tau = point.node_capacitance / effective
             final = gain * pair.gm * OVERDRIVE / effective
-            start_size = min(max(STARTS), max(level - RANGE[0], RANGE[1] - level))
+            start_size = min(LONGEST_START, max(level - RANGE[0], RANGE[1] - level))
             start = min(gain * pair.gm * start_size / effective, device_a.vgs)
             point.decision = tau * math.log(1 + start / final)
 
@@ -468,26 +510,12 @@ class Comparator:
 # Rows
 # ---------------------------------------------------------------------------
 
-LIMITS_IN_UNITS = {
-    # name prefix: (unit, scale, low, high, stretch)
-    "noise":        ("uV", 1e6, None, 150.0, False),
-    "offset_sigma": ("mV", 1e3, None, 3.0, False),
-    "offset":       ("mV", 1e3, -0.5, 0.5, False),
-    "hysteresis":   ("mV", 1e3, None, 0.25, False),
-    "offset_spread": ("mV", 1e3, None, 0.25, True),
-    "delay_rise":   ("ns", 1e9, None, 80.0, False),
-    "delay_fall":   ("ns", 1e9, None, 80.0, False),
-    "current":      ("uA", 1e6, None, 5.0, False),
-    "input_cap":    ("fF", 1e15, None, 40.0, False),
-}
-
-
 def level_name(level):
     return f"{round(level * 100):03d}"
 
 
 def predictions(points, ratio):
-    """Every locked comparator row as (name, kind, {corner: value in SI})."""
+    """Every locked comparator row as (name, {corner: value in SI})."""
     def at(level, figure):
         values = {}
         for corner in CORNERS:
@@ -498,16 +526,15 @@ def predictions(points, ratio):
 
     rows = []
     for level in LEVELS:
-        rows.append((f"noise_{level_name(level)}", "noise", at(level, lambda p: p.noise)))
+        rows.append((f"noise_{level_name(level)}", at(level, lambda p: p.noise)))
     for level in LEVELS:
-        rows.append((f"offset_sigma_{level_name(level)}", "offset_sigma",
-                     at(level, lambda p: p.offset)))
+        rows.append((f"offset_sigma_{level_name(level)}", at(level, lambda p: p.offset)))
     # the nominal circuit is symmetric, and below the latch limit the loop has
     # no hysteresis; above it the row is failed outright
     for level in LEVELS:
-        rows.append((f"offset_{level_name(level)}", "offset", at(level, lambda p: 0.0)))
+        rows.append((f"offset_{level_name(level)}", at(level, lambda p: 0.0)))
     for level in LEVELS:
-        rows.append((f"hysteresis_{level_name(level)}", "hysteresis",
+        rows.append((f"hysteresis_{level_name(level)}",
                      at(level, lambda p: 0.0 if ratio <= p.ratio_limit else math.inf)))
     low, high = min(LEVELS), max(LEVELS)
     spread = {}
@@ -516,20 +543,20 @@ def predictions(points, ratio):
         if set(first) != set(last):
             raise SizingError(f"{corner}: offset parts differ between levels")
         spread[corner] = math.sqrt(sum((last[name] - first[name]) ** 2 for name in first))
-    rows.append(("offset_spread", "offset_spread", spread))
+    rows.append(("offset_spread", spread))
     for direction in ("rise", "fall"):
         for level in LEVELS:
-            rows.append((f"delay_{direction}_{level_name(level)}", f"delay_{direction}",
+            rows.append((f"delay_{direction}_{level_name(level)}",
                          at(level, lambda p: p.delay)))
     for level in LEVELS:
         for state in ("low", "high"):
-            rows.append((f"current_{level_name(level)}_{state}", "current",
+            rows.append((f"current_{level_name(level)}_{state}",
                          at(level, lambda p: p.current)))
     # a ramp passes through every settled state, so the largest bounds it
-    rows.append(("current_ramp", "current",
+    rows.append(("current_ramp",
                  {corner: max(points[(corner, level)].current for level in LEVELS)
                   for corner in CORNERS}))
-    rows.append(("input_cap", "input_cap",
+    rows.append(("input_cap",
                  {corner: max(points[(corner, level)].input_capacitance for level in LEVELS)
                   for corner in CORNERS}))
     return rows
@@ -539,8 +566,10 @@ def misses(points, ratio=None):
     """Rows whose prediction passes its limit, as (row, corner, value in row units)."""
     ratio = Sizing().ratio if ratio is None else ratio
     found = []
-    for name, kind, values in predictions(points, ratio):
-        unit, scale, low, high, stretch = LIMITS_IN_UNITS[kind]
+    for name, values in predictions(points, ratio):
+        if name not in LOCKED:
+            raise SizingError(f"{name} is not a locked comparator row")
+        _, scale, low, high, stretch = LOCKED[name]
         for corner, value in values.items():
             if value is None or isinstance(value, float) and math.isnan(value):
                 raise SizingError(f"{name} at {corner} has no prediction")
@@ -809,8 +838,8 @@ def report(comparator, with_trade=True):
                               "recovery", "decision", "buffer", "delay")))
 
     lines = []
-    for name, kind, values in predictions(points, s.ratio):
-        unit, scale, low, high, stretch = LIMITS_IN_UNITS[kind]
+    for name, values in predictions(points, s.ratio):
+        unit, scale, low, high, stretch = LOCKED[name]
         corner, value = worst(values, key=lambda v: abs(v) if low is not None else v)
         limit = f"{low:g} to {high:g}" if low is not None else f"{high:g}"
         verdict = "miss" if value * scale > high or low is not None and value * scale < low \

@@ -7,18 +7,14 @@ import csv
 import math
 import os
 
+from miramp.sizing.sweep import (CHARGE, CORNERS, GENERATOR, MOS_COLUMNS, MOS_VDS,
+                                 OUTPUT_COLUMNS)
+
 TABLES = os.path.join(os.path.dirname(__file__), "tables")
-GENERATOR = "python3 -m miramp.sizing.sweep"
-
-MOS_COLUMNS = ("kind", "corner", "length_um", "width_um", "vsb", "vgs", "vds", "id_per_um",
-               "gm_id", "gds_id", "cgg_per_um", "noise_1k", "noise_1m")
-OUTPUT_COLUMNS = ("kind", "corner", "length_um", "width_um", "vgs", "vds", "id_per_um")
-
-CHARGE = 1.602176634e-19
 BOLTZMANN = 1.380649e-23
-TEMPERATURE = {"tt": 27.0, "ss_cold": -40.0, "ff_hot": 85.0}
+TEMPERATURE = {corner: float(temperature) for corner, (_, temperature) in CORNERS.items()}
 
-TABLE_VDS = 0.4
+TABLE_VDS = MOS_VDS[0]
 
 # below the first row VGS is extended over four decades of current at most
 BELOW = math.log(1e4)

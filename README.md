@@ -36,7 +36,7 @@ and stops with a message when one is missing.
 | Magic, Netgen | extraction and LVS, called by signoff |
 | ngspice 45 | benches |
 | IHP SG13G2 kit under $PDK_ROOT | PCells, DRC deck, models |
-| Python 3.10 or later, pytest | build and tests (`pip install -e ".[test]"`) |
+| Python 3.11 or later, pytest | build and tests (`pip install -e ".[test]"`) |
 
 The specification asks for xschem benches driven by CACE datasheets. The
 benches so far are plain ngspice decks run by signoff at each corner. CACE
