@@ -32,19 +32,26 @@ clean:
 	rm -rf $(BUILD)
 
 # Device tables of the sizing code, written into the package
-.PHONY: tables sizing
+.PHONY: tables sizing scan
 tables:
 	$(PYTHON) -m miramp.sizing.sweep --out miramp/sizing/tables --run $(BUILD)/sweep
 
-# Comparator sizing: every choice recomputed, then the printout
+# Comparator sizing model: its choices, then the printout
 sizing:
 	@mkdir -p $(BUILD)/sizing
-	$(PYTHON) -m miramp.sizing.comparator --choose | tee $(BUILD)/sizing/comparator.txt
+	@$(PYTHON) -m miramp.sizing.comparator --choose > $(BUILD)/sizing/comparator.txt; \
+	status=$$?; cat $(BUILD)/sizing/comparator.txt; exit $$status
+
+# Comparator schematic over a grid of sizes, then the choice
+scan: views
+	@mkdir -p $(BUILD)
+	@$(PYTHON) -m miramp.sizing.scan --run $(BUILD)/scan > $(BUILD)/scan.txt; \
+	status=$$?; cat $(BUILD)/scan.txt; exit $$status
 
 # Plan cases of the design review, run outside CI
 REVIEW_DECKS := $(wildcard benches/review/*.sp)
 
-review:
+review: views
 	@mkdir -p $(BUILD)/review
 	@for deck in $(REVIEW_DECKS); do \
 	    name=$$(basename $$deck .sp); \

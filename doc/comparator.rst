@@ -9,246 +9,339 @@ Column comparator
 1 Design
 ========
 
-The comparator has three stages. The preamplifier is one NMOS pair with
-diode-connected PMOS loads and a long NMOS tail from VBN. A PMOS bleed source
-from VBP in parallel with each diode load carries a fraction b of the side
-current at 0.3 V, set by a replica of the pair and tail in the bias cell with
-its gates at VRB. PMOS mirrors of ratio k copy the diode currents through PMOS
-cascodes at VBL into the decision stage, a diode NMOS (beta A) and a
-cross-coupled NMOS (beta B) on each node over a common-source diode that
-lifts the nodes for the buffer. The buffer is a self-biased complementary
-amplifier with triode tails and a mirror-biased floor current beside each
-tail, followed by an inverter that drives the 20 fF load.
+The comparator has three stages. The preamplifier is one NMOS pair with a
+long NMOS tail from VBN. Each pair output carries a diode-connected PMOS
+load, a cross-coupled PMOS of alpha = 0.75 of the load (gate on the other
+output) and a PMOS bleed source from VBP. The bleed carries b = 0.8 of the
+side current at 0.3 V, set by a replica of the pair and tail in the bias
+cell with its gates at VRB. At balance the diode carries
+(I - b I(0.3 V)) / (1 + alpha) of the side current I, while a differential
+signal current reaches it amplified by up to 1 / (1 - alpha). PMOS mirrors
+(k = 1) copy the diode currents through PMOS cascodes at VBL into the
+decision stage, a diode NMOS (beta A) and a cross-coupled NMOS (beta B) on
+each node over a common-source diode that lifts the nodes. The output buffer
+is a self-biased NMOS-input amplifier into a PMOS mirror, whose tail gate
+sits on the mirror's diode node, followed by an inverter that drives the
+20 fF load. OUT is high while INP is above INM.
 
-VBL comes from a replica of the balanced mirror branch that holds 3 VT across
-the mirror at balance at 0.3 V. A larger diode current, at a higher level or
-with the pair fully steered, drives the mirror out of saturation, which holds
-the mirror current near its balanced value.
+VBL is the gate of a PMOS diode in the bias cell fed by a copy of the tail
+reference. When the pair is fully steered, the conducting diode carries the
+whole tail less one bleed, and the cascode then holds its mirror out of
+saturation, which limits the steered mirror current.
 
-The sizes are computed by miramp/sizing/comparator.py from device tables of
-the kit and from the budgets of the plan. The schematic and layout of the
-comparator are not built yet, so every figure in this datasheet is a
-prediction of the sizing code and none is a simulation of the comparator.
+The bias cell is shared by 64 columns. IREF flows into a copy of the column
+tail, and VBN reaches the columns through a series rppd. The bleed replica
+is a copy of the tail and pair with both gates at VRB, whose drains feed a
+PMOS diode of five fingers of the bleed's finger, so that each bleed of two
+fingers carries 0.8 of the replica's side current.
 
-2 Sizing method
-===============
+The netlists are written by ``make views`` (``python3 -m miramp.build``)
+into build/spice/comparator.spice and build/spice/comparator_bias.spice from
+miramp/blocks/comparator.py and miramp/blocks/bias.py, with the sizes of
+section 3. The input pair and the loads are instances of the diff_pair and
+current_mirror primitives. The layout is not drawn yet, so every figure in
+this datasheet is a schematic figure or a prediction of the sizing model,
+as each section says.
 
-The device tables (miramp/sizing/tables/mos.csv and output.csv) are written
-by ``make tables`` (``python3 -m miramp.sizing.sweep``) from ngspice sweeps of
-sg13_lv_nmos and sg13_lv_pmos at tt (27 C), ss (-40 C) and ff (85 C). They
-hold gm/ID, current per um, output conductance, gate capacitance and drain
-current noise at 1 kHz and 1 MHz relative to 2qI, at lengths of 0.5 um to
-8 um and widths of 1, 4 and 16 um. The width is a table axis because the
-kit's current per um of width grows with the width. For an NMOS 1 um long at
-tt with 0.3 V on the gate, the tables give 0.91 uA/um at 1 um, 1.18 uA/um at
-4 um and 1.97 uA/um at 16 um of width. Lookups interpolate in the logarithm
-of current and of width.
+2 Ports
+=======
 
-The choices are made in this order and repeated until they no longer change
-(``make sizing``, which runs ``python3 -m miramp.sizing.comparator --choose``):
+The ports of the comparator are given in the table below.
 
-1. The common-source diode width, the buffer tail length and the floor
-   current: the least buffer current at any corner whose slowest buffer and
-   inverter delay stays within 15 ns and whose current at ff_hot stays
-   within 0.5 uA.
-2. The bled fraction b, the mirror ratio k, the tail current and the tail
-   length: the least worst-case noise over corners and levels, among the
-   points whose worst current stays within 4.6 uA and whose tail holds
-   I(0.3 V) / I(0.8 V) of at least 0.85 at ff_hot. The scan keeps b at or
-   below 0.8 and k at or below 4, because the recovery after a coarse step
-   runs on the diode's share (1 - b) I.
-3. The decision ratio beta B / beta A: the largest ratio of up to five
-   fingers below the latch limit, which puts a 5 sigma margin on the summed
-   threshold mismatch of the four decision devices at every corner and level.
+==== ========= ==============================================================
+Port Direction Function
+==== ========= ==============================================================
+INP  input     pixel voltage, 0.3 V to 0.8 V
+INM  input     ramp voltage, 0.3 V to 0.8 V
+OUT  output    high while INP is above INM, drives 20 fF
+VBN  input     tail and reference gate, from the bias cell
+VBP  input     bleed gate, from the bias cell
+VBL  input     cascode gate, from the bias cell
+VDD  supply    1.2 V (1.08 V to 1.32 V)
+VSS  supply    ground
+==== ========= ==============================================================
 
-The input pair, the loads, the mirrors, the bleed and the decision devices
-keep the areas given in section 3, which hold the offset within the 2.3 mV
-budget of the plan at every corner (section 5).
+The ports of the bias cell are given in the table below.
+
+==== ========= ==============================================================
+Port Direction Function
+==== ========= ==============================================================
+IREF input     reference current, 3.2 uA into the cell
+VRB  input     ramp bottom, 0.3 V, gate of the bleed replica
+VBN  output    tail gate of 64 columns, through a 0.5 um x 10 um rppd
+VBP  output    bleed gate of 64 columns
+VBL  output    cascode gate of 64 columns
+VDD  supply    1.2 V
+VSS  supply    ground
+==== ========= ==============================================================
 
 3 Sizes
 =======
 
-The chosen sizes are given in the table below. They are the defaults of
-``Sizing`` in miramp/sizing/comparator.py, and ``make sizing`` reports that
-they are a fixed point of the choices.
+The sizes are given in the table below. They are the defaults of ``Sizing``
+in miramp/sizing/comparator.py.
 
-====================== ===== ======== ======== ================================
-Device                 Type  W (um)   L (um)   Condition
-====================== ===== ======== ======== ================================
-input pair, each side  nmos  10       1        two 5 um fingers (diff_pair)
-tail                   nmos  10       8        3.10 uA at its diode reference
-diode load, each side  pmos  2        2
-bleed, each side       pmos  2        4        b = 0.80 at 0.3 V
-mirror, each side      pmos  2        2        k = 1
-cascode, each side     pmos  2        1        gate at VBL
-decision diode (A)     nmos  1.5      1        five 0.3 um fingers
-cross-coupled (B)      nmos  0.9      1        three 0.3 um fingers, B/A = 0.6
-common-source diode    nmos  10       1
-buffer inputs (four)   both  0.3      0.5
-buffer tails (two)     both  0.3      8        triode, floor 0.15 uA beside each
-inverter               both  0.5      0.13
-====================== ===== ======== ======== ================================
+========================= ===== ====== ====== ===============================
+Device                    Type  W (um) L (um) Condition
+========================= ===== ====== ====== ===============================
+input pair, each side     nmos  10     1      two 5 um fingers (diff_pair)
+tail                      nmos  10     8      3.2 uA at its reference
+diode load, each side     pmos  1.5    1.5    current_mirror input
+cross-coupled load        pmos  1.125  1.5    alpha = 0.75
+bleed, each side          pmos  2      6      two 1 um fingers, b = 0.8
+mirror, each side         pmos  1.5    1.5    k = 1, current_mirror output
+cascode, each side        pmos  2      1      gate at VBL
+decision diode (A)        nmos  1.5    1      five 0.3 um fingers
+cross-coupled (B)         nmos  0.9    1      three 0.3 um fingers, B/A = 0.6
+common-source diode       nmos  10     1
+buffer inputs             nmos  1      0.5
+buffer mirror load        pmos  0.3    8
+buffer tail               nmos  0.15   8      gate on the mirror diode
+inverter                  both  0.5    0.13
+reference and tail copies nmos  10     8      bias cell, current_mirror
+VBP diode                 pmos  5      6      bias cell, five 1 um fingers
+VBL diode                 pmos  6      1      bias cell, fed by a tail copy
+VBN filter                rppd  0.5    10     bias cell, about 5.2 kohm
+========================= ===== ====== ====== ===============================
 
-The floor sources are mirrors of VBN and VBP, and their device sizes are set
-with the schematic. The tail length of 8 um gives I(0.3 V) / I(0.8 V) of
-0.890 at ff_hot, where 4 um gives 0.852 and 2 um 0.799.
+The tail current, alpha and the VBL diode were chosen by the schematic scan
+of section 6, the decision ratio by the sizing model (``make sizing``), and
+the remaining sizes by the attempts of section 6.
 
-4 Operating points
-==================
-
-The figures of sections 3 to 6 were printed by
-``python3 -m miramp.sizing.comparator`` on 2026-12-21 from the committed
-tables, and ``make sizing`` prints the same after its choices. The currents
-predicted at balance and with the ramp at the far end of the range are given
-in the table below, in uA. The far end is 0.8 V for the
-levels 0.30 V and 0.55 V and 0.3 V for 0.80 V. The bled fraction b falls
-with the level because the bleed is set from the side current at 0.3 V.
-
-======== ===== ===== ===== ====== ====== ======== ====== ======== ========
-Corner   Level Side  b     Diode  Mirror Steered  Buffer Balanced Steered
-                                         mirror          total    total
-======== ===== ===== ===== ====== ====== ======== ====== ======== ========
-tt       0.30  1.350 0.800 0.270  0.234  0.612    0.386  3.55     4.33
-tt       0.55  1.573 0.687 0.493  0.347  0.612    0.415  4.25     4.36
-tt       0.80  1.667 0.648 0.587  0.383  0.612    0.421  4.52     4.37
-ss_cold  0.30  0.783 0.800 0.157  0.134  0.432    0.218  2.05     3.87
-ss_cold  0.55  1.496 0.419 0.869  0.335  0.432    0.166  3.83     3.82
-ss_cold  0.80  1.613 0.389 0.986  0.348  0.432    0.164  4.08     3.82
-ff_hot   0.30  1.522 0.800 0.304  0.269  0.682    0.224  3.81     4.33
-ff_hot   0.55  1.634 0.745 0.416  0.339  0.682    0.277  4.22     4.38
-ff_hot   0.80  1.710 0.712 0.492  0.380  0.682    0.302  4.48     4.40
-======== ===== ===== ===== ====== ====== ======== ====== ======== ========
-
-On ss_cold the tail keeps only 0.49 of its 0.8 V current at 0.3 V, so the
-bleed is a small share of the side current at the higher levels and the
-mirror runs well out of saturation there. This lowers the current and
-raises the noise factor F (section 5).
-
-5 Predicted figures
+4 Schematic figures
 ===================
 
-The predictions for every locked comparator row, with the limits read from
-signoff/comparator.limits.toml, are given in the table below. Noise is in uV rms from 1 Hz to
-10 MHz, offset, hysteresis and spread in mV, delay in ns, current in uA and
-capacitance in fF.
+The figures of this section were printed by
+``signoff sim signoff/comparator.toml noise --corner CORNER --schematic``
+and the same for the supply bench, run on 2026-12-22 on the netlists of
+``make views``. The noise bench holds the trip point with a DC-only servo
+and integrates the input noise from 1 Hz to 10 MHz. The input noise is given
+in the table below, in uV rms, against the limit of 150 uV.
 
-================ ====== ======= ====== ======== ============== ===========
-Row              tt     ss_cold ff_hot Limit    Worst          Prediction
-================ ====== ======= ====== ======== ============== ===========
-noise_030        119.7  119.6   135.8  150      ff_hot         meets
-noise_055        123.4  134.4   136.5  150      ff_hot         meets
-noise_080        124.4  136.2   136.9  150      ff_hot         meets
-offset_sigma_030 1.16   1.17    1.16   3        ss_cold        meets
-offset_sigma_055 1.27   1.65    1.21   3        ss_cold        meets
-offset_sigma_080 1.31   1.70    1.24   3        ss_cold        meets
-offset_030 to    0      0       0      +/-0.5                  meets
-offset_080
-hysteresis_030   0      0       0      0.25                    meets
-to _080
-offset_spread    0.31   0.88    0.17   0.25     ss_cold        misses
-                                                               (stretch)
-delay_rise_030,  65.9   131.5   48.2   80       ss_cold        misses
-delay_fall_030
-delay_rise_055,  54.2   63.1    45.4   80       ss_cold        meets
-delay_fall_055
-delay_rise_080,  51.2   60.5    44.0   80       ss_cold        meets
-delay_fall_080
-current_030_low  4.33   3.87    4.33   5        tt             meets
-and _high
-current_055_low  4.36   3.83    4.38   5        ff_hot         meets
-and _high
-current_080_low  4.52   4.08    4.48   5        tt             meets
-and _high
-current_ramp     4.52   4.08    4.48   5        tt             meets
-input_cap        22.0   22.8    22.7   40       ss_cold        meets
-================ ====== ======= ====== ======== ============== ===========
+======== ====== ====== ====== ==================
+Corner   0.30 V 0.55 V 0.80 V Margin at worst
+======== ====== ====== ====== ==================
+tt       118.4  115.8  119.3  30.7 uV (20 %)
+ss_cold  135.4  113.8  120.7  14.6 uV (9.7 %)
+ff_hot   139.8  137.6  140.0  10.0 uV (6.7 %)
+======== ====== ====== ====== ==================
 
-On paper the sizing closes the binding pair. The worst noise is 136.9 uV at
-0.80 V on ff_hot and the worst current 4.52 uA at 0.80 V on tt. The delay at
-0.30 V on ss_cold misses by 51 ns, of which 92 ns is the recovery of the
-ramp-side preamplifier output after a start 0.5 V away (case S1). The
-recovery, the decision and the buffer take 92.1 ns, 29.2 ns and 10.2 ns
-there.
+The supply bench sets the output low and high at each level, once near
+balance (inputs 5 mV each side of the level) and once with the ramp at the
+far end of the range (0.8 V for output low, 0.3 V for output high; where the
+level is that end, the pixel takes the other end). The comparator current
+in each state is given in the table below, in uA. Each row figure is the
+larger of the two, which is the far end in every case but output low at
+0.80 V on ss_cold.
 
-The noise factor F (white noise of all devices over the pair's 2qI) is 2.2
-to 2.8 at tt and ff_hot, and 4.6 to 5.0 at 0.55 V and 0.80 V on ss_cold. The
-offset sigma splits at 0.80 V on ss_cold into 1.04 mV from the pair, 0.10 mV
-from the bleeds, 0.36 mV from the loads and mirrors and 1.29 mV from the
-decision stage.
+======== ===== ======== ======== ========= ========= ============
+Corner   Level Balance  Balance  Far end   Far end   Row figures
+               low      high     low       high      low / high
+======== ===== ======== ======== ========= ========= ============
+tt       0.30  3.29     3.08     4.35      4.14      4.35 / 4.14
+tt       0.55  3.90     3.69     4.35      3.93      4.35 / 3.93
+tt       0.80  4.15     3.95     4.35      4.14      4.35 / 4.14
+ss_cold  0.30  1.61     1.51     4.05      3.97      4.05 / 3.97
+ss_cold  0.55  3.74     3.65     4.05      3.72      4.05 / 3.72
+ss_cold  0.80  4.07     3.99     4.05      3.97      4.07 / 3.99
+ff_hot   0.30  3.71     3.57     4.50      4.31      4.50 / 4.31
+ff_hot   0.55  4.00     3.85     4.50      4.13      4.50 / 4.13
+ff_hot   0.80  4.20     4.06     4.50      4.31      4.50 / 4.31
+======== ===== ======== ======== ========= ========= ============
 
-6 Trade between current and noise
-=================================
+The worst current is 4.50 uA at ff_hot, fully steered with the output low,
+0.50 uA (10 %) inside the limit of 5 uA. At 0.80 V on ss_cold the balanced
+state draws slightly more than the steered one, because the cascode limits
+the steered mirror below the balanced diode current there. The current
+averaged over a staircase ramp from 0.3 V to 0.8 V in 64 steps at 10 MHz,
+with the pixel at 0.55 V (current_ramp), is 4.06 uA at tt, 3.82 uA at
+ss_cold and 4.27 uA at ff_hot.
 
-The trade between the current at 0.8 V (without the buffer) and the noise
-at 0.3 V over b and k is given in the table below, with the tail at
-3.10 uA and 8 um. Raising b and k together lowers the noise, while the
-current grows with k. The chosen point is b = 0.80, k = 1.
+The bias cell current, printed by the same supply runs, is given in the
+table below. It includes IREF and is shared by 64 columns.
 
-==== == ============ ========== ============ ==========
-b    k  ff_hot (uA)  ff_hot     ss_cold (uA) ss_cold
-                     (uV)                    (uV)
-==== == ============ ========== ============ ==========
-0.60 1  4.61         152.7      4.18         135.0
-0.60 2  5.79         138.2      5.02         121.9
-0.70 1  4.40         144.6      4.07         127.6
-0.70 2  5.37         133.2      4.79         117.4
-0.80 1  4.18         135.8      3.92         119.6
-0.80 2  4.91         127.7      4.49         112.3
-0.80 3  5.63         124.9      5.02         109.8
-0.90 1  3.92         125.8      3.73         110.5
-0.90 2  4.40         121.3      4.12         106.5
-==== == ============ ========== ============ ==========
+======== ========= ==============
+Corner   Bias cell Share of column
+======== ========= ==============
+tt       9.45 uA   0.148 uA
+ss_cold  7.81 uA   0.122 uA
+ff_hot   10.01 uA  0.156 uA
+======== ========= ==============
 
-The table shows that b = 0.90 with k = 2 would lower the noise at 0.3 V by
-about 14 uV for 0.2 uA more current, but b is held at 0.8 for the recovery
-(section 2).
+The preamplifier currents at balance were printed by
+``python3 -m miramp.sizing.scan --bench tail`` (benches/tail.sp) on the
+same netlists. They are given in the table below, in uA. The tail ratio is
+I(0.3 V) / I(0.8 V), held at 0.85 or more at ff_hot for finding V1. The
+diode at 0.30 V on ss_cold carries 0.087 uA, positive and 0.14 of the side
+current, near (1 - b) / (1 + alpha) with the replica's b of 0.76 (finding
+S3).
 
-7 Model and its checks
-======================
+======== ======== ======== ========== ========= =========
+Corner   Side at  Side at  Tail ratio Bleed at  Diode at
+         0.30 V   0.80 V              0.30 V    0.30 V
+======== ======== ======== ========== ========= =========
+tt       1.362    1.709    0.797      1.061     0.170
+ss_cold  0.628    1.651    0.381      0.475     0.087
+ff_hot   1.565    1.753    0.893      1.222     0.193
+======== ======== ======== ========== ========= =========
 
-The predictions rest on the following model:
+5 Sizing model
+==============
 
-- Tail current from the output table at the gate voltage of its diode copy,
-  with the pair's gate-source voltage from the table at its source voltage
-  (body effect) and its drain 0.4 V below VDD.
-- Noise as the drain current noise of the pair, load and bleed at the
-  preamplifier output, and of the mirror and decision devices divided by the
-  square of the mirror's current gain, referred through the pair's gm and
-  integrated from 1 Hz to 10 MHz. The noise of the tail, the cascodes and the
-  buffer, and any bandwidth limit below 10 MHz, are left out.
-- Offset from threshold mismatch only, with the coefficients of the plan's
-  40-sample Monte Carlo at tt (3.3 mV um for NMOS, 2.1 mV um for PMOS) at
-  every corner. The systematic offset is zero by symmetry, and the
-  hysteresis is zero because beta B / beta A lies below the latch limit.
-- Delay as the sum of the recovery of a starved preamplifier output, a first
-  order decision from the start to the trip point, and the buffer slew and
-  inverter. The starts 10 mV, 62.5 mV and 0.5 V are clipped to the range.
-- Current at balance and with the ramp at the far end, both with the
-  buffer's balanced current. The settled low and high states are not told
-  apart, and current_ramp is bounded by the largest settled figure.
-- Input capacitance as the gate capacitance of one input device with its
-  source held.
+The device tables (miramp/sizing/tables/mos.csv and output.csv) are written
+by ``make tables`` (``python3 -m miramp.sizing.sweep``) from ngspice sweeps
+of sg13_lv_nmos and sg13_lv_pmos at tt (27 C), ss (-40 C) and ff (85 C). They
+hold gm/ID, current per um, output conductance, gate capacitance and drain
+current noise at 1 kHz and 1 MHz relative to 2qI, at lengths of 0.5 um to
+8 um, widths of 1, 4 and 16 um and gate voltages up to 1.2 V, and the drain
+current against drain voltage. The width is a table axis because the kit's
+current per um of width grows with the width, so devices drawn in fingers
+are looked up finger by finger.
 
-Two parts of the model are compared with separate ngspice runs in pytest.
-The table's current noise at 1 MHz of an NMOS at ff_hot (L = 1 um, 0.15 V
-and 0.25 V on the gate) agrees within 10 % with a bench that loads the
-device with a noiseless resistor (tests/test_sweep.py). The tail solve's side
-currents at 0.3 V and 0.8 V agree within 5 % with an ngspice run of the pair
-and tail at the chosen sizes at all three corners, and its ratio
-I(0.3 V) / I(0.8 V) within 0.02 (tests/test_sizing_bench.py). The ratio
-misses at tt with a 2.4 uA tail, where the model gives 0.821 against 0.844.
-That case stays in the tests as a listed miss.
+The model (``python3 -m miramp.sizing.comparator``) solves the tail node,
+the replica bleed, the cross-coupled loads, the mirror current through the
+cascode at VBL and the self-biased buffer at each corner and level. Noise is
+the drain current noise of the devices at the preamplifier outputs, and of
+the mirror, cascode, decision devices and buffer referred through the
+mirror's small-signal current gain and the gain of the cross-coupled loads,
+which includes the output conductance of the pair near triode. Offset
+comes from threshold mismatch with the coefficients of the plan's
+40-sample Monte Carlo at tt. Delay is a first-order sum of recovery,
+decision and buffer.
 
-The noise, offset, delay and current predictions have not yet been compared
-with a simulation of the comparator, which does not exist yet.
+The model's noise and current are compared with the figures of section 4 in
+the table below. The noise is the model over the simulation, and the
+current is the larger of the balanced and steered predictions against the
+worst row figure at that level.
+
+======== ===== ============ ============ ========= =========
+Corner   Level Noise model  Noise        Current   Current
+               (uV)         difference   model     difference
+======== ===== ============ ============ ========= =========
+tt       0.30  106.4        -10 %        4.35      0 %
+tt       0.55  103.3        -11 %        4.38      +1 %
+tt       0.80  102.4        -14 %        4.39      +1 %
+ss_cold  0.30  116.0        -14 %        4.15      +2 %
+ss_cold  0.55  96.0         -16 %        4.15      +2 %
+ss_cold  0.80  98.5         -18 %        4.30      +6 %
+ff_hot   0.30  118.8        -15 %        4.34      -4 %
+ff_hot   0.55  118.5        -14 %        4.40      -2 %
+ff_hot   0.80  119.0        -15 %        4.41      -2 %
+======== ===== ============ ============ ========= =========
+
+The model reads the noise 10 % to 18 % low and the current within 6 %. An
+earlier form of the model, with the mirror gain taken as the ratio of DC
+currents, no buffer noise and the pair looked up at its whole width, read
+136 uV where the simulation gave 435 uV (ss_cold, 0.80 V, first circuit of
+section 6). It was corrected (finger lookup, small-signal mirror gain and
+cascode division, buffer noise, the cross-coupled gain with the pair's
+output conductance) and rerun. Because the noise is still read low, the
+tail current, alpha and the VBL diode are chosen by simulation (section 6),
+and the model chooses only the decision ratio. Two parts of the model are
+also compared with separate ngspice runs in pytest. The table noise agrees
+within 10 % with a resistor-loaded bench (tests/test_sweep.py), and the
+tail solve agrees with a pair-and-tail run within 5 % in side current and
+0.02 in tail ratio (tests/test_sizing_bench.py), except at ff_hot, where
+the model gives 0.870 against 0.892. That case stays in the tests as a
+listed miss.
+
+6 Design attempts
+=================
+
+The rows of section 4 were reached in the steps given in the table below.
+Each line is the worst noise and worst current over the three corners,
+every level and both output states, from the noise and supply benches on
+the schematic at that step.
+
+==== ================================================== ========= =========
+Step Circuit                                            Noise     Current
+                                                        (uV)      (uA)
+==== ================================================== ========= =========
+1    plan topology, complementary self-biased buffer    none      none
+     with floors, VBL from a replica of the pair at VRB
+2    buffer from a VBN-biased NMOS amplifier, VBL       435       4.81
+     replica diode 2/1, tail 3.1 uA
+3    step 2 with a weaker VBL diode (1/2)               194       5.65
+4    step 2 with VBL left unlimited (0.5/4)             164       5.81
+5    step 2 with b = 6/7 and decision devices 2 um long 387       4.79
+6    step 2 with the self-biased NMOS buffer            379       5.24
+7    cross-coupled loads, alpha = 0.75, VBL diode 3/1   147       4.94
+     fed by the replica
+8    VBL diode 6/1 fed by a tail copy, tail 3.3 uA,     138       4.63
+     loads 1.5/1.5, bleed 2/6, smaller buffer
+9    scan of alpha, tail current and VBL diode (below)  140       4.50
+==== ================================================== ========= =========
+
+At step 2 the mirrors at 0.55 V and 0.80 V on ss_cold were held out of
+saturation at balance, because VBL followed the replica's current at 0.3 V,
+which on ss_cold is only 0.38 of the current at 0.8 V. The mirror's small
+signal gain fell to about 0.2 and the decision stage and buffer dominated
+the noise. Step 1 gave no figures, because its output took the wrong state
+at ff_hot. The decision nodes sit at two NMOS gate-source voltages, about
+0.2 V at ff_hot, where the complementary buffer's NMOS inputs could not sink
+the PMOS floor. Without floors it still could not bring OUT low (0.26 V,
+with 25 uA through the inverter). The cross-coupled loads of step 7 lower the diode's DC share and
+raise its signal share, so the limit no longer acts at balance and the
+stages after the preamplifier add little noise.
+
+The scan of step 9 (``make scan``, ``python3 -m miramp.sizing.scan``,
+2026-12-22) runs the noise and supply benches on the schematic at every
+corner for each combination of alpha (0.5, 0.75), tail current (3.1 uA to
+3.4 uA) and VBL diode width (5 um to 7 um), and takes the least worst noise
+among the candidates whose worst current stays within the sizing budget of
+4.6 uA. Its lines for alpha = 0.75 are given in the table below, noise in
+uV and current in uA, by tail current and VBL diode width. It chose
+alpha = 0.75, 3.2 uA and 6 um. With alpha = 0.5 the worst noise is 149 uV
+to 177 uV at 0.80 V on ss_cold.
+
+========= ======== ======== ======== ======== ======== ========
+Tail      Noise,   Current, Noise,   Current, Noise,   Current,
+(uA)      5 um     5 um     6 um     6 um     7 um     7 um
+========= ======== ======== ======== ======== ======== ========
+3.1       140.9    4.47     142.0    4.38     144.6    4.30
+3.2       138.8    4.60     140.0    4.50     142.6    4.42
+3.3       136.8    4.73     138.1    4.63     140.8    4.55
+3.4       134.9    4.86     136.4    4.75     139.0    4.67
+========= ======== ======== ======== ======== ======== ========
+
+The table shows the binding pair of the plan. Each 0.1 uA of tail current
+buys about 2 uV of noise at ff_hot for about 0.13 uA of current, and each
+1 um of VBL diode width saves about 0.1 uA for 1.2 uV to 2.6 uV.
+
+7 Predicted figures of the other rows
+=====================================
+
+The offset, hysteresis, delay and input capacitance rows have no bench yet.
+The sizing model predicts them as given in the table below, from
+``python3 -m miramp.sizing.comparator`` on 2026-12-22. These are
+predictions, not simulations.
+
+================ ====== ======= ====== ======== ==========================
+Row              tt     ss_cold ff_hot Limit    Prediction
+================ ====== ======= ====== ======== ==========================
+offset_sigma_080 1.12   1.30    1.11   3 mV     meets (worst of the three)
+offset_spread    0.17   0.61    0.21   0.25 mV  misses at ss_cold (stretch)
+delay at 0.30 V  56.4   138.7   42.4   80 ns    misses at ss_cold
+delay at 0.80 V  44.7   53.9    39.4   80 ns    meets
+input_cap        22.6   23.6    23.2   40 fF    meets
+================ ====== ======= ====== ======== ==========================
+
+The delay at 0.30 V on ss_cold is predicted at 138.7 ns, of which 81.3 ns
+is the recovery of the ramp-side preamplifier output after a start 0.5 V
+away (case S1), on a diode current of 0.074 uA.
 
 8 Open items
 ============
 
-- The comparator and bias cell schematics, their benches and every locked
-  row. The rows stand in signoff/pending.
-- The delay at 0.30 V on ss_cold (predicted 131.5 ns). A clamp between the
-  preamplifier outputs for the recovery, or a larger diode share, is left to
-  the delay bench.
-- The offset_spread stretch row (predicted 0.88 mV sigma on ss_cold, from
-  the decision stage, whose current changes most over the range).
+- The layout of the comparator and bias cell, and every row after
+  extraction. Each row stands in signoff/pending.
+- The offset, delay and input capacitance benches, and the fault with a
+  half-width input device.
+- The delay at 0.30 V on ss_cold and the offset_spread stretch row, both
+  predicted to miss.
+- An xschem view of the comparator and bias cell. The SPICE netlists are
+  the schematic views for now.
+- The bleed leaves saturation at ff_hot by the model's estimate (its
+  saturation voltage, taken as 2 / (gm/ID), of 0.327 V against a load
+  gate-source voltage of 0.282 V at 0.30 V). The simulated noise and
+  current at ff_hot include this, but no bench prints the headroom.

@@ -145,29 +145,35 @@ simulated. The cases are given in the table below.
        0.78 uA. The diode loads carry 0.2 pA and the preamplifier outputs
        rise to 0.99 V, so the mirrors and the decision stage get no signal
        current. At 0.55 V and 0.80 V the diodes carry 0.41 uA and 0.73 uA.
-       Run: benches/review/bleed_030.sp.
+       Run on a first cut of the plan's preamplifier, 2026-12-21.
      - high
      - VBP comes from a replica of the pair and tail in the bias cell with
        its gates at VRB, so every bleed carries b of the smallest side
-       current. The plan was revised and the revision had its own design
-       review (section 3).
-     - pending row comparator:spec:noise_030 until the comparator exists;
-       the noise, delay and supply rows at 0.30 V on ss_cold then cover it
+       current. On the comparator schematic at 0.30 V on ss_cold the diode
+       keeps 0.087 uA of a 0.628 uA side current (benches/review/bleed_030.sp,
+       now a deck of the comparator and bias cell, and benches/tail.sp,
+       2026-12-22).
+     - comparator row noise_030 on every corner, met on the schematic at
+       135.4 uV on ss_cold; pending until the layout exists
    * - S4
      - The current formula 2I + 2k(1 - b)I holds only at balance. Fully
        steered, the conducting side's diode and mirror carry the whole tail
        less one bleed. On ff_hot the first-cut column (without buffer) draws
        6.60 uA balanced and 7.20 uA steered, 0.60 uA more. Added to the
-       plan's 4.9 uA worst case this is about 5.5 uA against 5 uA. Run:
-       benches/review/steered_current.sp.
+       plan's 4.9 uA worst case this is about 5.5 uA against 5 uA. Run on a
+       first cut of the plan's preamplifier, 2026-12-21.
      - high
-     - Each mirror output runs through a PMOS cascode with its gate at VBL
-       from a replica of the balanced mirror branch, which limits the
-       steered mirror current to about 1.1 times the balanced one. The
-       supply bench takes the larger of balance and the ramp at the far end
-       of the range. The clamp first proposed was rejected (case V2).
-     - pending row comparator:spec:current_080_high until the comparator
-       exists; the supply rows at every level and corner then cover it
+     - Each mirror output runs through a PMOS cascode with its gate at VBL,
+       which holds the steered mirror out of saturation. VBL now comes from
+       a PMOS diode fed by a copy of the tail reference (case W0 of
+       section 5). The supply bench takes the larger of balance and the
+       ramp at the far end of the range. On the comparator schematic at
+       0.80 V on ff_hot the column draws 4.23 uA balanced and 4.31 uA
+       steered (benches/review/steered_current.sp, now a deck of the
+       comparator and bias cell, 2026-12-22).
+     - comparator rows current_030_low to current_080_high, met on the
+       schematic at every corner, at most 4.50 uA (ff_hot); pending until
+       the layout exists
 
 3 Review of the revised plan
 ============================
@@ -201,8 +207,9 @@ No comparator bench has run yet.
        together, and the buffer is held to 0.5 uA at ff_hot. The noise
        factors of the loads, mirrors and decision devices come from the
        kit's device tables.
-     - sizing code tail-length table and trade table; comparator rows
-       current_080_low, current_080_high and noise_030 on every corner
+     - I(0.3 V) / I(0.8 V) of 0.893 at ff_hot on the comparator schematic
+       (benches/tail.sp); comparator rows current_080_low, current_080_high
+       and noise_030 on every corner, met on the schematic (section 4)
    * - V2
      - At ff_hot the balanced preamplifier output is 0.28 V below VDD. A
        clamp needs about 0.2 V of rise to carry the bleed and the bleed
@@ -211,62 +218,64 @@ No comparator bench has run yet.
        raised the noise at 0.30 V to 159 uV to 220 uV.
      - high
      - Case S4 is handled by the cascodes at VBL. A clamp may be kept only
-       for the recovery of case S1, with its noise counted.
+       for the recovery of case S1, with its noise counted. The comparator
+       has no clamp.
      - comparator rows current_030_high to current_080_high and noise_030
-       to noise_080 on every corner
+       to noise_080 on every corner, met on the schematic (section 4)
 
-4 Sizing run against the findings
-=================================
+4 Schematic runs against the findings
+=====================================
 
-The comparator sizing (``python3 -m miramp.sizing.comparator``, run on
-2026-12-21 from the committed device tables) predicts each finding's figure
-before any comparator bench exists. The predictions and the tests of the
-code that computes them are given in the table below. They are predictions
-of the sizing model, not simulations of the comparator, and the rows named
-above still cover each finding.
+The comparator and its bias cell were built as schematics and run with the
+noise and supply benches at every corner
+(``signoff sim signoff/comparator.toml BENCH --corner CORNER --schematic``,
+2026-12-22), with benches/tail.sp (``python3 -m miramp.sizing.scan --bench
+tail``) and with the decks of benches/review (``make review``). The figure
+for each finding and the sizing model's prediction, where no bench exists
+yet, are given in the table below. doc/comparator.rst gives every figure.
 
 .. list-table::
    :header-rows: 1
    :widths: 6 50 44
 
    * - Case
-     - Sizing prediction (doc/comparator.rst, section 5)
-     - Test of the computation
+     - Schematic figure
+     - Still open
    * - R1
-     - worst current 4.52 uA (tt, 0.80 V); delay 60.5 ns to 63.1 ns at
-       0.55 V and 0.80 V on ss_cold, 131.5 ns at 0.30 V (see S1)
-     - tests/test_sizing.py (current and delay just past the limit);
-       tests/test_sizing_bench.py (tail current against ngspice)
+     - worst current 4.50 uA (ff_hot, fully steered, output low); 4.05 uA
+       to 4.50 uA at 0.30 V and 0.80 V on every corner
+     - delay rows; the model predicts 138.7 ns at 0.30 V on ss_cold
    * - R2
-     - worst noise 136.9 uV (ff_hot, 0.80 V), noise factor F 2.2 to 5.0
-     - tests/test_sizing.py (noise just past the limit); tests/test_sweep.py
-       (table noise against a resistor-loaded bench)
+     - worst noise 140.0 uV (ff_hot, 0.80 V); 113.8 uV to 140.0 uV over
+       every corner and level
+     - rows after extraction
    * - R3
-     - offset sigma at most 1.70 mV (ss_cold, 0.80 V), of which 1.29 mV
-       from the decision stage
-     - tests/test_sizing.py (offset just past the limit and the budget)
+     - none yet; the model predicts an offset sigma of at most 1.30 mV
+     - offset bench, 40 samples
    * - R4
-     - beta B / beta A = 0.6 against a 5 sigma latch limit of 0.658 at worst
-     - tests/test_sizing.py (ratio just past the latch limit)
+     - none yet; beta B / beta A = 0.6 against a 5 sigma latch limit of
+       0.647 in the model
+     - offset bench, both search directions in every sample
    * - R5
-     - offset_spread 0.88 mV sigma on ss_cold, a miss of the stretch row
-     - tests/test_sizing.py (spread just past and at the limit)
+     - none yet; the model predicts 0.61 mV for the spread on ss_cold
+     - offset bench (stretch row)
    * - S1
-     - recovery 92.1 ns of a 131.5 ns delay at 0.30 V on ss_cold, a miss
-     - tests/test_sizing.py (delay just past the limit)
+     - none yet; the model predicts a recovery of 81.3 ns in a delay of
+       138.7 ns at 0.30 V on ss_cold
+     - delay bench with starts of 10 mV, 62.5 mV and 0.5 V
    * - S3
-     - with the replica bleed the diode keeps 0.157 uA of 0.783 uA at
-       0.30 V on ss_cold
-     - tests/test_sizing.py (bleed headroom budget)
+     - diode current 0.087 uA of a 0.628 uA side current at 0.30 V on
+       ss_cold; noise 135.4 uV there
+     - rows after extraction
    * - S4
-     - fully steered 4.40 uA against 4.48 uA balanced at 0.80 V on ff_hot
-     - tests/test_sizing.py (steered budget at 0.8 V)
+     - 4.23 uA balanced and 4.31 uA steered at 0.80 V on ff_hot; every
+       supply row takes the larger
+     - rows after extraction
    * - V1
-     - I(0.3 V) / I(0.8 V) 0.890 at ff_hot with the 8 um tail; trade table
-       over b and k
-     - tests/test_sizing.py (tail ratio budget);
-       tests/test_sizing_bench.py (ratio against ngspice, one listed miss)
+     - I(0.3 V) / I(0.8 V) of 0.797 (tt), 0.381 (ss_cold) and 0.893
+       (ff_hot); current at 0.80 V at most 4.50 uA and noise at 0.30 V at
+       most 139.8 uV on ff_hot and ss_cold
+     - rows after extraction
    * - V2
-     - no clamp is kept; the cascodes at VBL hold the steered current
+     - no clamp; the steered current is held by the cascodes
      - none beyond S4
-

@@ -7,7 +7,14 @@ import os
 import sys
 
 from miramp import netlist
+from miramp.blocks import bias, comparator
 from miramp.cells import CELLS
+
+# Blocks drawn as schematics only, until their layouts exist
+SCHEMATICS = {
+    "comparator":      comparator.subcircuit,
+    "comparator_bias": bias.subcircuit,
+}
 
 
 def write(name, builder, params, out):
@@ -25,17 +32,33 @@ def write(name, builder, params, out):
     return gds, cir
 
 
+def write_schematic(name, builder, out):
+    spice = builder(name=name)
+    cir = os.path.join(out, "spice", f"{name}.spice")
+    os.makedirs(os.path.dirname(cir), exist_ok=True)
+    text = spice.text()
+    netlist.check_no_multiplier(text, {name} | {child.name for child in spice.children})
+    with open(cir, "w") as handle:
+        handle.write(f"* {name}: written by miramp.build from the comparator sizing\n")
+        handle.write(text)
+    return (cir,)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Build the miramp views into a folder.")
     parser.add_argument("--out", default="build")
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     args = parser.parse_args(argv)
-    names = args.cells or list(CELLS)
+    names = args.cells or list(CELLS) + list(SCHEMATICS)
     for name in names:
-        if name not in CELLS:
+        if name in SCHEMATICS:
+            paths = write_schematic(name, SCHEMATICS[name], args.out)
+        elif name in CELLS:
+            builder, params = CELLS[name]
+            paths = write(name, builder, params, args.out)
+        else:
             parser.error(f"unknown cell {name}")
-        builder, params = CELLS[name]
-        for path in write(name, builder, params, args.out):
+        for path in paths:
             print(path)
     return 0
 

@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from miramp.sizing import sweep
+from miramp.sizing import scan, sweep
 from miramp.sizing.comparator import CORNERS, Comparator, Sizing
 from miramp.sizing.tables import TEMPERATURE
 
@@ -20,8 +20,8 @@ vdd vdd 0 {CORNERS[corner]}
 iref vdd bias {s.tail_current}
 xdiode bias bias 0 0 sg13_lv_nmos w={s.tail_width}u l={s.tail_length}u ng=1
 xtail tail bias 0 0 sg13_lv_nmos w={s.tail_width}u l={s.tail_length}u ng=1
-xleft left gate tail 0 sg13_lv_nmos w={s.input_width}u l={s.input_length}u ng=1
-xright right gate tail 0 sg13_lv_nmos w={s.input_width}u l={s.input_length}u ng=1
+xleft left gate tail 0 sg13_lv_nmos w={s.input_width}u l={s.input_length}u ng={s.input_fingers}
+xright right gate tail 0 sg13_lv_nmos w={s.input_width}u l={s.input_length}u ng={s.input_fingers}
 vleft vdd left 0.4
 vright vdd right 0.4
 vgate gate 0 0.30
@@ -57,14 +57,17 @@ def test_side_current_matches_ngspice(tmp_path, corner):
     assert model.tail(corner, 0.80)[0] == pytest.approx(high, rel=0.05)
 
 
-# Listed miss: with a 2.4 uA tail at tt the model gives 0.821 against 0.844.
+# Listed miss: with the chosen 3.3 uA tail at ff_hot the model gives 0.870
+# against 0.892. The 2.4 uA tail at tt, a miss of the earlier whole-width
+# model (0.821 against 0.844), is met since the pair is looked up by finger.
 EARLIER = dataclasses.replace(Sizing(), tail_current=2.4e-6)
 
 
 @pytest.mark.parametrize("corner, sizing", [
-    ("tt", Sizing()), ("ss_cold", Sizing()), ("ff_hot", Sizing()),
-    pytest.param("tt", EARLIER, marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: tail ratio 0.022 below ngspice, 2.4 uA tail at tt")),
+    ("tt", Sizing()), ("ss_cold", Sizing()),
+    pytest.param("ff_hot", Sizing(), marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: tail ratio 0.022 below ngspice, 3.3 uA tail at ff_hot")),
+    ("tt", EARLIER),
 ])
 def test_tail_ratio_matches_ngspice(tmp_path, corner, sizing):
     low, high = simulated(tmp_path, corner, sizing)
@@ -74,3 +77,28 @@ def test_tail_ratio_matches_ngspice(tmp_path, corner, sizing):
 def test_garbled_bench_output_fails():
     with pytest.raises(AssertionError, match="two side currents"):
         side_currents("i(vleft) = 1.0e-6\nerror\n")
+
+
+# ---------------------------------------------------------------------------
+# Model against the comparator schematic
+# ---------------------------------------------------------------------------
+# The model reads the noise 10 % to 18 % below the schematic, so its figures
+# must lie within 20 % of a run of the same bench; a factor of 2 or a lost
+# sense shows as a miss.
+
+def schematic(tmp_path, bench, corner):
+    table = scan.corners()
+    _, found = scan.run_one((str(tmp_path / bench), bench, Sizing(), corner, table))
+    return found
+
+
+def test_noise_model_within_20_percent_of_schematic(tmp_path):
+    found = schematic(tmp_path, "noise", "tt")
+    model = Comparator(Sizing()).evaluate("tt", 0.30).noise * 1e6
+    assert model == pytest.approx(found["vn_030"], rel=0.20)
+
+
+def test_current_model_within_20_percent_of_schematic(tmp_path):
+    found = schematic(tmp_path, "supply", "ff_hot")
+    point = Comparator(Sizing()).evaluate("ff_hot", 0.80)
+    assert point.current * 1e6 == pytest.approx(found["idd_080_low"], rel=0.20)

@@ -1,50 +1,36 @@
-* bleed_030.sp: bleed current against side current at 0.30 V, ss_cold
+* bleed_030.sp: diode current of the comparator at 0.30 V, ss_cold
 * ===========================================================================
-* bleed_030.sp      Preamplifier diode current at 0.30 V, ss_cold
+* bleed_030.sp      Preamplifier currents at 0.30 V, ss_cold
 * ===========================================================================
-* Schematic first cut of the plan's preamplifier (section 4.1): NMOS pair of
-* 10 um / 1 um with a wide tail mirror at 2.6 uA, PMOS diode loads, and bleed
-* sources from one shared VBP set to 0.6 x 1.3 uA. Both inputs sit at the
-* same level, so each side carries half the tail.
+* The comparator and its bias cell as built (make views), both inputs at
+* VRB. The diode must stay on: it carries (1 - b) / (1 + alpha) of the side
+* current, with b = 0.8 and alpha = 0.75 about 0.11 of it.
 
 .lib cornerMOSlv.lib mos_ss
+.lib cornerRES.lib res_wcs
+.include ../../spice/comparator.spice
+.include ../../spice/comparator_bias.spice
 .temp -40
 .param vdd = 1.08
-.param vin = 0.3
 
-Vdd   vdd  0 {vdd}
-Vin   inp  0 {vin}
+Vdd    vdd    0 {vdd}
+Vbias  vddb   0 {vdd}
+Iref   vddb   iref 3.2u
+Vrb    vrb    0 0.30
+Vp     inp    0 0.30
+Vm     inm    0 0.30
 
-* tail reference and tail
-Iref  vdd  vbn 2.6u
-XMr   vbn  vbn  0    0   sg13_lv_nmos w=20u l=1u ng=4
-XMt   tail vbn  0    0   sg13_lv_nmos w=20u l=1u ng=4
-
-* input pair
-XM1   o1   inp  tail 0   sg13_lv_nmos w=10u l=1u ng=2
-XM2   o2   inp  tail 0   sg13_lv_nmos w=10u l=1u ng=2
-
-* diode loads
-Vm1   vdd  a1   0
-Vm2   vdd  a2   0
-XP1   o1   o1   a1   vdd sg13_lv_pmos w=4u l=2u ng=2
-XP2   o2   o2   a2   vdd sg13_lv_pmos w=4u l=2u ng=2
-
-* bleed sources
-Ibr   vbp  0    0.78u
-XPr   vbp  vbp  vdd  vdd sg13_lv_pmos w=2u l=2u ng=1
-XB1   o1   vbp  vdd  vdd sg13_lv_pmos w=2u l=2u ng=1
-XB2   o2   vbp  vdd  vdd sg13_lv_pmos w=2u l=2u ng=1
+Xbias  iref vrb vbn vbp vbl vddb 0 comparator_bias
+Xdut   inp inm out vbn vbp vbl vdd 0 comparator
 
 .control
-foreach level 0.3 0.55 0.8
-  alterparam vin = $level
-  reset
-  op
-  let tail_ua = @n.xmt.nsg13_lv_nmos[ids] * 1e6
-  let diode_ua = i(vm1) * 1e6
-  echo "vin = $level  tail_ua = $&tail_ua  diode_ua = $&diode_ua  vo1 = $&v(o1)"
-end
+op
+let side = (@n.xdut.xpair.xm1_1.nsg13_lv_nmos[ids] + @n.xdut.xpair.xm1_2.nsg13_lv_nmos[ids]) * 1e6
+let bleed = abs(@n.xdut.xbleed_p.nsg13_lv_pmos[ids]) * 1e6
+let diode = abs(@n.xdut.xload_p.xmin_1.nsg13_lv_pmos[ids]) * 1e6
+let cross = abs(@n.xdut.xcrossload_p.nsg13_lv_pmos[ids]) * 1e6
+let share = diode / side
+echo "vin = 0.30 side_ua = $&side bleed_ua = $&bleed diode_ua = $&diode cross_ua = $&cross diode_share = $&share"
 .endc
 
 .end

@@ -1,50 +1,38 @@
-* steered_current.sp: preamplifier and mirror current, balanced and steered
+* steered_current.sp: comparator current balanced and fully steered
 * ===========================================================================
-* steered_current.sp  Column current balanced and fully steered, ff_hot
+* steered_current.sp  Comparator supply current at 0.80 V, ff_hot
 * ===========================================================================
-* The circuit of bleed_030.sp with PMOS mirrors (k = 1) into NMOS diodes
-* that stand in for the decision stage. The tail and bleed references are
-* outside the column, so their currents are taken off the total.
+* The comparator and its bias cell as built (make views), pixel at 0.80 V
+* and the ramp 5 mV above it (balanced) or at 0.30 V (fully steered). The
+* current is the comparator's alone, because the bias cell has its own
+* supply.
 
 .lib cornerMOSlv.lib mos_ff
+.lib cornerRES.lib res_bcs
+.include ../../spice/comparator.spice
+.include ../../spice/comparator_bias.spice
 .temp 85
-.param vdd  = 1.32
-.param vinm = 0.8
+.param vdd = 1.32
+.param ramp = 0.805
 
-Vdd   vdd  0 {vdd}
-Vp    inp  0 0.8
-Vm    inm  0 {vinm}
+Vdd    vdd    0 {vdd}
+Vbias  vddb   0 {vdd}
+Iref   vddb   iref 3.2u
+Vrb    vrb    0 0.30
+Vp     inp    0 0.80
+Vm     inm    0 {ramp}
 
-* tail reference and tail
-Iref  vdd  vbn 2.6u
-XMr   vbn  vbn  0    0   sg13_lv_nmos w=20u l=1u ng=4
-XMt   tail vbn  0    0   sg13_lv_nmos w=20u l=1u ng=4
-
-* input pair and loads
-XM1   o1   inp  tail 0   sg13_lv_nmos w=10u l=1u ng=2
-XM2   o2   inm  tail 0   sg13_lv_nmos w=10u l=1u ng=2
-XP1   o1   o1   vdd  vdd sg13_lv_pmos w=4u l=2u ng=2
-XP2   o2   o2   vdd  vdd sg13_lv_pmos w=4u l=2u ng=2
-
-* bleed sources
-Ibr   vbp  0    0.78u
-XPr   vbp  vbp  vdd  vdd sg13_lv_pmos w=2u l=2u ng=1
-XB1   o1   vbp  vdd  vdd sg13_lv_pmos w=2u l=2u ng=1
-XB2   o2   vbp  vdd  vdd sg13_lv_pmos w=2u l=2u ng=1
-
-* mirrors into stand-in decision loads
-XK1   n1   o1   vdd  vdd sg13_lv_pmos w=4u l=2u ng=2
-XK2   n2   o2   vdd  vdd sg13_lv_pmos w=4u l=2u ng=2
-XN1   n1   n1   0    0   sg13_lv_nmos w=1u l=1u ng=1
-XN2   n2   n2   0    0   sg13_lv_nmos w=1u l=1u ng=1
+Xbias  iref vrb vbn vbp vbl vddb 0 comparator_bias
+Xdut   inp inm out vbn vbp vbl vdd 0 comparator
 
 .control
-foreach level 0.8 0.3
-  alterparam vinm = $level
+foreach level 0.805 0.30
+  alterparam ramp = $level
   reset
   op
-  let column_ua = (-i(vdd) - 2.6u - 0.78u) * 1e6
-  echo "vinp = 0.8  vinm = $level  column_ua = $&column_ua"
+  let column = -i(vdd) * 1e6
+  let mirror = (abs(@n.xdut.xload_p.xmout_1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xload_m.xmout_1.nsg13_lv_pmos[ids])) * 1e6
+  echo "vinp = 0.80 vinm = $level column_ua = $&column mirrors_ua = $&mirror"
 end
 .endc
 

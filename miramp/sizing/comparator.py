@@ -93,6 +93,7 @@ AVT = {"nmos": 3.3e-3, "pmos": 2.1e-3}
 
 WIRE = 3e-15
 PAIR_HEADROOM = 0.4
+BUFFER_TAIL_VDS = 0.15
 
 
 # ---------------------------------------------------------------------------
@@ -103,30 +104,36 @@ PAIR_HEADROOM = 0.4
 class Sizing:
     """Every device of the comparator in um, the tail current in A."""
 
-    tail_current:   float = 3.10e-6    # tail at its own diode reference
+    tail_current:   float = 3.20e-6    # tail at its own diode reference
     tail_width:     float = 10.0
     tail_length:    float = 8.0
     input_width:    float = 10.0
     input_length:   float = 1.0
+    input_fingers:  int = 2
     bleed_fraction: float = 0.80       # of the side current at 0.3 V
     bleed_width:    float = 2.0
-    bleed_length:   float = 4.0
-    load_width:     float = 2.0        # diode load, one mirror finger
-    load_length:    float = 2.0
-    mirror_ratio:   int = 1
+    bleed_length:   float = 6.0
+    bleed_fingers:  int = 2
+    load_width:     float = 1.5        # diode load, one mirror finger
+    load_length:    float = 1.5
+    mirror_ratio:   float = 1
+    cross_ratio:    float = 0.75       # cross-coupled PMOS beside each diode load
     cascode_width:  float = 2.0
     cascode_length: float = 1.0
-    saturation:     float = 3.0        # mirror VSD at balance, 0.3 V, in VT
+    limit_width:    float = 6.0        # VBL diode of the bias cell
+    limit_length:   float = 1.0
+    limit_replica:  bool = False       # VBL diode fed by the pair replica, or by IREF
     diode_width:    float = 1.5        # decision diode, beta A
     decision_fingers: tuple = (5, 3)   # A and B fingers of one unit
     decision_length: float = 1.0
     source_width:   float = 10.0       # common-source diode
     source_length:  float = 1.0
-    buffer_width:   float = 0.3        # four input devices
-    buffer_length:  float = 0.5
-    buffer_tail_width: float = 0.3     # triode tails
-    buffer_tail_length: float = 8.0
-    floor_current:  float = 0.15e-6    # mirror-biased, beside each tail
+    buffer_input_width:  float = 1.0   # NMOS pair of the buffer
+    buffer_input_length: float = 0.5
+    buffer_load_width:   float = 0.3   # PMOS mirror load
+    buffer_load_length:  float = 8.0
+    buffer_tail_width:   float = 0.15   # tail, gate on the mirror diode
+    buffer_tail_length:  float = 8.0
     inverter_width: float = 0.5
     inverter_length: float = 0.13
 
@@ -142,8 +149,10 @@ class Sizing:
     def check(self):
         if not 0.0 <= self.bleed_fraction < 1.0:
             raise SizingError(f"bled fraction {self.bleed_fraction} outside 0 to 1")
-        if int(self.mirror_ratio) != self.mirror_ratio or self.mirror_ratio < 1:
-            raise SizingError(f"mirror ratio {self.mirror_ratio} is not a whole number")
+        inverse = 1 / self.mirror_ratio if self.mirror_ratio > 0 else 0.5
+        if self.mirror_ratio >= 1 and int(self.mirror_ratio) != self.mirror_ratio \
+                or self.mirror_ratio < 1 and abs(inverse - round(inverse)) > 1e-9:
+            raise SizingError(f"mirror ratio {self.mirror_ratio} is neither whole nor 1 / n")
         if not 0.0 < self.ratio < 1.0:
             raise SizingError(f"beta B / beta A = {self.ratio:.3f} must lie below 1")
 
@@ -198,6 +207,8 @@ class Point:
     steered_diode: float = 0.0
     steered_mirror: float = 0.0
     steered_tail: float = 0.0
+    gain: float = 0.0
+    boost: float = 1.0
     buffer: float = 0.0
     balanced_current: float = 0.0
     steered_current: float = 0.0
@@ -223,6 +234,14 @@ class Point:
     @property
     def delay(self):
         return self.recovery + self.decision + self.output
+
+
+def fingered(tables, kind, corner, length, width, fingers, current, vsb=0.0):
+    """Operating point of a device drawn in equal fingers, as totals."""
+    point = tables.point(kind, corner, length, width / fingers, current / fingers, vsb)
+    for name in ("current", "width", "gm", "gds", "cgg", "white", "flicker"):
+        setattr(point, name, getattr(point, name) * fingers)
+    return point
 
 
 class Comparator:
@@ -257,8 +276,9 @@ class Comparator:
 
         def balance(node):
             side = current(node) / 2
-            vgs = self.tables.vgs("nmos", corner, s.input_length, s.input_width, side, node,
-                                  drain - node)
+            vgs = self.tables.vgs("nmos", corner, s.input_length,
+                                  s.input_width / s.input_fingers, side / s.input_fingers,
+                                  node, drain - node)
             return node + vgs - level
 
         node = bisect(balance, 1e-3, level)
@@ -294,20 +314,55 @@ class Comparator:
         return bisect(lambda current: current - model(current), wanted * 1e-4, high)
 
     def limit_voltage(self, corner):
-        """VBL from the replica: mirror VSD at balance at 0.3 V of saturation VT."""
+        """VBL from the bias cell: its diode carries the tail reference current, or
+        with limit_replica the whole tail of a pair replica at 0.3 V."""
         s = self.sizing
-        vdd = CORNERS[corner]
-        side = self.tail(corner, 0.30)[0]
-        diode = side * (1 - s.bleed_fraction)
-        vsd = s.saturation * thermal_voltage(corner)
-        load = self.tables.point("pmos", corner, s.load_length, s.load_width, diode)
+        current = 2 * self.tail(corner, 0.30)[0] if s.limit_replica else s.tail_current
+        return CORNERS[corner] - self.tables.vgs("pmos", corner, s.limit_length, s.limit_width,
+                                                 current)
+
+    def boost(self, corner, level, point, load, cross, bleed):
+        """Differential gain of the cross-coupled loads: diode gm over the net
+        conductance of the preamplifier output, pair near triode included."""
+        s = self.sizing
+        vds = max(CORNERS[corner] - load.vgs - point.tail_node, 5e-3)
+        finger = s.input_width / s.input_fingers
+        gate = level - point.tail_node
+
+        def current(drain):
+            return self.tables.drain_current("nmos", corner, s.input_length, finger, gate, drain)
+
+        step = min(5e-3, vds / 2)
+        pair = (current(vds + step) - current(vds - step)) / (2 * step) \
+            * point.side / current(vds)
+        outputs = pair + bleed.gds + load.gds + (cross.gds if cross else 0.0)
+        return load.gm / (load.gm - (cross.gm if cross else 0.0) + outputs)
+
+    def mirror_gain(self, corner, diode, mirror, vbl):
+        """Small-signal current gain from diode to cascode output, and the share of
+        the cascode's own noise that reaches the output."""
+        s = self.sizing
         width = s.load_width * s.mirror_ratio
-        current = diode * s.mirror_ratio * (
-            self.tables.drain_current("pmos", corner, s.load_length, width, load.vgs, vsd)
-            / self.tables.drain_current("pmos", corner, s.load_length, width,
-                                        load.vgs, load.vgs))
-        cascode = self.tables.vgs("pmos", corner, s.cascode_length, s.cascode_width, current)
-        return vdd - vsd - cascode
+        load = self.tables.point("pmos", corner, s.load_length, s.load_width, diode)
+        cascode = self.tables.point("pmos", corner, s.cascode_length, s.cascode_width, mirror)
+        vsd = max(CORNERS[corner] - vbl - cascode.vgs, 2e-3)
+        reference = self.tables.drain_current("pmos", corner, s.load_length, width,
+                                              load.vgs, load.vgs)
+        scale = diode * s.mirror_ratio / reference
+        step = 1e-3
+
+        def current(vgs, vds):
+            return scale * self.tables.drain_current("pmos", corner, s.load_length, width,
+                                                     vgs, vds)
+
+        gm = (current(load.vgs + step, vsd) - current(load.vgs - step, vsd)) / (2 * step)
+        gds = (current(load.vgs, vsd + step) - current(load.vgs, vsd - step / 2)) / (1.5 * step)
+        gm_diode = (current(load.vgs + step, load.vgs) - current(load.vgs - step, load.vgs)) \
+            / (2 * step) / s.mirror_ratio
+        division = cascode.gm / (cascode.gm + gds)
+        # channel noise of a device with little drain voltage, over its saturated value
+        excess = 1 / math.tanh(vsd / (2 * thermal_voltage(corner)))
+        return gm / gm_diode * division, division, cascode, excess
 
     # decision stage
 
@@ -327,58 +382,36 @@ class Comparator:
 
     # output buffer
 
-    def buffer(self, corner, level_in):
-        """Self-biased amplifier current at balance, inputs at the node level."""
-        key = ("buffer", corner, round(level_in, 6))
-        if key in self._cache:
-            return self._cache[key]
+    def buffer(self, corner, node):
+        """Self-biased buffer at balance with its inputs at the decision-node level:
+        current, and its input noise (V^2/Hz, white and flicker coefficient)."""
         s = self.sizing
         vdd = CORNERS[corner]
-        length, width, floor = s.buffer_length, s.buffer_width, s.floor_current
-        tail_length, tail_width = s.buffer_tail_length, s.buffer_tail_width
-        table = self.tables
+        tables = self.tables
 
-        def nmos_branch(bias):
-            def excess(source):
-                tail = table.drain_current("nmos", corner, tail_length, tail_width,
-                                           bias, source)
-                branch = table.drain_current("nmos", corner, length, width,
-                                             level_in - source, bias - source)
-                return tail + floor - 2 * branch
-            top = min(bias, level_in)
-            if excess(0.0) >= 0:
-                source = 0.0
-            else:
-                source = bisect(excess, 0.0, top, steps=32)
-            return table.drain_current("nmos", corner, length, width,
-                                       level_in - source, bias - source)
+        def excess(current):
+            half = current / 2
+            try:
+                gate = vdd - tables.vgs("pmos", corner, s.buffer_load_length,
+                                        s.buffer_load_width, half)
+                source = node - tables.vgs("nmos", corner, s.buffer_input_length,
+                                           s.buffer_input_width, half)
+            except TableError:
+                # past the table the load or the input cannot carry it
+                return current
+            if source <= 0 or gate <= 0:
+                return current
+            return current - tables.drain_current("nmos", corner, s.buffer_tail_length,
+                                                  s.buffer_tail_width, gate, source)
 
-        def pmos_branch(bias):
-            def excess(source):
-                tail = table.drain_current("pmos", corner, tail_length, tail_width,
-                                           vdd - bias, vdd - source)
-                branch = table.drain_current("pmos", corner, length, width,
-                                             source - level_in, source - bias)
-                return -(tail + floor - 2 * branch)
-            bottom = max(bias, level_in)
-            if -excess(vdd) >= 0:
-                source = vdd
-            else:
-                source = bisect(excess, bottom, vdd, steps=32)
-            return table.drain_current("pmos", corner, length, width,
-                                       source - level_in, source - bias)
-
-        # one side may be unable to carry the other's floor; it then sets the current
-        low, high = 1e-3, vdd - 1e-3
-        if nmos_branch(low) >= pmos_branch(low):
-            bias, current = low, 2 * pmos_branch(low)
-        elif nmos_branch(high) <= pmos_branch(high):
-            bias, current = high, 2 * nmos_branch(high)
-        else:
-            bias = bisect(lambda v: nmos_branch(v) - pmos_branch(v), low, high, steps=32)
-            current = 2 * nmos_branch(bias)
-        self._cache[key] = (current, bias)
-        return self._cache[key]
+        current = bisect(excess, 1e-11, 5e-6, steps=50)
+        half = current / 2
+        device = tables.point("nmos", corner, s.buffer_input_length, s.buffer_input_width, half)
+        load = tables.point("pmos", corner, s.buffer_load_length, s.buffer_load_width, half)
+        refer = 2.0 / device.gm ** 2
+        white = refer * (device.white + load.white)
+        flicker = refer * (device.flicker + load.flicker)
+        return current, white, flicker, device
 
     def inverter_drive(self, corner):
         s = self.sizing
@@ -399,20 +432,27 @@ class Comparator:
         point.side, point.tail_node = self.tail(corner, level)
         point.bleed = s.bleed_fraction * self.tail(corner, 0.30)[0]
         point.bled = point.bleed / point.side
-        point.diode = point.side - point.bleed
+        point.diode = (point.side - point.bleed) / (1 + s.cross_ratio)
         if point.diode <= 0:
             raise SizingError(f"{corner} {level:.2f} V: the bleed takes the whole side current")
-        pair = tables.point("nmos", corner, s.input_length, s.input_width, point.side,
-                            point.tail_node)
+        pair = fingered(tables, "nmos", corner, s.input_length, s.input_width,
+                        s.input_fingers, point.side, point.tail_node)
         load = tables.point("pmos", corner, s.load_length, s.load_width, point.diode)
-        bleed = tables.point("pmos", corner, s.bleed_length, s.bleed_width, point.bleed)
+        cross = None
+        if s.cross_ratio > 0:
+            cross = tables.point("pmos", corner, s.load_length, s.load_width * s.cross_ratio,
+                                 point.diode * s.cross_ratio)
+        bleed = fingered(tables, "pmos", corner, s.bleed_length, s.bleed_width,
+                         s.bleed_fingers, point.bleed)
         point.bleed_headroom = load.vgs - 2.0 / bleed.gm_id
         point.input_capacitance = pair.cgg
 
         # mirrors through the cascodes
         vbl = self.limit_voltage(corner)
         point.mirror = self.mirror_current(corner, point.diode, vbl)
-        gain = point.mirror / point.diode
+        gain, division, cascode, excess = self.mirror_gain(corner, point.diode, point.mirror,
+                                                           vbl)
+        point.gain = gain
         mirror = tables.point("pmos", corner, s.load_length,
                               s.load_width * s.mirror_ratio, point.mirror)
 
@@ -433,17 +473,27 @@ class Comparator:
             * device_a.gm_id)
 
         # output buffer
+        buffer_white, buffer_flicker = 0.0, 0.0
         if with_buffer:
-            point.buffer, _ = self.buffer(corner, point.node)
+            point.buffer, buffer_white, buffer_flicker, _ = self.buffer(corner, point.node)
         point.balanced_current = 2 * point.side + 2 * point.mirror + point.buffer
         point.steered_current = point.steered_tail + point.steered_mirror + point.buffer
 
-        # input noise
-        at_output = [pair, load, bleed]
-        at_node = [mirror, device_a, device_b]
-        white = sum(d.white for d in at_output) + sum(d.white for d in at_node) / gain ** 2
-        flicker = (sum(d.flicker for d in at_output)
-                   + sum(d.flicker for d in at_node) / gain ** 2)
+        # input noise; the buffer's differential input noise is taken as a
+        # current at each decision node, half of it a side
+        at_output = [pair, load, bleed] + ([cross] if cross else [])
+        point.boost = self.boost(corner, level, point, load, cross, bleed)
+        boost = point.boost
+        effective = device_a.gm - device_b.gm
+        node_white = (mirror.white * excess * division ** 2 + cascode.white * (1 - division) ** 2
+                      + device_a.white + device_b.white
+                      + buffer_white * effective ** 2 / 2)
+        node_flicker = (mirror.flicker * division ** 2
+                        + cascode.flicker * (1 - division) ** 2
+                        + device_a.flicker + device_b.flicker
+                        + buffer_flicker * effective ** 2 / 2)
+        white = sum(d.white for d in at_output) + node_white / (gain * boost) ** 2
+        flicker = sum(d.flicker for d in at_output) + node_flicker / (gain * boost) ** 2
         low, high = NOISE_BAND
         refer = 2.0 / pair.gm ** 2
         point.white = math.sqrt(refer * white * (high - low))
@@ -460,28 +510,29 @@ class Comparator:
             "mirror": math.sqrt(2) * load.gm_id * AVT["pmos"] * math.sqrt(
                 0.5 / area(s.load_width, s.load_length)
                 + 0.5 / area(s.load_width * s.mirror_ratio, s.load_length))
-                * point.diode / pair.gm,
+                * point.diode / (boost * pair.gm),
+            "cross": 0.0 if cross is None else math.sqrt(2) * cross.gm * AVT["pmos"]
+                / math.sqrt(area(s.load_width * s.cross_ratio, s.load_length)) / pair.gm,
             "decision": math.hypot(
                 device_a.gm * AVT["nmos"] / math.sqrt(area(width_a, s.decision_length)),
                 device_b.gm * AVT["nmos"] / math.sqrt(area(width_b, s.decision_length)))
-                / (gain * pair.gm),
+                / (gain * boost * pair.gm),
         }
         point.offset_parts = parts
         point.offset = math.sqrt(sum(value ** 2 for value in parts.values()))
 
         # delay: recovery, decision and buffer
-        buffer_gates = 2 / 3 * s.buffer_width * s.buffer_length * (
-            tables.oxide("nmos", corner, s.buffer_length)
-            + tables.oxide("pmos", corner, s.buffer_length))
+        buffer_gates = 2 / 3 * s.buffer_input_width * s.buffer_input_length * tables.oxide(
+            "nmos", corner, s.buffer_input_length)
         point.node_capacitance = device_a.cgg + device_b.cgg + buffer_gates + WIRE
         effective = device_a.gm - device_b.gm
         if effective <= 0:
             point.decision = math.inf
         else:
             tau = point.node_capacitance / effective
-            final = gain * pair.gm * OVERDRIVE / effective
+            final = gain * boost * pair.gm * OVERDRIVE / effective
             start_size = min(LONGEST_START, max(level - RANGE[0], RANGE[1] - level))
-            start = min(gain * pair.gm * start_size / effective, device_a.vgs)
+            start = min(gain * boost * pair.gm * start_size / effective, device_a.vgs)
             point.decision = tau * math.log(1 + start / final)
 
             # a start that starves the ramp side turns its diode load off
@@ -645,97 +696,10 @@ def least_inside(rows, budget, what):
     return min(inside, key=lambda row: row[0])
 
 
-def worst_figures(model, levels=LEVELS, buffer=None):
-    """Greatest noise and current over corners and levels, buffer given per corner."""
-    noise, current = 0.0, 0.0
-    for corner in CORNERS:
-        for level in levels:
-            point = model.evaluate(corner, level, with_buffer=buffer is None)
-            extra = 0.0 if buffer is None else buffer[corner]
-            noise = max(noise, point.noise)
-            current = max(current, point.current + extra)
-    return noise, current
-
-
-# The recovery after a coarse step runs on the diode's share (1 - b) I, so b
-# stays at or below 0.8 and k at or below 4 until the delay bench has run.
-
-def choose_bleed_and_mirror(tables, sizing, buffer, fractions=(0.6, 0.7, 0.75, 0.8),
-                            ratios=(1, 2, 3, 4), currents=None, lengths=None):
-    """Least worst noise with the worst current inside its budget, over b, k,
-    the tail current and the tail lengths that hold I(0.3 V) / I(0.8 V)."""
-    currents = currents or [round(1.8e-6 + 0.1e-6 * step, 9) for step in range(15)]
-    lengths = lengths or [length for length in tables.lengths("nmos") if length >= 1]
-    found = []
-    for length in lengths:
-        for tail_current in currents:
-            held = dataclasses.replace(sizing, tail_length=length, tail_current=tail_current)
-            try:
-                if Comparator(held, tables).tail_ratio("ff_hot") < BUDGETS["tail_ratio"]:
-                    continue
-            except (SizingError, TableError):
-                continue
-            for fraction in fractions:
-                for ratio in ratios:
-                    trial = dataclasses.replace(held, bleed_fraction=fraction,
-                                                mirror_ratio=ratio)
-                    try:
-                        noise, current = worst_figures(Comparator(trial, tables),
-                                                       buffer=buffer)
-                    except (SizingError, TableError):
-                        continue
-                    found.append((noise, current, fraction, ratio, tail_current, length))
-    best = least_inside(found, BUDGETS["current"],
-                        "bled fraction, mirror ratio and tail current keeps the current")
-    return best, found
-
-
-def choose_buffer(tables, sizing, sources=(4.0, 10.0, 40.0),
-                  floors=(0.0, 0.05e-6, 0.1e-6, 0.15e-6, 0.2e-6)):
-    """Decision-node level, buffer tail length and floor: the least buffer current
-    whose slowest corner stays within the buffer's share of the delay."""
-    rows = []
-    for source in sources:
-        for length in tables.lengths("nmos"):
-            for floor in floors:
-                trial = dataclasses.replace(sizing, source_width=source,
-                                            buffer_tail_length=length, floor_current=floor)
-                model = Comparator(trial, tables)
-                try:
-                    points = [model.evaluate(corner, level)
-                              for corner in CORNERS for level in LEVELS]
-                except (SizingError, TableError):
-                    continue
-                if max(p.buffer for p in points if p.corner == "ff_hot") > BUDGETS["buffer"]:
-                    continue
-                current = max(p.buffer for p in points)
-                slow = max(p.output for p in points)
-                rows.append((current, slow, source, length, floor))
-    best = least_inside(rows, BUDGETS["buffer_delay"], "buffer is fast enough")
-    return best, rows
-
-
 def choose_once(tables, sizing, log):
-    """Every choice of the sizing in order, from the tables and budgets."""
-    (current, slow, source, length, floor), _ = choose_buffer(tables, sizing)
-    sizing = dataclasses.replace(sizing, source_width=source, buffer_tail_length=length,
-                                 floor_current=floor)
-    log(f"common-source diode {source:g} um wide, buffer tail {length:g} um, floor "
-        f"{floor * 1e6:.2f} uA: {current * 1e6:.2f} uA at most, {slow * 1e9:.1f} ns "
-        f"at its slowest corner")
-
-    model = Comparator(sizing, tables)
-    buffer = {corner: max(model.evaluate(corner, level).buffer for level in LEVELS)
-              for corner in CORNERS}
-    best, found = choose_bleed_and_mirror(tables, sizing, buffer)
-    noise, current, fraction, ratio, tail_current, length = best
-    sizing = dataclasses.replace(sizing, bleed_fraction=fraction, mirror_ratio=ratio,
-                                 tail_current=tail_current, tail_length=length)
-    log(f"b {fraction:.2f}, k {ratio}, tail {tail_current * 1e6:.2f} uA and {length:g} um "
-        f"(I(0.3)/I(0.8) {Comparator(sizing, tables).tail_ratio('ff_hot'):.3f} at ff_hot): "
-        f"worst noise {noise * 1e6:.1f} uV, worst current {current * 1e6:.2f} uA "
-        f"({len(found)} points scanned)")
-
+    """The choices this model makes: the decision ratio against latching. The
+    tail current, alpha and the VBL diode come from schematic runs (scan.py),
+    because this model reads the noise 10 % to 20 % low."""
     limit = min(point.ratio_limit for point in Comparator(sizing, tables).all_points().values())
     fingers = decision_ratio(limit)
     sizing = dataclasses.replace(sizing, decision_fingers=fingers)

@@ -48,12 +48,12 @@ def steps(start, stop, step):
 # Grids
 # ---------------------------------------------------------------------------
 
-MOS_LENGTHS = (0.5, 1, 2, 4, 8)
+MOS_LENGTHS = (0.5, 1, 1.5, 2, 4, 6, 8)
 MOS_VSB = {"nmos": (0, 0.3, 0.6), "pmos": (0,)}
-MOS_VGS = steps(0.05, 0.85, 0.025)
+MOS_VGS = steps(0.05, 1.2, 0.025)
 MOS_VDS = (0.4,)
 
-OUTPUT_LENGTHS = (0.5, 1, 2, 4, 8)
+OUTPUT_LENGTHS = (0.5, 1, 1.5, 2, 4, 6, 8)
 OUTPUT_VGS = steps(0.1, 0.7, 0.05)
 OUTPUT_VDS = (0.01, 0.02, 0.03, 0.05, 0.075, 0.1, 0.2, 0.4, 0.6, 0.8)
 
@@ -183,7 +183,7 @@ def run_deck(text, folder, init, name="deck"):
     shutil.copy(init, os.path.join(folder, ".spiceinit"))
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT,

@@ -1,0 +1,49 @@
+* noise.sp: input noise of the comparator held at its trip point
+* ===========================================================================
+* noise.sp          Comparator input noise, 1 Hz to 10 MHz
+* ===========================================================================
+* INM is held at the trip point by a servo that acts at DC only: the
+* inductor opens it and the capacitor grounds INM above a few uHz, so
+* .noise sees the open comparator. The figures are the input-referred
+* noise integrated over the band, in uV rms.
+
+.param level = 0.30
+.param iref  = 3.2u
+.param gain  = 1
+
+Vdd    vdd    0 {vdd}
+Vbias  vddb   0 {vdd}
+Iref   vddb   iref {iref}
+Vrb    vrb    0 0.30
+Vp     inp    0 dc {level} ac 1
+Vset   set    0 {level}
+
+* servo, DC only
+Bservo servo  0 v = v(set) + {gain} * (v(out) - {vdd} / 2)
+Lservo servo  inm 1e9
+Cservo inm    0 1
+
+Xbias  iref vrb vbn vbp vbl vddb 0 comparator_bias
+Xdut   inp inm out vbn vbp vbl vdd 0 comparator
+Cload  out    0 20f
+
+.control
+foreach name 030 055 080
+  if $name eq '030'
+    alterparam level = 0.30
+  end
+  if $name eq '055'
+    alterparam level = 0.55
+  end
+  if $name eq '080'
+    alterparam level = 0.80
+  end
+  reset
+  noise v(out) vp dec 20 1 10meg
+  let vn = inoise_total * 1e6
+  echo "vn_$name = $&vn"
+  destroy all
+end
+.endc
+
+.end

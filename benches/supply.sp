@@ -1,0 +1,168 @@
+* supply.sp: comparator supply current, settled and over a ramp
+* ===========================================================================
+* supply.sp         Comparator supply current
+* ===========================================================================
+* Each settled figure is the larger of two states with the output in the
+* named state: near balance (5 mV each side of the level) and with the
+* ramp at the far end of the range, where one side of the pair carries the
+* whole tail. Where the level itself is the far end, the pixel takes the
+* other end. The ramp figure is the mean over a 0.3 V to 0.8 V staircase of
+* 64 steps at 10 MHz with the pixel at 0.55 V. The bias cell has its own
+* supply; its current and its share of 64 columns are printed for the
+* datasheet.
+
+.param iref  = 3.2u
+.param pixel = 0.55
+.param ramp  = 0.55
+
+Vdd    vdd    0 {vdd}
+Vbias  vddb   0 {vdd}
+Iref   vddb   iref {iref}
+Vrb    vrb    0 0.30
+Vp     inp    0 {pixel}
+Vm     inm    stair {ramp - 0.30}
+Bstair stair  0 v = 0.30 + 7.8125m * min(64, floor(time / 100n)
++                 + min(1, (time - 100n * floor(time / 100n)) / 2n))
+
+Xbias  iref vrb vbn vbp vbl vddb 0 comparator_bias
+Xdut   inp inm out vbn vbp vbl vdd 0 comparator
+Cload  out    0 20f
+
+.control
+compose levels values 0.30 0.55 0.80
+let lows = vector(3)
+let highs = vector(3)
+let low_balances = vector(3)
+let low_fars = vector(3)
+let high_balances = vector(3)
+let high_fars = vector(3)
+let low_outs = vector(3)
+let high_outs = vector(3)
+* scratch vectors made before the first analysis stay in the const plot
+let level = 0
+let pin = 0
+let rin = 0
+let supply = 0
+let bias = 0
+let low_balance = 0
+let low_far = 0
+let low_out = 0
+let high_balance = 0
+let high_far = 0
+let high_out = 0
+let low_part = 0
+let high_part = 0
+let index = 0
+while index < 3
+  let level = levels[index]
+
+  * output low near balance
+  let pin = level - 0.005
+  let rin = level + 0.005
+  alterparam pixel = $&pin
+  alterparam ramp = $&rin
+  reset
+  op
+  let supply = v(vdd)
+  let low_balance = -i(vdd) * 1e6
+  let low_out = v(out)
+
+  * output low, ramp at the top end
+  let pin = level
+  if level > 0.79
+    let pin = 0.30
+  end
+  alterparam pixel = $&pin
+  alterparam ramp = 0.80
+  reset
+  op
+  let low_far = -i(vdd) * 1e6
+  let low_outs[index] = max(low_out, v(out))
+
+  * output high near balance
+  let pin = level + 0.005
+  let rin = level - 0.005
+  alterparam pixel = $&pin
+  alterparam ramp = $&rin
+  reset
+  op
+  let high_balance = -i(vdd) * 1e6
+  let high_out = v(out)
+
+  * output high, ramp at the bottom end
+  let pin = level
+  if level < 0.31
+    let pin = 0.80
+  end
+  alterparam pixel = $&pin
+  alterparam ramp = 0.30
+  reset
+  op
+  let high_far = -i(vdd) * 1e6
+  let high_outs[index] = min(high_out, v(out))
+  let bias = -i(vbias) * 1e6
+
+  let lows[index] = max(low_balance, low_far)
+  let highs[index] = max(high_balance, high_far)
+  let low_balances[index] = low_balance
+  let low_fars[index] = low_far
+  let high_balances[index] = high_balance
+  let high_fars[index] = high_far
+  let index = index + 1
+end
+
+* figures, each only with its output settled
+let settled = 0.1 * supply
+let index = 0
+foreach figure idd_030_low idd_055_low idd_080_low
+  let value = lows[index]
+  let out = low_outs[index]
+  if out < settled
+    echo "$figure = $&value"
+  else
+    echo "supply: $figure not settled, output at $&out V"
+  end
+  let index = index + 1
+end
+let index = 0
+foreach figure idd_030_high idd_055_high idd_080_high
+  let value = highs[index]
+  let out = high_outs[index]
+  if out > supply - settled
+    echo "$figure = $&value"
+  else
+    echo "supply: $figure not settled, output at $&out V"
+  end
+  let index = index + 1
+end
+
+* balanced and far-end parts, for the datasheet
+let index = 0
+foreach name 030 055 080
+  let low_part = low_balances[index]
+  let high_part = high_balances[index]
+  echo "balance_low_$name = $&low_part"
+  echo "balance_high_$name = $&high_part"
+  let low_part = low_fars[index]
+  let high_part = high_fars[index]
+  echo "far_low_$name = $&low_part"
+  echo "far_high_$name = $&high_part"
+  let index = index + 1
+end
+
+* bias cell
+let share = bias / 64
+echo "idd_bias = $&bias"
+echo "idd_bias_column = $&share"
+
+* staircase ramp
+alterparam pixel = 0.55
+alterparam ramp = 0.30
+reset
+tran 1n 6.5u 0 1n
+meas tran ramp_mean avg i(vdd) from=0.05u to=6.45u
+let idd_ramp = -ramp_mean * 1e6
+echo "idd_ramp = $&idd_ramp"
+.endc
+
+.end

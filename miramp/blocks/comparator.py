@@ -1,0 +1,107 @@
+# ===========================================================================
+# comparator.py     Column comparator schematic from the sizing
+# ===========================================================================
+
+from miramp.netlist import NetlistError, Subcircuit
+from miramp.primitives.current_mirror import CurrentMirror
+from miramp.primitives.diff_pair import DiffPair
+from miramp.sizing.comparator import Sizing
+
+PORTS = ("INP", "INM", "OUT", "VBN", "VBP", "VBL", "VDD", "VSS")
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+
+
+def whole(value, what):
+    count = round(value)
+    if count < 1 or abs(value - count) > 1e-6:
+        raise NetlistError(f"{what} = {value:.4g} is not a whole number of fingers")
+    return int(count)
+
+
+def pair_cell(sizing, name="comparator_pair"):
+    return DiffPair("nmos", sizing.input_width / sizing.input_fingers, sizing.input_length,
+                    fingers=sizing.input_fingers, dummies=1).subcircuit(name)
+
+
+def load_fingers(sizing):
+    """Fingers of the diode load and of its mirror; k below 1 is 1 / n."""
+    if sizing.mirror_ratio >= 1:
+        return 1, whole(sizing.mirror_ratio, "mirror ratio")
+    return whole(1 / sizing.mirror_ratio, "inverse mirror ratio"), 1
+
+
+def load_cell(sizing, name="comparator_load"):
+    """Diode load and its mirror of ratio k, one side. For k = 1 / n the diode
+    takes n single-finger outputs of the mirror primitive tied to its input."""
+    diode, mirror = load_fingers(sizing)
+    if diode == 1:
+        return CurrentMirror("pmos", sizing.load_width, sizing.load_length, fingers=1,
+                             ratios=(mirror,), dummies=1).subcircuit(name)
+    inner = CurrentMirror("pmos", sizing.load_width, sizing.load_length, fingers=1,
+                          ratios=(1,) * diode, dummies=1).subcircuit(f"{name}_row")
+    cell = Subcircuit(name, ("IN", "OUT", "S", "B"))
+    cell.instance("ROW", inner, ["IN"] * diode + ["OUT", "S", "B"])
+    return cell
+
+
+def subcircuit(sizing=None, name="comparator"):
+    s = sizing or Sizing()
+    s.check()
+    cell = Subcircuit(name, PORTS)
+    pair = pair_cell(s)
+    load = load_cell(s)
+    fingers_a, fingers_b = s.decision_fingers
+    width_a, width_b = s.decision_widths
+
+    # preamplifier
+    cell.device("TAIL", NMOS, ("tail", "VBN", "VSS", "VSS"),
+                w=s.tail_width, l=s.tail_length, ng=1)
+    cell.instance("PAIR", pair, ("preamp_p", "preamp_m", "INP", "INM", "tail", "VSS"))
+    for side in ("p", "m"):
+        cell.device(f"BLEED_{side.upper()}", PMOS, (f"preamp_{side}", "VBP", "VDD", "VDD"),
+                    w=s.bleed_width, l=s.bleed_length, ng=s.bleed_fingers)
+
+    # cross-coupled loads, alpha of the diode
+    if s.cross_ratio > 0:
+        for side, other in (("p", "m"), ("m", "p")):
+            cell.device(f"CROSSLOAD_{side.upper()}", PMOS,
+                        (f"preamp_{side}", f"preamp_{other}", "VDD", "VDD"),
+                        w=s.load_width * s.cross_ratio, l=s.load_length, ng=1)
+
+    # mirrors and cascodes
+    for side in ("p", "m"):
+        cell.instance(f"LOAD_{side.upper()}", load,
+                      (f"preamp_{side}", f"mirror_{side}", "VDD", "VDD"))
+        cell.device(f"CASCODE_{side.upper()}", PMOS,
+                    (f"decide_{side}", "VBL", f"mirror_{side}", "VDD"),
+                    w=s.cascode_width, l=s.cascode_length, ng=1)
+
+    # decision stage
+    for side, other in (("p", "m"), ("m", "p")):
+        cell.device(f"DIODE_{side.upper()}", NMOS,
+                    (f"decide_{side}", f"decide_{side}", "common", "VSS"),
+                    w=width_a, l=s.decision_length, ng=fingers_a)
+        cell.device(f"CROSS_{side.upper()}", NMOS,
+                    (f"decide_{side}", f"decide_{other}", "common", "VSS"),
+                    w=width_b, l=s.decision_length, ng=fingers_b)
+    cell.device("SOURCE", NMOS, ("common", "common", "VSS", "VSS"),
+                w=s.source_width, l=s.source_length, ng=1)
+
+    # self-biased buffer: the tail gate sits on the mirror diode
+    cell.device("BUFFER_M", NMOS, ("buffer_mirror", "decide_m", "buffer_tail", "VSS"),
+                w=s.buffer_input_width, l=s.buffer_input_length, ng=1)
+    cell.device("BUFFER_P", NMOS, ("buffer_out", "decide_p", "buffer_tail", "VSS"),
+                w=s.buffer_input_width, l=s.buffer_input_length, ng=1)
+    cell.device("BUFFER_LOAD_M", PMOS, ("buffer_mirror", "buffer_mirror", "VDD", "VDD"),
+                w=s.buffer_load_width, l=s.buffer_load_length, ng=1)
+    cell.device("BUFFER_LOAD_P", PMOS, ("buffer_out", "buffer_mirror", "VDD", "VDD"),
+                w=s.buffer_load_width, l=s.buffer_load_length, ng=1)
+    cell.device("BUFFER_TAIL", NMOS, ("buffer_tail", "buffer_mirror", "VSS", "VSS"),
+                w=s.buffer_tail_width, l=s.buffer_tail_length, ng=1)
+
+    # output inverter
+    cell.device("INVERT_N", NMOS, ("OUT", "buffer_out", "VSS", "VSS"),
+                w=s.inverter_width, l=s.inverter_length, ng=1)
+    cell.device("INVERT_P", PMOS, ("OUT", "buffer_out", "VDD", "VDD"),
+                w=s.inverter_width, l=s.inverter_length, ng=1)
+    return cell

@@ -1,0 +1,17 @@
+* stub_supply_balance.spice: stand-in comparator for the supply bench test
+* ===========================================================================
+* stub_supply_balance.spice  Stand-in cells, balance draws more
+* ===========================================================================
+* Ideal stand-ins: the supply current is 5 uA less 4 uA per volt of input
+* difference, so the far end (0.5 V apart) draws 3 uA and balance about
+* 4.96 uA. The bias cell draws 3.1 uA besides IREF.
+
+.subckt comparator INP INM OUT VBN VBP VBL VDD VSS
+Bout OUT VSS v = v(VDD) / (1 + exp(-(v(INP) - v(INM)) / 1m))
+Bsupply VDD VSS i = 5u - 4u * abs(v(INP) - v(INM))
+.ends comparator
+
+.subckt comparator_bias IREF VRB VBN VBP VBL VDD VSS
+Rref IREF VSS 100k
+Bsupply VDD VSS i = 3.1u
+.ends comparator_bias

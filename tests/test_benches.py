@@ -1,0 +1,91 @@
+# ===========================================================================
+# test_benches.py   Comparator benches on stand-in cells
+# ===========================================================================
+
+import math
+import os
+import re
+
+import pytest
+
+from miramp.sizing import sweep
+from miramp.sizing.comparator import Sizing
+
+ROOT = os.path.join(os.path.dirname(__file__), os.pardir)
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+BOLTZMANN = 1.380649e-23
+
+
+def bench(name):
+    with open(os.path.join(ROOT, "benches", f"{name}.sp")) as handle:
+        return handle.read()
+
+
+def run(tmp_path, name, stub, vdd=1.2):
+    """The bench with its cells replaced by stand-ins, as figures by name."""
+    title, body = bench(name).split("\n", 1)
+    text = f"{title}\n.param vdd = {vdd}\n.include {os.path.join(CASES, stub)}\n{body}"
+    log = sweep.run_deck(text, str(tmp_path), sweep.spiceinit(), name)
+    figures = {}
+    for line in log.splitlines():
+        found = re.match(r"^(\w+)\s*=\s*(\S+)\s*$", line)
+        if found:
+            figures[found.group(1)] = float(found.group(2))
+    return figures, log
+
+
+# stand-in: 1 uA plus 4 uA per volt of input difference
+
+@pytest.mark.parametrize("stub, expected", [
+    ("stub_supply_far.spice", lambda far, near: far),
+    ("stub_supply_balance.spice", lambda far, near: near),
+])
+def test_supply_takes_the_larger_state(tmp_path, stub, expected):
+    figures, _ = run(tmp_path, "supply", stub)
+    sign, base = (1, 1) if "far" in stub else (-1, 5)
+    near = base + sign * 4 * 0.01
+    # the far input lies 0.5 V away at the ends of the range, 0.25 V at 0.55 V
+    for level, distance in (("030", 0.5), ("055", 0.25), ("080", 0.5)):
+        far = base + sign * 4 * distance
+        for state in ("low", "high"):
+            assert figures[f"idd_{level}_{state}"] == pytest.approx(expected(far, near), rel=1e-3)
+
+
+def test_supply_prints_the_bias_share(tmp_path):
+    figures, _ = run(tmp_path, "supply", "stub_supply_far.spice")
+    total = 3.1 + Sizing().tail_current * 1e6
+    assert figures["idd_bias"] == pytest.approx(total, rel=1e-3)
+    assert figures["idd_bias_column"] == pytest.approx(total / 64, rel=1e-3)
+
+
+def test_supply_ramp_mean_lies_between_its_states(tmp_path):
+    figures, _ = run(tmp_path, "supply", "stub_supply_far.spice")
+    # difference |0.55 - ramp| averaged over the staircase, near 0.125 V
+    assert figures["idd_ramp"] == pytest.approx(1 + 4 * 0.125, rel=0.02)
+
+
+def test_supply_without_settled_output_prints_no_figure(tmp_path):
+    figures, log = run(tmp_path, "supply", "stub_supply_stuck.spice")
+    assert not any(name.startswith("idd_0") for name in figures)
+    assert "not settled" in log
+
+
+def test_noise_matches_one_resistor(tmp_path):
+    figures, _ = run(tmp_path, "noise", "stub_noise.spice")
+    expected = math.sqrt(4 * BOLTZMANN * 300.15 * 10e3 * (10e6 - 1)) * 1e6
+    for level in ("030", "055", "080"):
+        assert figures[f"vn_{level}"] == pytest.approx(expected, rel=0.02)
+
+
+def test_noise_bench_fails_on_a_broken_cell(tmp_path):
+    broken = tmp_path / "broken.spice"
+    broken.write_text(".subckt comparator INP INM OUT\n.ends comparator\n")
+    with pytest.raises(sweep.SweepError):
+        run(tmp_path / "run", "noise", str(broken))
+
+
+@pytest.mark.parametrize("name", ["noise", "supply"])
+def test_bench_reference_current_is_the_sizing_tail(name):
+    found = re.search(r"^\.param\s+iref\s*=\s*(\S+)u\s*$", bench(name), re.M)
+    assert found, f"{name}.sp has no .param iref"
+    assert float(found.group(1)) * 1e-6 == pytest.approx(Sizing().tail_current)

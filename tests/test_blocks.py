@@ -1,0 +1,95 @@
+# ===========================================================================
+# test_blocks.py    Comparator and bias cell netlists from the sizing
+# ===========================================================================
+
+import dataclasses
+import re
+
+import pytest
+
+from miramp import netlist
+from miramp.blocks import bias, comparator
+from miramp.sizing.comparator import Sizing
+
+
+def devices(cell):
+    """Instance name to (nodes, model, parameters) of one subcircuit."""
+    found = {}
+    for line in cell.lines:
+        words = line.split()
+        params = dict(word.split("=") for word in words if "=" in word)
+        plain = [word for word in words[1:] if "=" not in word]
+        found[words[0]] = (plain[:-1], plain[-1], params)
+    return found
+
+
+def test_comparator_ports():
+    assert comparator.subcircuit().ports == ["INP", "INM", "OUT", "VBN", "VBP", "VBL",
+                                             "VDD", "VSS"]
+
+
+def test_bias_cell_ports():
+    assert bias.subcircuit().ports == ["IREF", "VRB", "VBN", "VBP", "VBL", "VDD", "VSS"]
+
+
+def test_sizes_come_from_the_sizing():
+    sizing = dataclasses.replace(Sizing(), tail_length=6.0, bleed_length=8.0)
+    found = devices(comparator.subcircuit(sizing))
+    assert found["XTAIL"][2]["l"] == "6u"
+    assert found["XBLEED_P"][2] == {"w": "2u", "l": "8u", "ng": str(sizing.bleed_fingers)}
+    assert found["XCROSSLOAD_P"][0] == ["preamp_p", "preamp_m", "VDD", "VDD"]
+
+
+def test_cross_coupled_loads_left_out_at_zero():
+    found = devices(comparator.subcircuit(dataclasses.replace(Sizing(), cross_ratio=0.0)))
+    assert not any(name.startswith("XCROSSLOAD") for name in found)
+
+
+def test_buffer_tail_is_self_biased():
+    found = devices(comparator.subcircuit())
+    assert found["XBUFFER_TAIL"][0][1] == "buffer_mirror"
+    assert "VBN" not in found["XBUFFER_TAIL"][0]
+
+
+def test_output_sense_follows_the_pair():
+    # INP drives preamp_p, whose mirror feeds decide_p, which drives the
+    # buffer input whose drain is the inverter input
+    found = devices(comparator.subcircuit())
+    pair = comparator.pair_cell(Sizing())
+    assert found["XPAIR"][0][:4] == ["preamp_p", "preamp_m", "INP", "INM"]
+    assert found["XBUFFER_P"][0][:2] == ["buffer_out", "decide_p"]
+    assert found["XINVERT_N"][0][:2] == ["OUT", "buffer_out"]
+    assert pair.ports[:4] == ["D1", "D2", "G1", "G2"]
+
+
+@pytest.mark.parametrize("fraction, fingers, diode", [(0.8, 2, 5), (0.75, 3, 8), (2 / 3, 2, 6)])
+def test_bleed_replica_diode_sets_b(fraction, fingers, diode):
+    sizing = dataclasses.replace(Sizing(), bleed_fraction=fraction, bleed_fingers=fingers)
+    assert bias.replica_fingers(sizing) == diode
+    found = devices(bias.subcircuit(sizing))
+    assert found["XDIODE_BLEED"][2]["ng"] == str(diode)
+
+
+def test_bleed_fraction_without_whole_replica_fails():
+    sizing = dataclasses.replace(Sizing(), bleed_fraction=0.7, bleed_fingers=2)
+    with pytest.raises(netlist.NetlistError, match="not a whole number of fingers"):
+        bias.subcircuit(sizing)
+
+
+def test_limit_diode_fed_by_reference_or_replica():
+    by_reference = devices(bias.subcircuit(dataclasses.replace(Sizing(), limit_replica=False)))
+    by_replica = devices(bias.subcircuit(dataclasses.replace(Sizing(), limit_replica=True)))
+    assert "XPAIR_LIMIT" not in by_reference and "XPAIR_LIMIT" in by_replica
+
+
+def test_inverse_mirror_ratio_ties_diode_fingers():
+    cell = comparator.load_cell(dataclasses.replace(Sizing(), mirror_ratio=0.5))
+    assert cell.lines == ["XROW IN IN OUT S B comparator_load_row"]
+
+
+def test_no_multiplier_on_own_cells():
+    for cell in (comparator.subcircuit(), bias.subcircuit()):
+        text = cell.text()
+        names = {cell.name} | {child.name for child in cell.children}
+        netlist.check_no_multiplier(text, names)
+        assert not re.search(r"\bm=", text)

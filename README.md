@@ -15,10 +15,14 @@ On a fresh machine with the tools below, from the repository root:
     make test     # pytest, then `signoff run` on every signoff/NAME.toml
 
 `make tables` rewrites the device tables of the sizing code from ngspice
-sweeps of the kit (about 10 s), and `make sizing` recomputes the comparator
-sizing from them and prints its predictions (a few minutes). Both run outside
-CI. The tables are committed, and pytest compares one table entry and the
-sizing's tail current with separate ngspice runs.
+sweeps of the kit (about 15 s), and `make sizing` recomputes the comparator's
+decision ratio from them and prints the model's predictions for every row.
+`make scan` runs the comparator's noise and supply benches on the schematic
+at every corner over a grid of tail current, cross-coupled load ratio and
+VBL diode, and picks the least noise within the current budget (about
+6 minutes on six cores). All three run outside CI. The tables are committed,
+and pytest compares a table entry, the tail solve and the model's noise and
+current with separate ngspice runs.
 
 `make test` fails when any sign-off verdict is SIGNOFF FAIL or SIGNOFF ERROR.
 A verdict of SIGNOFF OPEN means that everything that failed is listed in
@@ -39,8 +43,10 @@ and stops with a message when one is missing.
 | Python 3.11 or later, pytest | build and tests (`pip install -e ".[test]"`) |
 
 The specification asks for xschem benches driven by CACE datasheets. The
-benches so far are plain ngspice decks run by signoff at each corner. CACE
-has not been tried on this machine yet.
+benches so far are plain ngspice decks run by signoff at each corner, and
+the scan runs the same decks with one .spiceinit in each run folder. CACE
+has not been tried on this machine yet. The comparator has no xschem view
+yet, so its SPICE netlist is its schematic.
 
 ## 3 Layout
 
@@ -50,11 +56,12 @@ has not been tried on this machine yet.
 | miramp/layout.py, miramp/mosrow.py | drawing helpers, one row of MOS fingers in a guard ring |
 | miramp/netlist.py | SPICE writer |
 | miramp/primitives | diff_pair, current_mirror, guard_ring |
+| miramp/blocks | comparator and its bias cell, as schematics written from the sizing |
 | miramp/cells.py, miramp/build.py | the cells at their sizes, and the build |
-| miramp/sizing | device tables (sweep.py writes tables/*.csv), their lookup, and the comparator sizing |
-| benches/ | ngspice decks that signoff runs; benches/review holds plan cases |
+| miramp/sizing | device tables (sweep.py writes tables/*.csv), their lookup, the comparator sizing model, and the schematic scan |
+| benches/ | ngspice decks that signoff runs (pair, mirror, noise, supply), tail.sp for the datasheet, and benches/review with the design review cases |
 | signoff/ | NAME.toml, the locked NAME.limits.toml copies, pending |
-| tests/ | pytest; own test inputs will go in tests/cases, files taken from elsewhere in tests/fixtures and fault patches in tests/faults (none of the three exists yet) |
+| tests/ | pytest; own test inputs in tests/cases (stand-in cells for the benches); files taken from elsewhere will go in tests/fixtures and fault patches in tests/faults (neither exists yet) |
 | doc/ | datasheets and the design review table |
 
 ## 4 Open items
