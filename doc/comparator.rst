@@ -21,8 +21,10 @@ signal current reaches it amplified by up to 1 / (1 - alpha). PMOS mirrors
 decision stage, a diode NMOS (beta A) and a cross-coupled NMOS (beta B) on
 each node over a common-source diode that lifts the nodes. The output buffer
 is a self-biased NMOS-input amplifier into a PMOS mirror, whose tail gate
-sits on the mirror's diode node, followed by an inverter that drives the
-20 fF load. OUT is high while INP is above INM.
+sits on the mirror's diode node. A long-channel inverter follows it, so
+that the output inverter, which drives the 20 fF load, has its input at a
+rail 250 uV past the trip point and draws no through current there. OUT is
+high while INP is above INM.
 
 VBL is the gate of a PMOS diode in the bias cell fed by a copy of the tail
 reference. When the pair is fully steered, the conducting diode carries the
@@ -54,7 +56,7 @@ Port Direction Function
 INP  input     pixel voltage, 0.3 V to 0.8 V
 INM  input     ramp voltage, 0.3 V to 0.8 V
 OUT  output    high while INP is above INM, drives 20 fF
-VBN  input     tail and reference gate, from the bias cell
+VBN  input     tail gate, from the bias cell
 VBP  input     bleed gate, from the bias cell
 VBL  input     cascode gate, from the bias cell
 VDD  supply    1.2 V (1.08 V to 1.32 V)
@@ -66,7 +68,7 @@ The ports of the bias cell are given in the table below.
 ==== ========= ==============================================================
 Port Direction Function
 ==== ========= ==============================================================
-IREF input     reference current, 3.2 uA into the cell
+IREF input     reference current, 3.3 uA into the cell
 VRB  input     ramp bottom, 0.3 V, gate of the bleed replica
 VBN  output    tail gate of 64 columns, through a 0.5 um x 10 um rppd
 VBP  output    bleed gate of 64 columns
@@ -85,7 +87,7 @@ in miramp/sizing/comparator.py.
 Device                    Type  W (um) L (um) Condition
 ========================= ===== ====== ====== ===============================
 input pair, each side     nmos  10     1      two 5 um fingers (diff_pair)
-tail                      nmos  10     8      3.2 uA at its reference
+tail                      nmos  10     8      3.3 uA at its reference
 diode load, each side     pmos  1.5    1.5    current_mirror input
 cross-coupled load        pmos  1.125  1.5    alpha = 0.75
 bleed, each side          pmos  2      6      two 1 um fingers, b = 0.8
@@ -97,16 +99,19 @@ common-source diode       nmos  10     1
 buffer inputs             nmos  1      0.5
 buffer mirror load        pmos  0.3    8
 buffer tail               nmos  0.15   8      gate on the mirror diode
-inverter                  both  0.5    0.13
+long inverter, NMOS       nmos  0.15   8
+long inverter, PMOS       pmos  0.15   4
+output inverter           both  0.5    0.13
 reference and tail copies nmos  10     8      bias cell, current_mirror
 VBP diode                 pmos  5      6      bias cell, five 1 um fingers
 VBL diode                 pmos  6      1      bias cell, fed by a tail copy
 VBN filter                rppd  0.5    10     bias cell, about 5.2 kohm
 ========================= ===== ====== ====== ===============================
 
-The tail current, alpha and the VBL diode were chosen by the schematic scan
-of section 6, the decision ratio by the sizing model (``make sizing``), and
-the remaining sizes by the attempts of section 6.
+The tail current, the VBL diode and the long inverter's PMOS length were
+chosen by the schematic scan of section 6, the decision ratio by the sizing
+model (``make sizing``), and the remaining sizes by the attempts of
+section 6.
 
 4 Schematic figures
 ===================
@@ -121,68 +126,82 @@ in the table below, in uV rms, against the limit of 150 uV.
 ======== ====== ====== ====== ==================
 Corner   0.30 V 0.55 V 0.80 V Margin at worst
 ======== ====== ====== ====== ==================
-tt       118.4  115.8  119.3  30.7 uV (20 %)
-ss_cold  135.4  113.8  120.7  14.6 uV (9.7 %)
-ff_hot   139.8  137.6  140.0  10.0 uV (6.7 %)
+tt       122.9  120.8  124.5  25.5 uV (17 %)
+ss_cold  142.1  119.4  126.9  7.9 uV (5.3 %)
+ff_hot   145.1  143.1  145.6  4.4 uV (2.9 %)
 ======== ====== ====== ====== ==================
 
-The supply bench sets the output low and high at each level, once near
-balance (inputs 5 mV each side of the level) and once with the ramp at the
-far end of the range (0.8 V for output low, 0.3 V for output high; where the
-level is that end, the pixel takes the other end). The comparator current
-in each state is given in the table below, in uA. Each row figure is the
-larger of the two, which is the far end in every case but output low at
-0.80 V on ss_cold.
+The supply bench bisects the trip point at each level (pixel at the level,
+24 steps between -4 mV and +4 mV of input difference) and sets the output
+low and high 250 uV each side of it. It then sets each state again with the
+ramp at the far end of the range (0.8 V for output low, 0.3 V for output
+high; where the level is that end, the pixel takes the other end). The
+comparator current in each state is given in the table below, in uA. Each
+row figure is the larger of the two.
 
 ======== ===== ======== ======== ========= ========= ============
-Corner   Level Balance  Balance  Far end   Far end   Row figures
+Corner   Level 250 uV   250 uV   Far end   Far end   Row figures
                low      high     low       high      low / high
 ======== ===== ======== ======== ========= ========= ============
-tt       0.30  3.29     3.08     4.35      4.14      4.35 / 4.14
-tt       0.55  3.90     3.69     4.35      3.93      4.35 / 3.93
-tt       0.80  4.15     3.95     4.35      4.14      4.35 / 4.14
-ss_cold  0.30  1.61     1.51     4.05      3.97      4.05 / 3.97
-ss_cold  0.55  3.74     3.65     4.05      3.72      4.05 / 3.72
-ss_cold  0.80  4.07     3.99     4.05      3.97      4.07 / 3.99
-ff_hot   0.30  3.71     3.57     4.50      4.31      4.50 / 4.31
-ff_hot   0.55  4.00     3.85     4.50      4.13      4.50 / 4.13
-ff_hot   0.80  4.20     4.06     4.50      4.31      4.50 / 4.31
+tt       0.30  3.41     3.41     4.26      4.48      4.26 / 4.48
+tt       0.55  4.29     4.29     4.26      4.26      4.29 / 4.29
+tt       0.80  4.60     4.61     4.26      4.48      4.60 / 4.61
+ss_cold  0.30  1.58     1.59     4.08      4.17      4.08 / 4.17
+ss_cold  0.55  4.16     4.16     4.08      3.92      4.16 / 4.16
+ss_cold  0.80  4.45     4.46     4.08      4.17      4.45 / 4.46
+ff_hot   0.30  3.99     3.97     4.44      4.64      4.44 / 4.64
+ff_hot   0.55  4.40     4.38     4.44      4.45      4.44 / 4.45
+ff_hot   0.80  4.71     4.69     4.44      4.64      4.71 / 4.69
 ======== ===== ======== ======== ========= ========= ============
 
-The worst current is 4.50 uA at ff_hot, fully steered with the output low,
-0.50 uA (10 %) inside the limit of 5 uA. At 0.80 V on ss_cold the balanced
-state draws slightly more than the steered one, because the cascode limits
-the steered mirror below the balanced diode current there. The current
-averaged over a staircase ramp from 0.3 V to 0.8 V in 64 steps at 10 MHz,
-with the pixel at 0.55 V (current_ramp), is 4.06 uA at tt, 3.82 uA at
-ss_cold and 4.27 uA at ff_hot.
+The worst current is 4.71 uA at 0.80 V on ff_hot, 250 uV past the trip
+point with the output low, 0.29 uA (5.8 %) inside the limit of 5 uA. At
+0.80 V on every corner, and at 0.55 V on tt and ss_cold, the state near the
+trip point draws the most, because the bled fraction is smallest there and
+the long inverter still conducts a little. The
+current averaged over a staircase ramp from 0.3 V to 0.8 V in 64 steps at
+10 MHz, with the pixel at 0.55 V (current_ramp), is 4.17 uA at tt, 3.93 uA
+at ss_cold and 4.36 uA at ff_hot.
+
+The trip points that the supply bench found, the input difference at which
+OUT crosses half the supply, are given in the table below, in mV. They are
+the systematic offset of the nominal schematic, against a row of
++/-0.5 mV that has no bench yet.
+
+======== ======= ======= =======
+Corner   0.30 V  0.55 V  0.80 V
+======== ======= ======= =======
+tt       -0.093  -0.161  -0.223
+ss_cold  -0.031  -0.161  -0.201
+ff_hot   -0.324  -0.380  -0.482
+======== ======= ======= =======
 
 The bias cell current, printed by the same supply runs, is given in the
 table below. It includes IREF and is shared by 64 columns.
 
-======== ========= ==============
+======== ========= ===============
 Corner   Bias cell Share of column
-======== ========= ==============
-tt       9.45 uA   0.148 uA
-ss_cold  7.81 uA   0.122 uA
-ff_hot   10.01 uA  0.156 uA
-======== ========= ==============
+======== ========= ===============
+tt       9.71 uA   0.152 uA
+ss_cold  8.02 uA   0.125 uA
+ff_hot   10.31 uA  0.161 uA
+======== ========= ===============
 
 The preamplifier currents at balance were printed by
 ``python3 -m miramp.sizing.scan --bench tail`` (benches/tail.sp) on the
 same netlists. They are given in the table below, in uA. The tail ratio is
 I(0.3 V) / I(0.8 V), held at 0.85 or more at ff_hot for finding V1. The
-diode at 0.30 V on ss_cold carries 0.087 uA, positive and 0.14 of the side
-current, near (1 - b) / (1 + alpha) with the replica's b of 0.76 (finding
+diode at 0.30 V on ss_cold carries 0.088 uA, positive and 0.14 of the side
+current, near (1 - b) / (1 + alpha) with the replica's b of 0.75 (finding
 S3).
 
 ======== ======== ======== ========== ========= =========
 Corner   Side at  Side at  Tail ratio Bleed at  Diode at
          0.30 V   0.80 V              0.30 V    0.30 V
 ======== ======== ======== ========== ========= =========
-tt       1.362    1.709    0.797      1.061     0.170
-ss_cold  0.628    1.651    0.381      0.475     0.087
-ff_hot   1.565    1.753    0.893      1.222     0.193
+tt       1.395    1.760    0.793      1.086     0.174
+ss_cold  0.637    1.701    0.374      0.481     0.088
+ff_hot   1.611    1.804    0.893      1.256     0.199
 ======== ======== ======== ========== ========= =========
 
 5 Sizing model
@@ -218,32 +237,37 @@ worst row figure at that level.
 Corner   Level Noise model  Noise        Current   Current
                (uV)         difference   model     difference
 ======== ===== ============ ============ ========= =========
-tt       0.30  106.4        -10 %        4.35      0 %
-tt       0.55  103.3        -11 %        4.38      +1 %
-tt       0.80  102.4        -14 %        4.39      +1 %
-ss_cold  0.30  116.0        -14 %        4.15      +2 %
-ss_cold  0.55  96.0         -16 %        4.15      +2 %
-ss_cold  0.80  98.5         -18 %        4.30      +6 %
-ff_hot   0.30  118.8        -15 %        4.34      -4 %
-ff_hot   0.55  118.5        -14 %        4.40      -2 %
-ff_hot   0.80  119.0        -15 %        4.41      -2 %
+tt       0.30  105.3        -14 %        4.47      0 %
+tt       0.55  102.2        -15 %        4.50      +5 %
+tt       0.80  101.3        -19 %        4.51      -2 %
+ss_cold  0.30  115.2        -19 %        4.27      +2 %
+ss_cold  0.55  95.2         -20 %        4.27      +3 %
+ss_cold  0.80  95.8         -25 %        4.43      -1 %
+ff_hot   0.30  117.5        -19 %        4.47      -4 %
+ff_hot   0.55  116.8        -18 %        4.53      +2 %
+ff_hot   0.80  117.8        -19 %        4.54      -4 %
 ======== ===== ============ ============ ========= =========
 
-The model reads the noise 10 % to 18 % low and the current within 6 %. An
-earlier form of the model, with the mirror gain taken as the ratio of DC
-currents, no buffer noise and the pair looked up at its whole width, read
-136 uV where the simulation gave 435 uV (ss_cold, 0.80 V, first circuit of
-section 6). It was corrected (finger lookup, small-signal mirror gain and
-cascode division, buffer noise, the cross-coupled gain with the pair's
-output conductance) and rerun. Because the noise is still read low, the
-tail current, alpha and the VBL diode are chosen by simulation (section 6),
-and the model chooses only the decision ratio. Two parts of the model are
-also compared with separate ngspice runs in pytest. The table noise agrees
-within 10 % with a resistor-loaded bench (tests/test_sweep.py), and the
-tail solve agrees with a pair-and-tail run within 5 % in side current and
-0.02 in tail ratio (tests/test_sizing_bench.py), except at ff_hot, where
-the model gives 0.870 against 0.892. That case stays in the tests as a
-listed miss.
+The model reads the current within 5 % and the noise 14 % to 25 % low. It
+leaves out the long inverter, whose gate loads the buffer output and added
+about 6 uV at ff_hot in simulation, and the excess channel noise of the
+mirror in triode is only estimated. An earlier form of the model, with the
+mirror gain taken as the ratio of DC currents, no buffer noise and the pair
+looked up at its whole width, read 136 uV where the simulation gave 435 uV
+(ss_cold, 0.80 V, the circuit of step 2 in section 6). It was corrected
+(finger lookup, small-signal mirror gain and cascode division, buffer
+noise, the cross-coupled gain with the pair's output conductance) and
+rerun. Because the noise is still read low, the preamplifier currents, the
+VBL diode and the output stage are chosen by simulation (section 6), and
+the model chooses only the decision ratio. In pytest the model's noise at
+0.30 V on tt and 0.80 V on ff_hot and its current at 0.80 V on ff_hot are
+held within 20 % of fresh runs of the same benches
+(tests/test_sizing_bench.py). The noise at 0.55 V and 0.80 V on ss_cold,
+20 % and 25 % low, stays in the tests as two listed misses. The table noise
+agrees within 10 % with a resistor-loaded bench (tests/test_sweep.py), and
+the tail solve agrees with a pair-and-tail run within 5 % in side current
+and 0.02 in tail ratio, except at ff_hot, where the model gives 0.870
+against 0.892, a third listed miss.
 
 6 Design attempts
 =================
@@ -269,7 +293,12 @@ Step Circuit                                            Noise     Current
      fed by the replica
 8    VBL diode 6/1 fed by a tail copy, tail 3.3 uA,     138       4.63
      loads 1.5/1.5, bleed 2/6, smaller buffer
-9    scan of alpha, tail current and VBL diode (below)  140       4.50
+9    scan of alpha, tail current and VBL diode          140       4.50
+10   supply taken 250 uV past the trip point (W2 of     140       15.2
+     the design review)
+11   long inverter ahead of the output inverter         149       4.68
+12   scan of tail current, VBL diode and long           146       4.71
+     inverter (below)
 ==== ================================================== ========= =========
 
 At step 2 the mirrors at 0.55 V and 0.80 V on ss_cold were held out of
@@ -280,33 +309,47 @@ the noise. Step 1 gave no figures, because its output took the wrong state
 at ff_hot. The decision nodes sit at two NMOS gate-source voltages, about
 0.2 V at ff_hot, where the complementary buffer's NMOS inputs could not sink
 the PMOS floor. Without floors it still could not bring OUT low (0.26 V,
-with 25 uA through the inverter). The cross-coupled loads of step 7 lower the diode's DC share and
-raise its signal share, so the limit no longer acts at balance and the
-stages after the preamplifier add little noise.
+with 25 uA through the inverter). The cross-coupled loads of step 7 lower
+the diode's DC share and raise its signal share, so the stages after the
+preamplifier add little noise. The limit still acts at balance at 0.55 V
+and 0.80 V on ss_cold (case W4 of the design review), where the noise
+holds.
 
-The scan of step 9 (``make scan``, ``python3 -m miramp.sizing.scan``,
-2026-12-22) runs the noise and supply benches on the schematic at every
-corner for each combination of alpha (0.5, 0.75), tail current (3.1 uA to
-3.4 uA) and VBL diode width (5 um to 7 um), and takes the least worst noise
-among the candidates whose worst current stays within the sizing budget of
-4.6 uA. Its lines for alpha = 0.75 are given in the table below, noise in
-uV and current in uA, by tail current and VBL diode width. It chose
-alpha = 0.75, 3.2 uA and 6 um. With alpha = 0.5 the worst noise is 149 uV
-to 177 uV at 0.80 V on ss_cold.
+The scan of step 9 ran the noise and supply benches on the schematic at
+every corner for alpha (0.5, 0.75), tail current (3.1 uA to 3.4 uA) and
+VBL diode width (5 um to 7 um). With alpha = 0.5 the worst noise was
+149 uV to 177 uV at 0.80 V on ss_cold, so alpha stays at 0.75. The supply
+bench then stood 5 mV off balance, and the design review showed that the
+output inverter conducts through both devices near the trip point (step 10,
+worst at 0.80 V on ff_hot). The long inverter of step 11 (NMOS 0.15/8,
+PMOS 0.6/8) removed that current, but its gate loads the buffer output and
+raised the noise at ff_hot by about 9 uV. A PMOS of 0.15/4 loads it less.
 
-========= ======== ======== ======== ======== ======== ========
-Tail      Noise,   Current, Noise,   Current, Noise,   Current,
-(uA)      5 um     5 um     6 um     6 um     7 um     7 um
-========= ======== ======== ======== ======== ======== ========
-3.1       140.9    4.47     142.0    4.38     144.6    4.30
-3.2       138.8    4.60     140.0    4.50     142.6    4.42
-3.3       136.8    4.73     138.1    4.63     140.8    4.55
-3.4       134.9    4.86     136.4    4.75     139.0    4.67
-========= ======== ======== ======== ======== ======== ========
+The scan of step 12 (``make scan``, ``python3 -m miramp.sizing.scan``,
+2026-12-22) runs both benches at every corner for each combination of tail
+current (3.2 uA to 3.4 uA), VBL diode width (6 um, 7 um) and the long
+inverter's PMOS length (2 um, 4 um), and takes the least worst noise among
+the candidates whose worst current stays within the sizing budget of
+4.75 uA. The plan's budget of 4.6 uA was raised by 0.15 uA after the long
+inverter was added, because no candidate within it kept 2 % of noise
+margin. The scan's lines for a PMOS length of 4 um are given in the table
+below, noise in uV and current in uA. It chose 3.3 uA, 6 um and 4 um. A
+PMOS length of 2 um lowers the noise by 1.2 uV to 1.8 uV for 0.12 uA to
+0.13 uA more current.
+
+========= ======== ======== ======== ========
+Tail      Noise,   Current, Noise,   Current,
+(uA)      6 um     6 um     7 um     7 um
+========= ======== ======== ======== ========
+3.2       147.6    4.58     150.4    4.58
+3.3       145.6    4.71     148.5    4.70
+3.4       143.8    4.83     146.6    4.83
+========= ======== ======== ======== ========
 
 The table shows the binding pair of the plan. Each 0.1 uA of tail current
-buys about 2 uV of noise at ff_hot for about 0.13 uA of current, and each
-1 um of VBL diode width saves about 0.1 uA for 1.2 uV to 2.6 uV.
+buys about 2 uV of noise at ff_hot for about 0.12 uA of current. A wider
+VBL diode costs about 3 uV and saves almost no current, because the state
+near the trip point now binds.
 
 7 Predicted figures of the other rows
 =====================================
@@ -314,21 +357,25 @@ buys about 2 uV of noise at ff_hot for about 0.13 uA of current, and each
 The offset, hysteresis, delay and input capacitance rows have no bench yet.
 The sizing model predicts them as given in the table below, from
 ``python3 -m miramp.sizing.comparator`` on 2026-12-22. These are
-predictions, not simulations.
+predictions, not simulations, and the design review's runs of the revision
+(doc/design_review.rst, section 5) show that three of them read far too
+well.
 
-================ ====== ======= ====== ======== ==========================
-Row              tt     ss_cold ff_hot Limit    Prediction
-================ ====== ======= ====== ======== ==========================
-offset_sigma_080 1.12   1.30    1.11   3 mV     meets (worst of the three)
-offset_spread    0.17   0.61    0.21   0.25 mV  misses at ss_cold (stretch)
-delay at 0.30 V  56.4   138.7   42.4   80 ns    misses at ss_cold
-delay at 0.80 V  44.7   53.9    39.4   80 ns    meets
-input_cap        22.6   23.6    23.2   40 fF    meets
-================ ====== ======= ====== ======== ==========================
+================ ====== ======= ====== ======== ============================
+Row              tt     ss_cold ff_hot Limit    Design review run
+================ ====== ======= ====== ======== ============================
+offset_sigma_080 1.12   1.28    1.11   3 mV     2.15 mV at ss_cold (40 runs)
+offset_spread    0.17   0.57    0.21   0.25 mV  not run
+delay at 0.30 V  55.2   137.3   41.5   80 ns    206 ns to 342 ns (W1)
+delay at 0.80 V  43.8   52.8    38.7   80 ns    at least 130 ns (W1)
+input_cap        22.9   23.9    23.5   40 fF    53 fF to 101 fF per LSB (W3)
+================ ====== ======= ====== ======== ============================
 
-The delay at 0.30 V on ss_cold is predicted at 138.7 ns, of which 81.3 ns
-is the recovery of the ramp-side preamplifier output after a start 0.5 V
-away (case S1), on a diode current of 0.074 uA.
+The model takes the input capacitance as the gate capacitance of one input
+device, without the gate-drain capacitance that the preamplifier gain
+multiplies, and its delay leaves out the slow buffer and the preamplifier
+pole that the cross-coupled loads lower. Its offset uses the plan's
+coefficients at every corner.
 
 8 Open items
 ============
@@ -337,11 +384,16 @@ away (case S1), on a diode current of 0.074 uA.
   extraction. Each row stands in signoff/pending.
 - The offset, delay and input capacitance benches, and the fault with a
   half-width input device.
-- The delay at 0.30 V on ss_cold and the offset_spread stretch row, both
-  predicted to miss.
+- The delay (W1), the input capacitance (W3), the kick on VBP in a flat
+  image (W5) and the latch margin of the decision stage (W6) found by the
+  design review. Each is shown with its failing case in
+  doc/design_review.rst, and any change for them reruns the noise and
+  supply rows of section 4, whose noise margin is 2.9 % at ff_hot.
+- The systematic offset at 0.80 V on ff_hot, -0.48 mV on the schematic
+  against +/-0.5 mV.
 - An xschem view of the comparator and bias cell. The SPICE netlists are
   the schematic views for now.
-- The bleed leaves saturation at ff_hot by the model's estimate (its
-  saturation voltage, taken as 2 / (gm/ID), of 0.327 V against a load
-  gate-source voltage of 0.282 V at 0.30 V). The simulated noise and
-  current at ff_hot include this, but no bench prints the headroom.
+- The sizing model's headroom check flags the bleed at ff_hot (2 / (gm/ID)
+  of 0.327 V against a load gate-source voltage of 0.282 V at 0.30 V). The
+  design review measured 0.29 V across it at the trip point and found that
+  enough. No bench prints the headroom.

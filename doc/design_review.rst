@@ -150,11 +150,11 @@ simulated. The cases are given in the table below.
      - VBP comes from a replica of the pair and tail in the bias cell with
        its gates at VRB, so every bleed carries b of the smallest side
        current. On the comparator schematic at 0.30 V on ss_cold the diode
-       keeps 0.087 uA of a 0.628 uA side current (benches/review/bleed_030.sp,
+       keeps 0.088 uA of a 0.636 uA side current (benches/review/bleed_030.sp,
        now a deck of the comparator and bias cell, and benches/tail.sp,
        2026-12-22).
      - comparator row noise_030 on every corner, met on the schematic at
-       135.4 uV on ss_cold; pending until the layout exists
+       142.1 uV on ss_cold; pending until the layout exists
    * - S4
      - The current formula 2I + 2k(1 - b)I holds only at balance. Fully
        steered, the conducting side's diode and mirror carry the whole tail
@@ -165,14 +165,14 @@ simulated. The cases are given in the table below.
      - high
      - Each mirror output runs through a PMOS cascode with its gate at VBL,
        which holds the steered mirror out of saturation. VBL now comes from
-       a PMOS diode fed by a copy of the tail reference (case W0 of
+       a PMOS diode fed by a copy of the tail reference (case C1 of
        section 5). The supply bench takes the larger of balance and the
        ramp at the far end of the range. On the comparator schematic at
-       0.80 V on ff_hot the column draws 4.23 uA balanced and 4.31 uA
-       steered (benches/review/steered_current.sp, now a deck of the
-       comparator and bias cell, 2026-12-22).
+       0.80 V on ff_hot the column draws 4.26 uA with the ramp 5 mV from
+       the pixel and 4.64 uA steered (benches/review/steered_current.sp,
+       now a deck of the comparator and bias cell, 2026-12-22).
      - comparator rows current_030_low to current_080_high, met on the
-       schematic at every corner, at most 4.50 uA (ff_hot); pending until
+       schematic at every corner, at most 4.71 uA (ff_hot); pending until
        the layout exists
 
 3 Review of the revised plan
@@ -242,40 +242,156 @@ yet, are given in the table below. doc/comparator.rst gives every figure.
      - Schematic figure
      - Still open
    * - R1
-     - worst current 4.50 uA (ff_hot, fully steered, output low); 4.05 uA
-       to 4.50 uA at 0.30 V and 0.80 V on every corner
-     - delay rows; the model predicts 138.7 ns at 0.30 V on ss_cold
+     - worst current 4.71 uA (ff_hot, 0.80 V, 250 uV past the trip point);
+       4.08 uA to 4.71 uA at 0.30 V and 0.80 V on every corner
+     - delay rows; the design review measured 130 ns to 342 ns (W1)
    * - R2
-     - worst noise 140.0 uV (ff_hot, 0.80 V); 113.8 uV to 140.0 uV over
+     - worst noise 145.6 uV (ff_hot, 0.80 V); 119.4 uV to 145.6 uV over
        every corner and level
      - rows after extraction
    * - R3
-     - none yet; the model predicts an offset sigma of at most 1.30 mV
-     - offset bench, 40 samples
+     - none yet; the design review's 40 runs at ss_cold gave 1.51 mV to
+       2.15 mV
+     - offset bench, 40 samples at every corner
    * - R4
-     - none yet; beta B / beta A = 0.6 against a 5 sigma latch limit of
-       0.647 in the model
+     - none yet; beta B / beta A = 0.6 latches at about 4.1 sigma (W6)
      - offset bench, both search directions in every sample
    * - R5
-     - none yet; the model predicts 0.61 mV for the spread on ss_cold
+     - none yet; the model predicts 0.57 mV for the spread on ss_cold
      - offset bench (stretch row)
    * - S1
-     - none yet; the model predicts a recovery of 81.3 ns in a delay of
-       138.7 ns at 0.30 V on ss_cold
+     - none yet; the model predicts a recovery of 80.3 ns in a delay of
+       137.3 ns at 0.30 V on ss_cold, and the design review measured
+       342 ns from a 0.5 V start there
      - delay bench with starts of 10 mV, 62.5 mV and 0.5 V
    * - S3
-     - diode current 0.087 uA of a 0.628 uA side current at 0.30 V on
-       ss_cold; noise 135.4 uV there
+     - diode current 0.088 uA of a 0.637 uA side current at 0.30 V on
+       ss_cold; noise 142.1 uV there
      - rows after extraction
    * - S4
-     - 4.23 uA balanced and 4.31 uA steered at 0.80 V on ff_hot; every
-       supply row takes the larger
+     - 4.26 uA with the ramp 5 mV from the pixel and 4.64 uA fully steered
+       at 0.80 V on ff_hot; every supply row takes the larger of the state
+       near the trip point and the far end
      - rows after extraction
    * - V1
-     - I(0.3 V) / I(0.8 V) of 0.797 (tt), 0.381 (ss_cold) and 0.893
-       (ff_hot); current at 0.80 V at most 4.50 uA and noise at 0.30 V at
-       most 139.8 uV on ff_hot and ss_cold
+     - I(0.3 V) / I(0.8 V) of 0.793 (tt), 0.374 (ss_cold) and 0.893
+       (ff_hot); current at 0.80 V at most 4.71 uA and noise at 0.30 V at
+       most 145.1 uV on ff_hot and ss_cold
      - rows after extraction
    * - V2
      - no clamp; the steered current is held by the cascodes
      - none beyond S4
+
+5 Review of the comparator revision
+===================================
+
+The first comparator schematic, built to the revised plan, missed its rows
+in the two cases C1 and C2 below, found with the noise and supply benches.
+The comparator was then revised (cross-coupled PMOS loads of alpha = 0.75
+beside the diode loads, VBL from a PMOS diode fed by a copy of the tail
+reference, and a self-biased NMOS-input buffer in place of the
+complementary one), and the revision had a design review by one reviewer
+with no part in it, given the specification, the plan, a description of
+the revision and its netlists. The reviewer ran ngspice cases at the worst
+corners and found W1 to W6. The cases and what was done are given in the
+table below. Figures of the comparator now in use are in doc/comparator.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - VBL from a replica of the pair at VRB scales with I(0.3 V), which on
+       ss_cold is 0.38 of I(0.8 V). At 0.55 V and 0.80 V on ss_cold the
+       mirrors were held out of saturation at balance, their small-signal
+       gain fell to about 0.2, and the input noise rose to 327 uV to 435 uV.
+     - high
+     - Cross-coupled PMOS loads (alpha = 0.75) lower the diode's DC share
+       and raise its signal share, and VBL comes from a PMOS diode fed by a
+       copy of the tail reference. Noise at most 140 uV on the schematic
+       before the output stage of W2 was added.
+     - noise rows at every corner (doc/comparator.rst, section 4)
+   * - C2
+     - The decision nodes sit at two NMOS gate-source voltages, about 0.2 V
+       at ff_hot. The complementary self-biased buffer could not sink its
+       PMOS floor there, and without floors it left OUT at 0.26 V with
+       25 uA through the inverter.
+     - high
+     - A self-biased NMOS-input buffer into a PMOS mirror, with its tail
+       gate on the mirror's diode node. It has no zero-current state (the
+       reviewer's start-up runs held).
+     - supply rows, which print a figure only with the output settled
+   * - W1
+     - The delay from a step ending 250 uV past the trip point is 130 ns to
+       342 ns at every corner and level against 80 ns, worst at 0.30 V on
+       ss_cold from a 0.5 V start. The buffer has 1.2 MHz to 2.5 MHz of
+       bandwidth on 0.15 uA to 0.32 uA, and the cross-coupled loads slow
+       the preamplifier.
+     - high
+     - None yet. The delay bench and the sizing for delay are the next step
+       of the comparator (buffer current, recovery after a coarse step),
+       and any change reruns the noise and supply rows.
+     - delay rows, pending
+   * - W2
+     - Near the trip point the buffer output rests between the rails and the
+       output inverter conducts through both devices. At 250 uV past the
+       trip point the column drew 6.84 uA at tt and 15.4 uA at ff_hot, and
+       the bench, which stood 5 mV off balance, did not see it.
+     - high
+     - The supply bench now bisects the trip point and takes the state
+       250 uV past it. A long inverter (NMOS 0.15/8, PMOS 0.15/4) sits
+       between the buffer and the output inverter, so that the output
+       inverter's input is at a rail 250 uV past the trip point. Worst
+       current 4.71 uA (ff_hot, 0.80 V, output low), at a cost of about
+       6 uV of noise at ff_hot.
+     - supply rows at every corner (doc/comparator.rst, section 4)
+   * - W3
+     - The ramp input draws 53 fF to 101 fF of charge per 1 LSB step over
+       20 ns, because the cross-coupled loads raise the gain that
+       multiplies the input device's gate-drain capacitance. 64 such inputs
+       on a fine bus leave 0.18 LSB to 0.33 LSB of error 20 ns after a step
+       against 0.05 LSB.
+     - high
+     - None yet. The input capacitance bench will report the charge of a
+       1 LSB step over 20 ns. The levers are a smaller alpha or less
+       gate-drain overlap, against the noise rows, since a cascode on the
+       pair has no headroom at 0.80 V on ss_cold.
+     - input_cap row, pending; rampgen inl and dnl rows
+   * - W4
+     - At 0.55 V and 0.80 V on ss_cold the mirrors run in triode at balance
+       (47 mV to 49 mV), pass 62 % to 65 % of the diode current and have
+       an incremental gain of 0.31 to 0.35. The limit set by VBL is 0.69 uA
+       to 0.75 uA against a balanced diode current of 0.68 uA.
+     - medium
+     - The noise rows hold there (113.8 uV and 120.7 uV before the output
+       stage of W2). The cost falls on delay and offset, and a VBL limit
+       with margin over the balanced diode current would raise the steered
+       current at ff_hot by about 0.27 uA. Left to the delay and offset
+       work.
+     - offset and delay rows, pending
+   * - W5
+     - When 64 columns of a flat image decide together, VBP dips by 23 mV
+       (ss_cold) to 33 mV (tt) and stays 9 mV low after 800 ns. Both diodes
+       of every column turn off, and at 0.30 V on ss_cold the delay grows
+       from 337 ns to 608 ns.
+     - medium
+     - None yet. Decoupling of about ten times the line capacitance on VBP
+       in the bias cell, a low-impedance VBP driver, or a clamp that keeps
+       the idle preamplifier output below VDD.
+     - delay rows; frontend mrss flat-image inputs
+   * - W6
+     - With beta B / beta A = 0.6 the decision stage latches at about
+       4.1 sigma of the summed threshold mismatch at 0.30 V on ss_cold
+       (kit coefficient 3.9 mV um), short of the plan's 5 sigma, and at
+       5 sigma holds 0.30 mV of hysteresis. The sizing model's latch limit
+       (0.647) reads this margin high.
+     - low
+     - None yet. beta B / beta A of 0.5 or larger decision devices, with
+       the model's latch limit taken from the kit's coefficient.
+     - hysteresis rows, pending (a 40-sample run will not show 2 columns
+       in 10^5)

@@ -43,7 +43,7 @@ def run(tmp_path, name, stub, vdd=1.2):
 def test_supply_takes_the_larger_state(tmp_path, stub, expected):
     figures, _ = run(tmp_path, "supply", stub)
     sign, base = (1, 1) if "far" in stub else (-1, 5)
-    near = base + sign * 4 * 0.01
+    near = base + sign * 4 * 250e-6
     # the far input lies 0.5 V away at the ends of the range, 0.25 V at 0.55 V
     for level, distance in (("030", 0.5), ("055", 0.25), ("080", 0.5)):
         far = base + sign * 4 * distance
@@ -67,7 +67,22 @@ def test_supply_ramp_mean_lies_between_its_states(tmp_path):
 def test_supply_without_settled_output_prints_no_figure(tmp_path):
     figures, log = run(tmp_path, "supply", "stub_supply_stuck.spice")
     assert not any(name.startswith("idd_0") for name in figures)
-    assert "not settled" in log
+    assert "no trip point" in log and "not settled" in log
+
+
+def test_supply_finds_an_offset_trip_point(tmp_path):
+    figures, _ = run(tmp_path, "supply", "stub_supply_offset.spice")
+    for level in ("030", "055", "080"):
+        assert figures[f"trip_{level}"] == pytest.approx(1.0, abs=2e-5)
+        # 250 uV past a trip at +1 mV: 0.75 mV and 1.25 mV of difference
+        assert figures[f"near_low_{level}"] == pytest.approx(1 + 4 * 0.75e-3, rel=1e-4)
+        assert figures[f"near_high_{level}"] == pytest.approx(1 + 4 * 1.25e-3, rel=1e-4)
+
+
+def test_supply_trip_out_of_the_bracket_prints_no_figure(tmp_path):
+    figures, log = run(tmp_path, "supply", "stub_supply_outside.spice")
+    assert not any(name.startswith("idd_0") for name in figures)
+    assert "no trip point" in log
 
 
 def test_noise_matches_one_resistor(tmp_path):

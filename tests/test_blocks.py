@@ -52,13 +52,15 @@ def test_buffer_tail_is_self_biased():
 
 
 def test_output_sense_follows_the_pair():
-    # INP drives preamp_p, whose mirror feeds decide_p, which drives the
-    # buffer input whose drain is the inverter input
+    # INP drives preamp_p and its mirror decide_p, which pulls the buffer's
+    # mirror side; buffer_out then rises and two inversions give OUT high
     found = devices(comparator.subcircuit())
     pair = comparator.pair_cell(Sizing())
     assert found["XPAIR"][0][:4] == ["preamp_p", "preamp_m", "INP", "INM"]
-    assert found["XBUFFER_P"][0][:2] == ["buffer_out", "decide_p"]
-    assert found["XINVERT_N"][0][:2] == ["OUT", "buffer_out"]
+    assert found["XBUFFER_P"][0][:2] == ["buffer_mirror", "decide_p"]
+    assert found["XBUFFER_M"][0][:2] == ["buffer_out", "decide_m"]
+    assert found["XPREINVERT_N"][0][:2] == ["inverter_in", "buffer_out"]
+    assert found["XINVERT_N"][0][:2] == ["OUT", "inverter_in"]
     assert pair.ports[:4] == ["D1", "D2", "G1", "G2"]
 
 

@@ -82,3 +82,18 @@ def test_grid_gives_every_combination():
     assert len(found) == 6
     assert {(s.cross_ratio, s.limit_width) for s in found} == {
         (a, w) for a in (0.5, 0.75) for w in (5.0, 6.0, 7.0)}
+
+
+def test_run_with_an_ngspice_error_is_void():
+    with pytest.raises(scan.ScanError, match="RHS"):
+        scan.checked("vn_030 = 1.0\nError: RHS \"x\" invalid\n", "noise at tt")
+
+
+def test_run_with_a_failed_measure_is_void():
+    with pytest.raises(scan.ScanError, match="failed!"):
+        scan.checked(" meas dc trip when v(out)=0.6 cross=1 failed!\n", "supply at tt")
+
+
+def test_clean_run_passes_its_log():
+    log = "Note: Simulation executed from .control section\nvn_030 = 1.0\n"
+    assert scan.checked(log, "noise at tt") == log

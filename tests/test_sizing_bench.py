@@ -82,9 +82,9 @@ def test_garbled_bench_output_fails():
 # ---------------------------------------------------------------------------
 # Model against the comparator schematic
 # ---------------------------------------------------------------------------
-# The model reads the noise 10 % to 18 % below the schematic, so its figures
-# must lie within 20 % of a run of the same bench; a factor of 2 or a lost
-# sense shows as a miss.
+# The model reads the noise 14 % to 25 % below the schematic; its figures
+# must lie within 20 % of a run of the same bench, so that a factor of 2 or
+# a lost sense shows as a miss.
 
 def schematic(tmp_path, bench, corner):
     table = scan.corners()
@@ -92,10 +92,19 @@ def schematic(tmp_path, bench, corner):
     return found
 
 
-def test_noise_model_within_20_percent_of_schematic(tmp_path):
-    found = schematic(tmp_path, "noise", "tt")
-    model = Comparator(Sizing()).evaluate("tt", 0.30).noise * 1e6
-    assert model == pytest.approx(found["vn_030"], rel=0.20)
+# Listed misses: at 0.55 V and 0.80 V on ss_cold the model reads 20 % and
+# 25 % low; it leaves out the load of the long inverter on the buffer.
+@pytest.mark.parametrize("corner, level", [
+    ("tt", 0.30), ("ff_hot", 0.80),
+    pytest.param("ss_cold", 0.55, marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: model noise 20 % below the schematic")),
+    pytest.param("ss_cold", 0.80, marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: model noise 25 % below the schematic")),
+])
+def test_noise_model_within_20_percent_of_schematic(tmp_path, corner, level):
+    found = schematic(tmp_path, "noise", corner)
+    model = Comparator(Sizing()).evaluate(corner, level).noise * 1e6
+    assert model == pytest.approx(found[f"vn_{round(level * 100):03d}"], rel=0.20)
 
 
 def test_current_model_within_20_percent_of_schematic(tmp_path):

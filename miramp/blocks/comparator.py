@@ -88,20 +88,26 @@ def subcircuit(sizing=None, name="comparator"):
                 w=s.source_width, l=s.source_length, ng=1)
 
     # self-biased buffer: the tail gate sits on the mirror diode
-    cell.device("BUFFER_M", NMOS, ("buffer_mirror", "decide_m", "buffer_tail", "VSS"),
+    cell.device("BUFFER_P", NMOS, ("buffer_mirror", "decide_p", "buffer_tail", "VSS"),
                 w=s.buffer_input_width, l=s.buffer_input_length, ng=1)
-    cell.device("BUFFER_P", NMOS, ("buffer_out", "decide_p", "buffer_tail", "VSS"),
+    cell.device("BUFFER_M", NMOS, ("buffer_out", "decide_m", "buffer_tail", "VSS"),
                 w=s.buffer_input_width, l=s.buffer_input_length, ng=1)
-    cell.device("BUFFER_LOAD_M", PMOS, ("buffer_mirror", "buffer_mirror", "VDD", "VDD"),
+    cell.device("BUFFER_LOAD_P", PMOS, ("buffer_mirror", "buffer_mirror", "VDD", "VDD"),
                 w=s.buffer_load_width, l=s.buffer_load_length, ng=1)
-    cell.device("BUFFER_LOAD_P", PMOS, ("buffer_out", "buffer_mirror", "VDD", "VDD"),
+    cell.device("BUFFER_LOAD_M", PMOS, ("buffer_out", "buffer_mirror", "VDD", "VDD"),
                 w=s.buffer_load_width, l=s.buffer_load_length, ng=1)
     cell.device("BUFFER_TAIL", NMOS, ("buffer_tail", "buffer_mirror", "VSS", "VSS"),
                 w=s.buffer_tail_width, l=s.buffer_tail_length, ng=1)
 
+    # long inverter, so that no stage near the trip point draws much
+    cell.device("PREINVERT_N", NMOS, ("inverter_in", "buffer_out", "VSS", "VSS"),
+                w=s.preinverter_width, l=s.preinverter_length_n, ng=1)
+    cell.device("PREINVERT_P", PMOS, ("inverter_in", "buffer_out", "VDD", "VDD"),
+                w=s.preinverter_width, l=s.preinverter_length_p, ng=1)
+
     # output inverter
-    cell.device("INVERT_N", NMOS, ("OUT", "buffer_out", "VSS", "VSS"),
+    cell.device("INVERT_N", NMOS, ("OUT", "inverter_in", "VSS", "VSS"),
                 w=s.inverter_width, l=s.inverter_length, ng=1)
-    cell.device("INVERT_P", PMOS, ("OUT", "buffer_out", "VDD", "VDD"),
+    cell.device("INVERT_P", PMOS, ("OUT", "inverter_in", "VDD", "VDD"),
                 w=s.inverter_width, l=s.inverter_length, ng=1)
     return cell

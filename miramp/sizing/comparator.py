@@ -79,7 +79,7 @@ BUDGETS = {
     "tail_ratio":    0.85,     # I(0.3 V) / I(0.8 V) at ff_hot
     "steered":       1.10,     # steered over balanced mirror current at 0.8 V
     "buffer":        0.5e-6,   # A at ff_hot
-    "current":       4.6e-6,   # A, worst settled or steered, against 5 uA
+    "current":       4.75e-6,  # A, worst settled or steered, against 5 uA
     "buffer_delay":  15e-9,    # s, buffer and inverter share of the delay
     "latch_sigma":   5.0,      # margin on the summed threshold mismatch
 }
@@ -104,7 +104,7 @@ BUFFER_TAIL_VDS = 0.15
 class Sizing:
     """Every device of the comparator in um, the tail current in A."""
 
-    tail_current:   float = 3.20e-6    # tail at its own diode reference
+    tail_current:   float = 3.30e-6    # tail at its own diode reference
     tail_width:     float = 10.0
     tail_length:    float = 8.0
     input_width:    float = 10.0
@@ -134,6 +134,9 @@ class Sizing:
     buffer_load_length:  float = 8.0
     buffer_tail_width:   float = 0.15   # tail, gate on the mirror diode
     buffer_tail_length:  float = 8.0
+    preinverter_width:    float = 0.15  # long inverter ahead of the output
+    preinverter_length_n: float = 8.0
+    preinverter_length_p: float = 4.0
     inverter_width: float = 0.5
     inverter_length: float = 0.13
 

@@ -25,9 +25,9 @@ PARALLEL = 6
 
 # The neighbourhood of the chosen point; every combination is run.
 GRID = {
-    "cross_ratio":  (0.5, 0.75),
-    "tail_current": (3.1e-6, 3.2e-6, 3.3e-6, 3.4e-6),
-    "limit_width":  (5.0, 6.0, 7.0),
+    "tail_current":         (3.2e-6, 3.3e-6, 3.4e-6),
+    "limit_width":          (6.0, 7.0),
+    "preinverter_length_p": (2.0, 4.0),
 }
 
 
@@ -129,10 +129,19 @@ def candidates(grid=GRID, base=None):
         yield dataclasses.replace(base, **dict(zip(names, values)))
 
 
+def checked(log, where):
+    """A run with any ngspice error or failed measure is void."""
+    for line in log.splitlines():
+        if line.startswith("Error") or re.search(r"\bfailed!", line):
+            raise ScanError(f"{where}: {line.strip()}")
+    return log
+
+
 def run_one(job):
     folder, name, sizing, corner, table = job
     text = deck(name, sizing, corner, table)
-    return corner, figures(sweep.run_deck(text, folder, sweep.spiceinit(), name))
+    log = sweep.run_deck(text, folder, sweep.spiceinit(), name)
+    return corner, figures(checked(log, f"{name} at {corner}"))
 
 
 def scan(sizings, out, table=None, parallel=PARALLEL):

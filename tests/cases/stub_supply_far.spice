@@ -3,11 +3,11 @@
 * stub_supply_far.spice  Stand-in cells, far end draws more
 * ===========================================================================
 * Ideal stand-ins: the supply current is 1 uA plus 4 uA per volt of input
-* difference, so the far end (0.5 V apart) draws 3 uA and balance about
-* 1.04 uA. The bias cell draws 3.1 uA besides IREF.
+* difference, so the far end (0.5 V apart) draws 3 uA and 250 uV past the
+* trip point about 1.001 uA. The bias cell draws 3.1 uA besides IREF.
 
 .subckt comparator INP INM OUT VBN VBP VBL VDD VSS
-Bout OUT VSS v = v(VDD) / (1 + exp(-(v(INP) - v(INM)) / 1m))
+Bout OUT VSS v = v(VDD) / (1 + exp(-(v(INP) - v(INM)) / 10u))
 Bsupply VDD VSS i = 1u + 4u * abs(v(INP) - v(INM))
 .ends comparator
 

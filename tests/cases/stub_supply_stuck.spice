@@ -3,8 +3,8 @@
 * stub_supply_stuck.spice  Stand-in cells, output stuck at mid-supply
 * ===========================================================================
 * Ideal stand-ins: the supply current is 1 uA plus 4 uA per volt of input
-* difference, so the far end (0.5 V apart) draws 3 uA and balance about
-* 1.04 uA. The bias cell draws 3.1 uA besides IREF.
+* difference, so the far end (0.5 V apart) draws 3 uA and 250 uV past the
+* trip point about 1.001 uA. The bias cell draws 3.1 uA besides IREF.
 
 .subckt comparator INP INM OUT VBN VBP VBL VDD VSS
 Bout OUT VSS v = v(VDD) / 2

@@ -18,8 +18,8 @@ On a fresh machine with the tools below, from the repository root:
 sweeps of the kit (about 15 s), and `make sizing` recomputes the comparator's
 decision ratio from them and prints the model's predictions for every row.
 `make scan` runs the comparator's noise and supply benches on the schematic
-at every corner over a grid of tail current, cross-coupled load ratio and
-VBL diode, and picks the least noise within the current budget (about
+at every corner over a grid of tail current, VBL diode and output-stage
+length, and picks the least noise within the current budget (about
 6 minutes on six cores). All three run outside CI. The tables are committed,
 and pytest compares a table entry, the tail solve and the model's noise and
 current with separate ngspice runs.
