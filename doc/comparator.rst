@@ -275,7 +275,11 @@ against 0.892, a third listed miss.
 The rows of section 4 were reached in the steps given in the table below.
 Each line is the worst noise and worst current over the three corners,
 every level and both output states, from the noise and supply benches on
-the schematic at that step.
+the schematic at that step, run on 2026-12-22 with ``signoff sim`` and with
+a working copy of the scan on netlists edited for the step. Those edited
+netlists were not kept, so only step 12 can be rerun from the repository
+(``make scan``). Steps 1 to 9 used the supply bench of the time, which
+stood 5 mV off balance.
 
 ==== ================================================== ========= =========
 Step Circuit                                            Noise     Current

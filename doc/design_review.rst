@@ -294,7 +294,12 @@ complementary one), and the revision had a design review by one reviewer
 with no part in it, given the specification, the plan, a description of
 the revision and its netlists. The reviewer ran ngspice cases at the worst
 corners and found W1 to W6. The cases and what was done are given in the
-table below. Figures of the comparator now in use are in doc/comparator.rst.
+table below. The figures of C1 and C2 come from ``signoff sim`` runs of
+the noise and supply benches and from DC sweeps on the first schematic
+(2026-12-22), whose netlists were not kept. The figures of W1 to W6 come
+from the reviewer's own ngspice decks of the revision's netlist (tail
+3.3 uA, without the long inverter of W2), which are not in the repository.
+Figures of the comparator now in use are in doc/comparator.rst.
 
 .. list-table::
    :header-rows: 1

@@ -78,15 +78,15 @@ def test_bleed_fraction_without_whole_replica_fails():
         bias.subcircuit(sizing)
 
 
-def test_limit_diode_fed_by_reference_or_replica():
-    by_reference = devices(bias.subcircuit(dataclasses.replace(Sizing(), limit_replica=False)))
-    by_replica = devices(bias.subcircuit(dataclasses.replace(Sizing(), limit_replica=True)))
-    assert "XPAIR_LIMIT" not in by_reference and "XPAIR_LIMIT" in by_replica
+def test_limit_diode_fed_by_a_tail_copy():
+    found = devices(bias.subcircuit())
+    assert found["XTAILS"][0] == ["IREF", "tail_bleed", "VBL", "VSS", "VSS"]
+    assert found["XDIODE_LIMIT"][0] == ["VBL", "VBL", "VDD", "VDD"]
 
 
-def test_inverse_mirror_ratio_ties_diode_fingers():
-    cell = comparator.load_cell(dataclasses.replace(Sizing(), mirror_ratio=0.5))
-    assert cell.lines == ["XROW IN IN OUT S B comparator_load_row"]
+def test_mirror_ratio_sets_output_fingers():
+    cell = comparator.load_cell(dataclasses.replace(Sizing(), mirror_ratio=2))
+    assert sum(line.startswith("XMOUT") for line in cell.lines) == 2
 
 
 def test_no_multiplier_on_own_cells():

@@ -7,7 +7,7 @@ import dataclasses
 import pytest
 
 from miramp.sizing import scan
-from miramp.sizing.comparator import Sizing
+from miramp.sizing.comparator import Sizing, SizingError
 
 
 def test_figures_read_name_value_lines():
@@ -50,7 +50,7 @@ def test_corners_come_from_the_locked_file():
 
 
 def test_missing_limits_file_fails(tmp_path):
-    with pytest.raises(scan.ScanError):
+    with pytest.raises(SizingError, match="locked limits missing"):
         scan.corners(str(tmp_path / "none.toml"))
 
 

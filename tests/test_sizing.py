@@ -231,15 +231,10 @@ def test_bleed_fraction_of_one_fails():
         dataclasses.replace(Sizing(), bleed_fraction=1.0).check()
 
 
-@pytest.mark.parametrize("ratio", [1.5, 0.4, 0.0])
-def test_mirror_ratio_neither_whole_nor_inverse_fails(ratio):
-    with pytest.raises(SizingError, match="neither whole nor 1 / n"):
+@pytest.mark.parametrize("ratio", [1.5, 0.5, 0])
+def test_fractional_mirror_ratio_fails(ratio):
+    with pytest.raises(SizingError, match="whole number"):
         dataclasses.replace(Sizing(), mirror_ratio=ratio).check()
-
-
-@pytest.mark.parametrize("ratio", [0.5, 1, 2])
-def test_mirror_ratio_whole_or_inverse_passes(ratio):
-    dataclasses.replace(Sizing(), mirror_ratio=ratio).check()
 
 
 # ---------------------------------------------------------------------------

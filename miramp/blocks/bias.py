@@ -29,8 +29,7 @@ def subcircuit(sizing=None, name="comparator_bias"):
                           dummies=1).subcircuit(f"{name}_tail")
 
     # reference and its filter
-    limit = "tail_limit" if s.limit_replica else "VBL"
-    cell.instance("TAILS", tails, ("IREF", "tail_bleed", limit, "VSS", "VSS"))
+    cell.instance("TAILS", tails, ("IREF", "tail_bleed", "VBL", "VSS", "VSS"))
     cell.device("FILTER", "rppd", ("IREF", "VBN", "VSS"),
                 w=FILTER_WIDTH, l=FILTER_LENGTH)
 
@@ -40,9 +39,7 @@ def subcircuit(sizing=None, name="comparator_bias"):
     cell.device("DIODE_BLEED", PMOS, ("VBP", "VBP", "VDD", "VDD"),
                 w=s.bleed_width / s.bleed_fingers * fingers, l=s.bleed_length, ng=fingers)
 
-    # VBL diode, fed by a tail copy or through a pair replica at VRB
-    if s.limit_replica:
-        cell.instance("PAIR_LIMIT", pair, ("VBL", "VBL", "VRB", "VRB", "tail_limit", "VSS"))
+    # VBL diode, fed by a tail copy
     cell.device("DIODE_LIMIT", PMOS, ("VBL", "VBL", "VDD", "VDD"),
                 w=s.limit_width, l=s.limit_length, ng=1)
     return cell

@@ -23,25 +23,18 @@ def pair_cell(sizing, name="comparator_pair"):
                     fingers=sizing.input_fingers, dummies=1).subcircuit(name)
 
 
-def load_fingers(sizing):
-    """Fingers of the diode load and of its mirror; k below 1 is 1 / n."""
-    if sizing.mirror_ratio >= 1:
-        return 1, whole(sizing.mirror_ratio, "mirror ratio")
-    return whole(1 / sizing.mirror_ratio, "inverse mirror ratio"), 1
-
-
 def load_cell(sizing, name="comparator_load"):
-    """Diode load and its mirror of ratio k, one side. For k = 1 / n the diode
-    takes n single-finger outputs of the mirror primitive tied to its input."""
-    diode, mirror = load_fingers(sizing)
-    if diode == 1:
-        return CurrentMirror("pmos", sizing.load_width, sizing.load_length, fingers=1,
-                             ratios=(mirror,), dummies=1).subcircuit(name)
-    inner = CurrentMirror("pmos", sizing.load_width, sizing.load_length, fingers=1,
-                          ratios=(1,) * diode, dummies=1).subcircuit(f"{name}_row")
-    cell = Subcircuit(name, ("IN", "OUT", "S", "B"))
-    cell.instance("ROW", inner, ["IN"] * diode + ["OUT", "S", "B"])
-    return cell
+    """Diode load and its mirror of ratio k, one side."""
+    ratio = whole(sizing.mirror_ratio, "mirror ratio")
+    return CurrentMirror("pmos", sizing.load_width, sizing.load_length, fingers=1,
+                         ratios=(ratio,), dummies=1).subcircuit(name)
+
+
+def inverter(cell, name, node_in, node_out, width_n, length_n, width_p, length_p):
+    cell.device(f"{name}_N", NMOS, (node_out, node_in, "VSS", "VSS"),
+                w=width_n, l=length_n, ng=1)
+    cell.device(f"{name}_P", PMOS, (node_out, node_in, "VDD", "VDD"),
+                w=width_p, l=length_p, ng=1)
 
 
 def subcircuit(sizing=None, name="comparator"):
@@ -100,14 +93,10 @@ def subcircuit(sizing=None, name="comparator"):
                 w=s.buffer_tail_width, l=s.buffer_tail_length, ng=1)
 
     # long inverter, so that no stage near the trip point draws much
-    cell.device("PREINVERT_N", NMOS, ("inverter_in", "buffer_out", "VSS", "VSS"),
-                w=s.preinverter_width, l=s.preinverter_length_n, ng=1)
-    cell.device("PREINVERT_P", PMOS, ("inverter_in", "buffer_out", "VDD", "VDD"),
-                w=s.preinverter_width, l=s.preinverter_length_p, ng=1)
+    inverter(cell, "PREINVERT", "buffer_out", "inverter_in", s.preinverter_width,
+             s.preinverter_length_n, s.preinverter_width, s.preinverter_length_p)
 
     # output inverter
-    cell.device("INVERT_N", NMOS, ("OUT", "inverter_in", "VSS", "VSS"),
-                w=s.inverter_width, l=s.inverter_length, ng=1)
-    cell.device("INVERT_P", PMOS, ("OUT", "inverter_in", "VDD", "VDD"),
-                w=s.inverter_width, l=s.inverter_length, ng=1)
+    inverter(cell, "INVERT", "inverter_in", "OUT", s.inverter_width, s.inverter_length,
+             s.inverter_width, s.inverter_length)
     return cell

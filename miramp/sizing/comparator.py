@@ -33,15 +33,20 @@ LIMITS_FILE = os.path.join(os.path.dirname(__file__), os.pardir, os.pardir,
 SCALES = {"uV": 1e6, "mV": 1e3, "ns": 1e9, "uA": 1e6, "fF": 1e15}
 
 
-def read_limits(path=LIMITS_FILE):
-    """Rows as {name: (unit, scale, min, max, stretch)} and corners as {name: vdd}."""
+def locked(path=LIMITS_FILE):
+    """The locked limits file as read by tomllib."""
     try:
         with open(path, "rb") as handle:
-            data = tomllib.load(handle)
+            return tomllib.load(handle)
     except FileNotFoundError:
         raise SizingError(f"{path}: locked limits missing") from None
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: {error}") from None
+
+
+def read_limits(path=LIMITS_FILE):
+    """Rows as {name: (unit, scale, min, max, stretch)} and corners as {name: vdd}."""
+    data = locked(path)
     corners = {}
     for corner in data.get("corner", []):
         name = corner.get("name")
@@ -93,7 +98,6 @@ AVT = {"nmos": 3.3e-3, "pmos": 2.1e-3}
 
 WIRE = 3e-15
 PAIR_HEADROOM = 0.4
-BUFFER_TAIL_VDS = 0.15
 
 
 # ---------------------------------------------------------------------------
@@ -116,13 +120,12 @@ class Sizing:
     bleed_fingers:  int = 2
     load_width:     float = 1.5        # diode load, one mirror finger
     load_length:    float = 1.5
-    mirror_ratio:   float = 1
+    mirror_ratio:   int = 1
     cross_ratio:    float = 0.75       # cross-coupled PMOS beside each diode load
     cascode_width:  float = 2.0
     cascode_length: float = 1.0
     limit_width:    float = 6.0        # VBL diode of the bias cell
     limit_length:   float = 1.0
-    limit_replica:  bool = False       # VBL diode fed by the pair replica, or by IREF
     diode_width:    float = 1.5        # decision diode, beta A
     decision_fingers: tuple = (5, 3)   # A and B fingers of one unit
     decision_length: float = 1.0
@@ -152,10 +155,8 @@ class Sizing:
     def check(self):
         if not 0.0 <= self.bleed_fraction < 1.0:
             raise SizingError(f"bled fraction {self.bleed_fraction} outside 0 to 1")
-        inverse = 1 / self.mirror_ratio if self.mirror_ratio > 0 else 0.5
-        if self.mirror_ratio >= 1 and int(self.mirror_ratio) != self.mirror_ratio \
-                or self.mirror_ratio < 1 and abs(inverse - round(inverse)) > 1e-9:
-            raise SizingError(f"mirror ratio {self.mirror_ratio} is neither whole nor 1 / n")
+        if int(self.mirror_ratio) != self.mirror_ratio or self.mirror_ratio < 1:
+            raise SizingError(f"mirror ratio {self.mirror_ratio} is not a whole number")
         if not 0.0 < self.ratio < 1.0:
             raise SizingError(f"beta B / beta A = {self.ratio:.3f} must lie below 1")
 
@@ -317,12 +318,10 @@ class Comparator:
         return bisect(lambda current: current - model(current), wanted * 1e-4, high)
 
     def limit_voltage(self, corner):
-        """VBL from the bias cell: its diode carries the tail reference current, or
-        with limit_replica the whole tail of a pair replica at 0.3 V."""
+        """VBL from the bias cell, whose diode carries the tail reference current."""
         s = self.sizing
-        current = 2 * self.tail(corner, 0.30)[0] if s.limit_replica else s.tail_current
         return CORNERS[corner] - self.tables.vgs("pmos", corner, s.limit_length, s.limit_width,
-                                                 current)
+                                                 s.tail_current)
 
     def boost(self, corner, level, point, load, cross, bleed):
         """Differential gain of the cross-coupled loads: diode gm over the net

@@ -10,13 +10,12 @@ import math
 import os
 import re
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 from miramp.blocks import bias, comparator
 from miramp.sizing import sweep
 from miramp.sizing.comparator import (BUDGETS, LEVELS, LIMITS_FILE, Sizing, SizingError,
-                                      least_inside, level_name)
+                                      least_inside, level_name, locked)
 
 GENERATOR = "python3 -m miramp.sizing.scan"
 ROOT = os.path.join(os.path.dirname(__file__), os.pardir, os.pardir)
@@ -41,13 +40,8 @@ class ScanError(RuntimeError):
 
 def corners(path=LIMITS_FILE):
     """Each locked corner as (MOS library, resistor library, temperature, supply)."""
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ScanError(f"{path}: {error}") from None
     found = {}
-    for corner in data.get("corner", []):
+    for corner in locked(path).get("corner", []):
         try:
             found[corner["name"]] = (f"mos_{corner['process']}",
                                      f"res_{corner.get('res', 'typ')}",
