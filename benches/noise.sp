@@ -8,7 +8,7 @@
 * noise integrated over the band, in uV rms.
 
 .param level = 0.30
-.param iref  = 3.3u
+.param iref  = 3.1u
 .param gain  = 1
 
 Vdd    vdd    0 {vdd}

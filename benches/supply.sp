@@ -12,7 +12,7 @@
 * The bias cell has its own supply; its current and its share of 64
 * columns are printed for the datasheet.
 
-.param iref  = 3.3u
+.param iref  = 3.1u
 .param pixel = 0.55
 .param ramp  = 0.55
 .param difference = 0

@@ -6,7 +6,7 @@
 * 0.80 V, their ratio, and the diode current at 0.30 V, in uA. Device
 * currents are read by name, so this bench runs on the schematic only.
 
-.param iref  = 3.3u
+.param iref  = 3.1u
 .param level = 0.30
 
 Vdd    vdd    0 {vdd}

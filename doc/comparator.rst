@@ -19,12 +19,16 @@ cell with its gates at VRB. At balance the diode carries
 signal current reaches it amplified by up to 1 / (1 - alpha). PMOS mirrors
 (k = 1) copy the diode currents through PMOS cascodes at VBL into the
 decision stage, a diode NMOS (beta A) and a cross-coupled NMOS (beta B) on
-each node over a common-source diode that lifts the nodes. The output buffer
-is a self-biased NMOS-input amplifier into a PMOS mirror, whose tail gate
-sits on the mirror's diode node. A long-channel inverter follows it, so
-that the output inverter, which drives the 20 fF load, has its input at a
-rail 250 uV past the trip point and draws no through current there. OUT is
-high while INP is above INM.
+each node over a common-source diode that lifts the nodes.
+
+The output buffer is an NMOS pair on the decision nodes into a PMOS mirror.
+Its tail is a floor device from VBN in parallel with a self-biased device
+whose gate sits on the mirror's diode node, so the buffer keeps its speed
+on ss_cold, where the self-biased part alone carried 0.1 uA. A PMOS gain
+stage with an NMOS load from VBN follows the buffer output. It drives the
+output inverter, which drives the 20 fF load, and puts the inverter's input
+at a rail 250 uV past the trip point, so the inverter draws no through
+current there. OUT is high while INP is above INM.
 
 VBL is the gate of a PMOS diode in the bias cell fed by a copy of the tail
 reference. When the pair is fully steered, the conducting diode carries the
@@ -56,7 +60,7 @@ Port Direction Function
 INP  input     pixel voltage, 0.3 V to 0.8 V
 INM  input     ramp voltage, 0.3 V to 0.8 V
 OUT  output    high while INP is above INM, drives 20 fF
-VBN  input     tail gate, from the bias cell
+VBN  input     tail, buffer floor and gain-stage load gates, from the bias cell
 VBP  input     bleed gate, from the bias cell
 VBL  input     cascode gate, from the bias cell
 VDD  supply    1.2 V (1.08 V to 1.32 V)
@@ -68,7 +72,7 @@ The ports of the bias cell are given in the table below.
 ==== ========= ==============================================================
 Port Direction Function
 ==== ========= ==============================================================
-IREF input     reference current, 3.3 uA into the cell
+IREF input     reference current, 3.1 uA into the cell
 VRB  input     ramp bottom, 0.3 V, gate of the bleed replica
 VBN  output    tail gate of 64 columns, through a 0.5 um x 10 um rppd
 VBP  output    bleed gate of 64 columns
@@ -87,20 +91,21 @@ in miramp/sizing/comparator.py.
 Device                    Type  W (um) L (um) Condition
 ========================= ===== ====== ====== ===============================
 input pair, each side     nmos  10     1      two 5 um fingers (diff_pair)
-tail                      nmos  10     8      3.3 uA at its reference
-diode load, each side     pmos  1.5    1.5    current_mirror input
-cross-coupled load        pmos  1.125  1.5    alpha = 0.75
+tail                      nmos  10     8      3.1 uA at its reference
+diode load, each side     pmos  1      1      current_mirror input
+cross-coupled load        pmos  0.75   1      alpha = 0.75
 bleed, each side          pmos  2      6      two 1 um fingers, b = 0.8
-mirror, each side         pmos  1.5    1.5    k = 1, current_mirror output
+mirror, each side         pmos  1      1      k = 1, current_mirror output
 cascode, each side        pmos  2      1      gate at VBL
-decision diode (A)        nmos  1.5    1      five 0.3 um fingers
-cross-coupled (B)         nmos  0.9    1      three 0.3 um fingers, B/A = 0.6
-common-source diode       nmos  10     1
-buffer inputs             nmos  1      0.5
-buffer mirror load        pmos  0.3    8
-buffer tail               nmos  0.15   8      gate on the mirror diode
-long inverter, NMOS       nmos  0.15   8
-long inverter, PMOS       pmos  0.15   4
+decision diode (A)        nmos  1.8    1      six 0.3 um fingers
+cross-coupled (B)         nmos  0.9    1      three 0.3 um fingers, B/A = 0.5
+common-source diode       nmos  2      2
+buffer inputs             nmos  1      1
+buffer mirror load        pmos  0.5    1
+buffer floor tail         nmos  0.9    8      gate at VBN
+buffer self-biased tail   nmos  0.15   16     gate on the mirror diode
+gain stage                pmos  0.3    0.5    gate on the buffer output
+gain-stage load           nmos  0.6    8      gate at VBN
 output inverter           both  0.5    0.13
 reference and tail copies nmos  10     8      bias cell, current_mirror
 VBP diode                 pmos  5      6      bias cell, five 1 um fingers
@@ -108,73 +113,48 @@ VBL diode                 pmos  6      1      bias cell, fed by a tail copy
 VBN filter                rppd  0.5    10     bias cell, about 5.2 kohm
 ========================= ===== ====== ====== ===============================
 
-The tail current, the VBL diode and the long inverter's PMOS length were
-chosen by the schematic scan of section 6, the decision ratio by the sizing
-model (``make sizing``), and the remaining sizes by the attempts of
-section 6.
+The decision ratio and areas were set from the latch margin of section 5,
+and the other sizes of this revision by the attempts of section 8.
 
-4 Schematic figures
+4 Noise and current
 ===================
 
-The figures of this section were printed by
-``signoff sim signoff/comparator.toml noise --corner CORNER --schematic``
-and the same for the supply bench, run on 2026-12-22 on the netlists of
-``make views``. The noise bench holds the trip point with a DC-only servo
-and integrates the input noise from 1 Hz to 10 MHz. The input noise is given
-in the table below, in uV rms, against the limit of 150 uV.
+The figures of sections 4 to 6 were printed by
+``signoff sim signoff/comparator.toml noise supply offset delay cin
+--schematic -j 7``, run on 2026-12-22 on the netlists of ``make views``
+(the run of this revision). The noise bench holds the trip point with a
+DC-only servo and integrates the input noise from 1 Hz to 10 MHz. The input
+noise is given in the table below, in uV rms, against the limit of 150 uV.
 
 ======== ====== ====== ====== ==================
 Corner   0.30 V 0.55 V 0.80 V Margin at worst
 ======== ====== ====== ====== ==================
-tt       122.9  120.8  124.5  25.5 uV (17 %)
-ss_cold  142.1  119.4  126.9  7.9 uV (5.3 %)
-ff_hot   145.1  143.1  145.6  4.4 uV (2.9 %)
+tt       118.3  117.1  121.2  28.8 uV (19 %)
+ss_cold  134.0  115.3  122.8  16.0 uV (11 %)
+ff_hot   136.8  135.7  138.6  11.4 uV (7.6 %)
 ======== ====== ====== ====== ==================
 
-The supply bench bisects the trip point at each level (pixel at the level,
-24 steps between -4 mV and +4 mV of input difference) and sets the output
-low and high 250 uV each side of it. It then sets each state again with the
-ramp at the far end of the range (0.8 V for output low, 0.3 V for output
-high; where the level is that end, the pixel takes the other end). The
-comparator current in each state is given in the table below, in uA. Each
-row figure is the larger of the two.
+The supply bench finds the trip point at each level (pixel at the level,
+bisected in 24 steps between -4 mV and +4 mV of input difference) and sets
+the output low and high 250 uV each side of it. It then sets each state
+again with the ramp at the far end of the range (0.8 V for output low,
+0.3 V for output high; where the level is that end, the pixel takes the
+other end). Each row figure is the larger of the two states. The row
+figures are given in the table below, in uA, against the limit of 5 uA.
 
-======== ===== ======== ======== ========= ========= ============
-Corner   Level 250 uV   250 uV   Far end   Far end   Row figures
-               low      high     low       high      low / high
-======== ===== ======== ======== ========= ========= ============
-tt       0.30  3.41     3.41     4.26      4.48      4.26 / 4.48
-tt       0.55  4.29     4.29     4.26      4.26      4.29 / 4.29
-tt       0.80  4.60     4.61     4.26      4.48      4.60 / 4.61
-ss_cold  0.30  1.58     1.59     4.08      4.17      4.08 / 4.17
-ss_cold  0.55  4.16     4.16     4.08      3.92      4.16 / 4.16
-ss_cold  0.80  4.45     4.46     4.08      4.17      4.45 / 4.46
-ff_hot   0.30  3.99     3.97     4.44      4.64      4.44 / 4.64
-ff_hot   0.55  4.40     4.38     4.44      4.45      4.44 / 4.45
-ff_hot   0.80  4.71     4.69     4.44      4.64      4.71 / 4.69
-======== ===== ======== ======== ========= ========= ============
+======== ============ ============ ============ =========
+Corner   0.30 V       0.55 V       0.80 V       Ramp
+         low / high   low / high   low / high
+======== ============ ============ ============ =========
+tt       4.34 / 4.49  4.34 / 4.28  4.56 / 4.49  4.22
+ss_cold  4.06 / 4.11  4.12 / 4.04  4.40 / 4.33  3.90
+ff_hot   4.59 / 4.63  4.59 / 4.45  4.59 / 4.63  4.41
+======== ============ ============ ============ =========
 
-The worst current is 4.71 uA at 0.80 V on ff_hot, 250 uV past the trip
-point with the output low, 0.29 uA (5.8 %) inside the limit of 5 uA. At
-0.80 V on every corner, and at 0.55 V on tt and ss_cold, the state near the
-trip point draws the most, because the bled fraction is smallest there and
-the long inverter still conducts a little. The
-current averaged over a staircase ramp from 0.3 V to 0.8 V in 64 steps at
-10 MHz, with the pixel at 0.55 V (current_ramp), is 4.17 uA at tt, 3.93 uA
-at ss_cold and 4.36 uA at ff_hot.
-
-The trip points that the supply bench found, the input difference at which
-OUT crosses half the supply, are given in the table below, in mV. They are
-the systematic offset of the nominal schematic, against a row of
-+/-0.5 mV that has no bench yet.
-
-======== ======= ======= =======
-Corner   0.30 V  0.55 V  0.80 V
-======== ======= ======= =======
-tt       -0.093  -0.161  -0.223
-ss_cold  -0.031  -0.161  -0.201
-ff_hot   -0.324  -0.380  -0.482
-======== ======= ======= =======
+The worst current is 4.63 uA at ff_hot, 0.37 uA (7.4 %) inside the limit,
+with the output high and the ramp at the far end, where the gain-stage load
+conducts. The ramp column is the mean over a staircase ramp from 0.3 V to
+0.8 V in 64 steps at 10 MHz with the pixel at 0.55 V (current_ramp).
 
 The bias cell current, printed by the same supply runs, is given in the
 table below. It includes IREF and is shared by 64 columns.
@@ -182,29 +162,159 @@ table below. It includes IREF and is shared by 64 columns.
 ======== ========= ===============
 Corner   Bias cell Share of column
 ======== ========= ===============
-tt       9.71 uA   0.152 uA
-ss_cold  8.02 uA   0.125 uA
-ff_hot   10.31 uA  0.161 uA
+tt       9.18 uA   0.143 uA
+ss_cold  7.59 uA   0.119 uA
+ff_hot   9.71 uA   0.152 uA
 ======== ========= ===============
 
 The preamplifier currents at balance were printed by
-``python3 -m miramp.sizing.scan --bench tail`` (benches/tail.sp) on the
-same netlists. They are given in the table below, in uA. The tail ratio is
-I(0.3 V) / I(0.8 V), held at 0.85 or more at ff_hot for finding V1. The
-diode at 0.30 V on ss_cold carries 0.088 uA, positive and 0.14 of the side
-current, near (1 - b) / (1 + alpha) with the replica's b of 0.75 (finding
-S3).
+``python3 -m miramp.sizing.scan --bench tail`` (benches/tail.sp) on the same
+netlists on 2026-12-22. They are given in the table below, in uA. The tail
+ratio is I(0.3 V) / I(0.8 V), held at 0.85 or more at ff_hot for finding
+V1. The diode at 0.30 V on ss_cold carries 0.086 uA, 0.14 of the side
+current (finding S3).
 
 ======== ======== ======== ========== ========= =========
 Corner   Side at  Side at  Tail ratio Bleed at  Diode at
          0.30 V   0.80 V              0.30 V    0.30 V
 ======== ======== ======== ========== ========= =========
-tt       1.395    1.760    0.793      1.086     0.174
-ss_cold  0.637    1.701    0.374      0.481     0.088
-ff_hot   1.611    1.804    0.893      1.256     0.199
+tt       1.327    1.658    0.801      1.035     0.165
+ss_cold  0.619    1.601    0.387      0.469     0.086
+ff_hot   1.519    1.701    0.893      1.187     0.186
 ======== ======== ======== ========== ========= =========
 
-5 Sizing model
+5 Offset and hysteresis
+=======================
+
+The offset bench sweeps the ramp input INM with the pixel input held at the
+level. A coarse DC sweep of 200 uV steps over +/-32 mV of input difference
+finds the trip point, and two sweeps of 5 uV steps over +/-1 mV around it
+find the upward trip (difference rising) and the downward trip. Each DC
+point starts from the one before, so a latching decision stage keeps its
+state through a sweep. The offset is the mean of the two interpolated trips,
+and the hysteresis is the distance between the 5 uV intervals in which the
+two sweeps cross. Under sign-off the bench runs once on the nominal models
+(the systematic offset rows) and 40 times on the kit's mismatch models with
+fixed seeds at every corner (the sigma and hysteresis rows).
+
+The systematic offset of the nominal schematic is given in the table below,
+in mV, against the limit of +/-0.5 mV.
+
+======== ======= ======= =======
+Corner   0.30 V  0.55 V  0.80 V
+======== ======= ======= =======
+tt       0.027   0.060   0.088
+ss_cold  0.012   0.068   0.087
+ff_hot   -0.007  0.003   0.013
+======== ======= ======= =======
+
+The offset sigma of 40 samples is given in the table below, in mV, against
+the limit of 3 mV, with the sigma of vos_080 - vos_030 in each sample
+(the stretch row offset_spread, 0.25 mV, which gates nothing).
+
+======== ====== ====== ====== ======
+Corner   0.30 V 0.55 V 0.80 V Spread
+======== ====== ====== ====== ======
+tt       2.03   2.13   2.22   0.45
+ss_cold  2.03   2.48   2.65   1.16
+ff_hot   2.05   2.09   2.16   0.26
+======== ====== ====== ====== ======
+
+The worst offset sigma is 2.65 mV at 0.80 V on ss_cold, 0.35 mV (12 %)
+inside the limit. The hysteresis was 0 in every one of the 120 samples at
+every level, so each upward and downward sweep crossed in the same 5 uV
+interval. The spread misses its stretch target on every corner. It is
+largest on ss_cold, where the mirrors run near triode at 0.55 V and 0.80 V
+(case W4), so the decision stage and buffer refer more of their mismatch to
+the input there than at 0.30 V.
+
+The latch margin of the decision stage was computed with the kit's
+coefficient (3.9 mV um for one NMOS). The loop latches where
+(beta B / beta A)^2 exp(sum dVT / n VT) > 1. With B/A = 0.5, A of 1.8 um2
+and B of 0.9 um2, the four devices' summed sigma is 7.1 mV, and the
+threshold at 0.30 V on ss_cold (n VT about 28 mV) is 2 n VT ln 2 = 39 mV,
+or 5.5 sigma. With the earlier B/A = 0.6 and A of 1.5 um2 it was 3.9 sigma
+(case W6).
+
+The same 40-sample runs were made by CACE with seeds 1 to 40 on the netlist
+of step 16 of section 8 (cace/README.md). Its offset sigma was 1.63 mV to
+2.48 mV against 2.07 mV to 3.02 mV from ``signoff sim`` on that netlist. The
+two runs use different seeds, and one set of seeds gives the same draws at
+every corner, so the difference, about 20 % at every corner and level, is
+the sampling spread of 40 samples (about 11 % in sigma for each set).
+
+6 Delay and input capacitance
+=============================
+
+The delay bench finds the trip point at each level with the search of the
+offset bench, then steps INM in a 1 ns edge at 20 ns from a start on the
+far side of the trip point to 250 uV past it, with 20 fF on OUT. The rise
+takes the upward trip and the fall the downward one. The starts are
+10 mV, 62.5 mV and 0.5 V from the trip point. A start beyond 0.3 V to 0.8 V
+of INM is clipped to the range, but to no less than 10 mV, so at 0.80 V the
+rise and at 0.30 V the fall have only the 10 mV start (from 0.81 V and
+0.29 V), and at 0.55 V the 0.5 V start ends at the range's end. The delay
+runs from 20 ns to the last crossing of half the supply by OUT, and each
+figure is the longest of its starts. The delay is given in the table below,
+in ns, with the start that gave it, against the limit of 80 ns.
+
+======== ======== ======== ======== ======== ======== ========
+Corner   Rise     Rise     Rise     Fall     Fall     Fall
+         0.30 V   0.55 V   0.80 V   0.30 V   0.55 V   0.80 V
+======== ======== ======== ======== ======== ======== ========
+tt       163.6    132.0    104.0    124.6    118.3    111.8
+ss_cold  264.7    121.2    101.3    209.5    116.2    115.3
+ff_hot   165.9    152.9    125.4    120.2    124.6    117.3
+Start    500 mV   250 mV   10 mV    10 mV    250 mV   500 mV
+======== ======== ======== ======== ======== ======== ========
+
+Every delay row misses. The worst case is the rise at 0.30 V on ss_cold
+from the 0.5 V start. The bench splits it at the last crossing of the
+preamplifier outputs' difference through its value at the trip point, and
+at the last crossing of the decision nodes' difference through theirs. The
+split is given in the table below.
+
+=================================== ========
+Part                                Time
+=================================== ========
+recovery of the preamplifier        137.4 ns
+decision stage                      85.5 ns
+buffer, gain stage and inverter     41.8 ns
+total                               264.7 ns
+=================================== ========
+
+Before the step INM is at 0.8 V and carries the whole tail (3.4 uA), and
+the idle output has risen to VDD, because its bleed has nowhere to go. After
+the step the tail node falls to about 25 mV and the side current to
+0.62 uA. The idle output comes down on the diode's share of it, about
+0.09 uA, and then settles with the preamplifier's time constant, whose
+conductance is the diode's gm less the cross-coupled gm. The decision nodes
+then swing about 0.35 V on the mirror current of the same 0.09 uA. On tt and
+ff_hot at 0.55 V and 0.80 V the recovery is 27 ns to 68 ns, the decision
+stage 16 ns to 31 ns, and the output chain 33 ns to 55 ns.
+
+The input capacitance bench steps INM by 1 LSB (488.3 uV) in a 1 ns edge
+from ramp levels of 0.30 V to 0.80 V in 0.1 V steps, with the pixel 62.5 mV,
+10 mV and 2 mV below and above the ramp and once at the trip point, and
+divides the charge that INM draws from the start of the edge to 20 ns
+after it by the step. The figures are given in the table below, in fF,
+against the limit of 40 fF.
+
+======== ======= ========= ========== ======== =========================
+Corner   Largest Output    Output     At trip  Where the largest occurs
+                 low       high       point
+======== ======= ========= ========== ======== =========================
+tt       120.7   58.6      120.7      71.6     ramp 0.6 V, pixel +10 mV
+ss_cold  151.8   56.6      151.8      66.4     ramp 0.4 V, pixel +10 mV
+ff_hot   68.5    54.8      68.5       61.7     ramp 0.8 V, pixel +10 mV
+======== ======= ========= ========== ======== =========================
+
+With the pixel 10 mV above the ramp the ramp-side output is nearly idle.
+Its diode is almost off, so the node has only current sources on it, and a
+step of the ramp moves it by many times the step through the input device's
+gate-drain capacitance. The row misses in every state.
+
+7 Sizing model
 ==============
 
 The device tables (miramp/sizing/tables/mos.csv and output.csv) are written
@@ -212,74 +322,90 @@ by ``make tables`` (``python3 -m miramp.sizing.sweep``) from ngspice sweeps
 of sg13_lv_nmos and sg13_lv_pmos at tt (27 C), ss (-40 C) and ff (85 C). They
 hold gm/ID, current per um, output conductance, gate capacitance and drain
 current noise at 1 kHz and 1 MHz relative to 2qI, at lengths of 0.5 um to
-8 um, widths of 1, 4 and 16 um and gate voltages up to 1.2 V, and the drain
+16 um, widths of 1, 4 and 16 um and gate voltages up to 1.2 V, and the drain
 current against drain voltage. The width is a table axis because the kit's
 current per um of width grows with the width, so devices drawn in fingers
 are looked up finger by finger.
 
 The model (``python3 -m miramp.sizing.comparator``) solves the tail node,
 the replica bleed, the cross-coupled loads, the mirror current through the
-cascode at VBL and the self-biased buffer at each corner and level. Noise is
-the drain current noise of the devices at the preamplifier outputs, and of
-the mirror, cascode, decision devices and buffer referred through the
-mirror's small-signal current gain and the gain of the cross-coupled loads,
-which includes the output conductance of the pair near triode. Offset
-comes from threshold mismatch with the coefficients of the plan's
-40-sample Monte Carlo at tt. Delay is a first-order sum of recovery,
-decision and buffer.
+cascode at VBL, the buffer with its floor and the gain-stage load at each
+corner and level. Noise is the drain current noise of the devices at the
+preamplifier outputs, and of the mirror, cascode, decision devices and
+buffer referred through the mirror's small-signal current gain and the gain
+of the cross-coupled loads. Offset is the threshold mismatch of each device
+referred to the input, with the coefficients of 40-sample runs of
+diode-connected device pairs on the kit's mismatch models at tt (3.9 mV um
+NMOS, 3.0 mV um PMOS). The delay is the settling of the preamplifier output
+from one load VSG to its gain times the overdrive, on the net conductance of
+its loads, plus the slew of a starved ramp side, the decision stage's time
+constant over the same ratio, and the slews of the buffer output, the gain
+stage and the inverter.
 
-The model's noise and current are compared with the figures of section 4 in
-the table below. The noise is the model over the simulation, and the
-current is the larger of the balanced and steered predictions against the
-worst row figure at that level.
+The model is compared with the figures of sections 4 to 6 in the table
+below, as the model over the simulation. The current is the larger of the
+balanced and steered predictions against the worst row figure at the level,
+the offset is against the sigma of sign-off's 40 samples, and the delay is
+against the rise.
 
-======== ===== ============ ============ ========= =========
-Corner   Level Noise model  Noise        Current   Current
-               (uV)         difference   model     difference
-======== ===== ============ ============ ========= =========
-tt       0.30  105.3        -14 %        4.47      0 %
-tt       0.55  102.2        -15 %        4.50      +5 %
-tt       0.80  101.3        -19 %        4.51      -2 %
-ss_cold  0.30  115.2        -19 %        4.27      +2 %
-ss_cold  0.55  95.2         -20 %        4.27      +3 %
-ss_cold  0.80  95.8         -25 %        4.43      -1 %
-ff_hot   0.30  117.5        -19 %        4.47      -4 %
-ff_hot   0.55  116.8        -18 %        4.53      +2 %
-ff_hot   0.80  117.8        -19 %        4.54      -4 %
-======== ===== ============ ============ ========= =========
+======== ===== ===== ======= ====== ==============
+Corner   Level Noise Current Offset Delay (model)
+======== ===== ===== ======= ====== ==============
+tt       0.30  -8 %  +2 %    -35 %  -8 % (150 ns)
+tt       0.55  -9 %  +6 %    -35 %  -6 % (124 ns)
+tt       0.80  -13 % +1 %    -36 %  +12 % (116 ns)
+ss_cold  0.30  -12 % +4 %    -35 %  +7 % (284 ns)
+ss_cold  0.55  -12 % +4 %    -35 %  -2 % (119 ns)
+ss_cold  0.80  -15 % +1 %    -36 %  +12 % (114 ns)
+ff_hot   0.30  -12 % +0 %    -37 %  -4 % (160 ns)
+ff_hot   0.55  -11 % +2 %    -35 %  -23 % (117 ns)
+ff_hot   0.80  -12 % +2 %    -36 %  -14 % (108 ns)
+======== ===== ===== ======= ====== ==============
 
-The model reads the current within 5 % and the noise 14 % to 25 % low. It
-leaves out the long inverter, whose gate loads the buffer output and added
-about 6 uV at ff_hot in simulation, and the excess channel noise of the
-mirror in triode is only estimated. An earlier form of the model, with the
-mirror gain taken as the ratio of DC currents, no buffer noise and the pair
-looked up at its whole width, read 136 uV where the simulation gave 435 uV
-(ss_cold, 0.80 V, the circuit of step 2 in section 6). It was corrected
-(finger lookup, small-signal mirror gain and cascode division, buffer
-noise, the cross-coupled gain with the pair's output conductance) and
-rerun. Because the noise is still read low, the preamplifier currents, the
-VBL diode and the output stage are chosen by simulation (section 6), and
-the model chooses only the decision ratio. In pytest the model's noise at
-0.30 V on tt and 0.80 V on ff_hot and its current at 0.80 V on ff_hot are
-held within 20 % of fresh runs of the same benches
-(tests/test_sizing_bench.py). The noise at 0.55 V and 0.80 V on ss_cold,
-20 % and 25 % low, stays in the tests as two listed misses. The table noise
-agrees within 10 % with a resistor-loaded bench (tests/test_sweep.py), and
-the tail solve agrees with a pair-and-tail run within 5 % in side current
-and 0.02 in tail ratio, except at ff_hot, where the model gives 0.870
-against 0.892, a third listed miss.
+The model reads the current within 6 %, the noise 8 % to 15 % low and the
+delay within 23 %. Its offset is 35 % below the sign-off samples. Against
+40 samples with seeds 1 to 40 at tt (1.55 mV, 1.66 mV and 1.76 mV at the
+three levels, run on 2026-12-22 with ``scan.deck(..., seed=N)``) it is 15 %
+to 20 % low. A sensitivity run on the netlist of step 16 of section 8, in which a 1 mV
+source in series with the gate of one device at a time moved the trip
+point, gave at 0.80 V on ss_cold 1.0 mV of input offset per mV for the pair,
+0.14 for the buffer inputs, 0.26 for the decision diodes and 0.19 for the
+diode loads. Summed with the device-pair coefficients divided by the root
+of 2 for one device, it gave 2.2 mV, and with the same coefficients taken
+for one device 3.1 mV, against 3.0 mV from sign-off's samples on that
+netlist. The kit's mismatch in the comparator therefore reads about the
+root of 2 higher than its diode-connected device pairs suggest. The cause
+was not found, and the model keeps the device-pair coefficients.
 
-6 Design attempts
+In pytest (tests/test_sizing_bench.py) the model's noise at 0.30 V on tt,
+0.80 V on ff_hot and 0.55 V and 0.80 V on ss_cold, its current at 0.80 V on
+ff_hot and its delay (rise at 0.55 V on tt) are held within 20 % (delay
+25 %) of fresh runs of the same benches, and its offset at 0.30 V on tt
+within 25 % of 40 samples with seeds 1 to 40. The noise at 0.55 V and
+0.80 V on ss_cold, listed misses on the earlier circuit (20 % and 25 %
+low), now lie within 20 % and run as ordinary cases. The tail solve agrees
+with a pair-and-tail run within 5 % in side current and 0.02 in tail ratio,
+except with the earlier 3.3 uA tail at ff_hot, where the model gives 0.870
+against 0.892, a listed miss. The model takes the input capacitance as the
+gate capacitance of one input device (18 fF to 23 fF), without the
+gate-drain capacitance that the idle output multiplies, so it reads the
+input capacitance row far too well.
+
+8 Design attempts
 =================
 
-The rows of section 4 were reached in the steps given in the table below.
-Each line is the worst noise and worst current over the three corners,
-every level and both output states, from the noise and supply benches on
-the schematic at that step, run on 2026-12-22 with ``signoff sim`` and with
-a working copy of the scan on netlists edited for the step. Those edited
-netlists were not kept, so only step 12 can be rerun from the repository
-(``make scan``). Steps 1 to 9 used the supply bench of the time, which
-stood 5 mV off balance.
+8.1 Noise and current
+---------------------
+
+The noise and current rows were first reached in the steps given in the
+table below, on the earlier circuit with a long inverter ahead of the output
+inverter. Each line is the worst noise and worst current over the three
+corners, every level and both output states, from the noise and supply
+benches on the schematic at that step, run on 2026-12-22 with ``signoff
+sim`` and with a working copy of the scan on netlists edited for the step.
+Those edited netlists were not kept. Step 12 was the scan of the repository
+at the time, whose grid has since changed (section 8.2). Steps 1 to 9 used
+the supply bench of the time, which stood 5 mV off balance.
 
 ==== ================================================== ========= =========
 Step Circuit                                            Noise     Current
@@ -329,17 +455,16 @@ worst at 0.80 V on ff_hot). The long inverter of step 11 (NMOS 0.15/8,
 PMOS 0.6/8) removed that current, but its gate loads the buffer output and
 raised the noise at ff_hot by about 9 uV. A PMOS of 0.15/4 loads it less.
 
-The scan of step 12 (``make scan``, ``python3 -m miramp.sizing.scan``,
-2026-12-22) runs both benches at every corner for each combination of tail
-current (3.2 uA to 3.4 uA), VBL diode width (6 um, 7 um) and the long
-inverter's PMOS length (2 um, 4 um), and takes the least worst noise among
-the candidates whose worst current stays within the sizing budget of
-4.75 uA. The plan's budget of 4.6 uA was raised by 0.15 uA after the long
-inverter was added, because no candidate within it kept 2 % of noise
-margin. The scan's lines for a PMOS length of 4 um are given in the table
-below, noise in uV and current in uA. It chose 3.3 uA, 6 um and 4 um. A
-PMOS length of 2 um lowers the noise by 1.2 uV to 1.8 uV for 0.12 uA to
-0.13 uA more current.
+The scan of step 12 (``make scan`` with the grid of the time, 2026-12-22)
+runs both benches at every corner for each combination of tail current (3.2
+uA to 3.4 uA), VBL diode width (6 um, 7 um) and the long inverter's PMOS
+length (2 um, 4 um), and takes the least worst noise among the candidates
+whose worst current stays within the sizing budget of 4.75 uA. The plan's
+budget of 4.6 uA was raised by 0.15 uA after the long inverter was added,
+because no candidate within it kept 2 % of noise margin. The scan's lines
+for a PMOS length of 4 um are given in the table below, noise in uV and
+current in uA. It chose 3.3 uA, 6 um and 4 um. A PMOS length of 2 um lowers
+the noise by 1.2 uV to 1.8 uV for 0.12 uA to 0.13 uA more current.
 
 ========= ======== ======== ======== ========
 Tail      Noise,   Current, Noise,   Current,
@@ -355,49 +480,115 @@ buys about 2 uV of noise at ff_hot for about 0.12 uA of current. A wider
 VBL diode costs about 3 uV and saves almost no current, because the state
 near the trip point now binds.
 
-7 Predicted figures of the other rows
-=====================================
 
-The offset, hysteresis, delay and input capacitance rows have no bench yet.
-The sizing model predicts them as given in the table below, from
-``python3 -m miramp.sizing.comparator`` on 2026-12-22. These are
-predictions, not simulations, and the design review's runs of the revision
-(doc/design_review.rst, section 5) show that three of them read far too
-well.
+8.2 Delay, offset and input capacitance
+---------------------------------------
 
-================ ====== ======= ====== ======== ============================
-Row              tt     ss_cold ff_hot Limit    Design review run
-================ ====== ======= ====== ======== ============================
-offset_sigma_080 1.12   1.28    1.11   3 mV     2.15 mV at ss_cold (40 runs)
-offset_spread    0.17   0.57    0.21   0.25 mV  not run
-delay at 0.30 V  55.2   137.3   41.5   80 ns    206 ns to 342 ns (W1)
-delay at 0.80 V  43.8   52.8    38.7   80 ns    at least 130 ns (W1)
-input_cap        22.9   23.9    23.5   40 fF    53 fF to 101 fF per LSB (W3)
-================ ====== ======= ====== ======== ============================
+With the delay, offset and input capacitance benches in place, the earlier
+circuit (step 12) took 130 ns to 660 ns, because the buffer's output drove
+the long inverter's gates of about 1.8 um2 on 0.1 uA to 0.3 uA, and the
+preamplifier output, loaded by diode, mirror and cross-coupled gates of
+1.5/1.5, settled slowly. The circuit was revised in the steps given in the
+table below. Each line is the worst noise, current and delay over the three
+corners and levels. Steps 13 to 15 were run on 2026-12-22 with a working
+delay deck (trip points bisected, the same three starts) and the noise and
+supply benches on netlists edited for the step, which were not kept. Steps
+16 and 17 are ``signoff sim`` runs of the benches of sections 4 to 6, and
+step 17 is the circuit of this datasheet.
 
-The model takes the input capacitance as the gate capacitance of one input
-device, without the gate-drain capacitance that the preamplifier gain
-multiplies, and its delay leaves out the slow buffer and the preamplifier
-pole that the cross-coupled loads lower. Its offset uses the plan's
-coefficients at every corner.
+==== ================================================ ===== ======= ======
+Step Circuit                                          Noise Current Delay
+                                                      (uV)  (uA)    (ns)
+==== ================================================ ===== ======= ======
+13   buffer with a floor from VBN driving the output  130   17.7    213
+     inverter, loads 0.75/0.75, source diode 2/2
+14   PMOS gain stage between buffer and inverter      137   5.15    285
+15   smaller buffer and stage devices, tail 3.1 uA,   138   4.61    221
+     stage load 0.6/8, self-biased tail 0.15/16
+16   B/A = 0.5 with A of 1.8 um2 (latch margin, W6)   139   4.60    214
+17   buffer inputs 1/1 and loads 1/1 (offset)         139   4.63    265
+==== ================================================ ===== ======= ======
 
-8 Open items
+The gain stage of step 14 removes the through current of step 13, which
+drew 17.7 uA at ff_hot because the buffer alone left the inverter's input
+near mid-supply 250 uV past the trip point. Step 16 printed an offset sigma
+of 3.02 mV at 0.80 V on ss_cold against 3 mV. The sensitivity run of
+section 7 showed the buffer inputs (0.5/0.5), the diode and cross-coupled
+loads (0.75/0.75) and the decision devices as the parts besides the pair,
+and step 17 took the buffer inputs and loads to 1/1, which brought the
+sigma to 2.65 mV for about 15 % more delay.
+
+The attempts on the delay and input capacitance rows around steps 15 to 17
+are given in the table below. None was kept, and each was run with the
+working decks named above on 2026-12-22.
+
+===================================== ========================================
+Attempt                               Result
+===================================== ========================================
+clamp PMOS 1/0.5 between the          Recovery at 0.30 V on tt fell from 85 ns
+preamplifier outputs, gate at an      to 13 ns, but the clamp conducts at
+ideal source 0.30 V or 0.40 V below   balance on ff_hot, where the load VSG is
+the balanced output level             only 0.29 V (finding V2). The decision
+                                      time rose from 40 ns to 73 ns and the
+                                      noise at ff_hot to 230 uV and 608 uV.
+b = 2/3, and with alpha = 0.6         Noise 146 uV and 154 uV, worst delay
+                                      220 ns and 180 ns.
+input pair 5/0.5 and 5/1              Input capacitance at most 53 fF and
+                                      66 fF, but noise at 0.30 V on ss_cold
+                                      237 uV and 188 uV.
+neutralizing NMOS 5/0.13 from each    Input capacitance at the trip point
+input to the other side's output      32 fF to 56 fF, with the pixel 10 mV
+                                      above the ramp still 48 fF to 110 fF,
+                                      and 10 % more delay.
+VBL diode 4/1 (mirrors out of triode  Offset sigma about the same as step 17
+on ss_cold, W4)                       (2.67 mV predicted), current 4.86 uA.
+decision devices A 0.6/0.5,           Worst delay 246 ns, latch margin below
+B 0.36/0.5                            2 sigma.
+===================================== ========================================
+
+The delay at 0.30 V is set by the current there. On ss_cold the tail node
+sits at about 25 mV at 0.30 V and the side current falls to 0.62 uA, of
+which the diode carries 0.09 uA, and both the idle output's recovery and
+the decision nodes' swing run on that current. A clamp that would shorten
+the recovery has no headroom at ff_hot, less bleed or alpha costs the noise
+row, and a wider pair or a lower VGS costs the input capacitance row, which
+itself needs the idle output held at low impedance. Within the 5 uA row no
+sizing tried here brought the delay below 101 ns at any level or corner.
+
+The grid of ``make scan`` now holds the tail current (3.0 uA to 3.2 uA),
+the buffer floor width (0.6 um, 0.9 um) and the gain-stage load width
+(0.3 um, 0.6 um). It was not rerun for this revision.
+
+9 Open items
 ============
 
 - The layout of the comparator and bias cell, and every row after
   extraction. Each row stands in signoff/pending.
-- The offset, delay and input capacitance benches, and the fault with a
-  half-width input device.
-- The delay (W1), the input capacitance (W3), the kick on VBP in a flat
-  image (W5) and the latch margin of the decision stage (W6) found by the
-  design review. Each is shown with its failing case in
-  doc/design_review.rst, and any change for them reruns the noise and
-  supply rows of section 4, whose noise margin is 2.9 % at ff_hot.
-- The systematic offset at 0.80 V on ff_hot, -0.48 mV on the schematic
-  against +/-0.5 mV.
+- The six delay rows, 101 ns to 265 ns against 80 ns (sections 6 and 8.2),
+  and the input capacitance row, 69 fF to 152 fF against 40 fF. Both stand
+  in signoff/pending with their figures. Section 8.2 records the attempts
+  and the analysis. Whether these rows go through the specification's
+  out-of-reach procedure, or the topology changes, is left open.
+- Case D1 of the revision review: when a flat image moves all 64 columns
+  together, the drains of the tails and bleeds kick VBN and VBP through
+  their gate-drain capacitance, the bleed then exceeds the side current,
+  and at 0.30 V on ss_cold the delay grows from 264 ns to 856 ns. The fix
+  belongs to the bias cell (low-impedance VBN and VBP, or about 100 pF of
+  bypass on each) and is checked by the front-end tile's MRSS bench.
+- Case D2 of the revision review: at ff, -40 C, 1.32 V, a crossing outside
+  the locked corners, the column draws 4.90 uA 250 uV past the trip point
+  at 0.80 V, and 5.04 uA in one of 30 mismatch samples, because the
+  self-biased buffer tail carries 0.67 uA there.
+- The stretch row offset_spread misses on every corner (0.26 mV to
+  1.16 mV), worst on ss_cold, where the mirrors run near triode at 0.55 V
+  and 0.80 V (case W4).
+- The sizing model reads the offset sigma 35 % below sign-off's samples and
+  takes no Miller capacitance into the input capacitance (section 7).
 - An xschem view of the comparator and bias cell. The SPICE netlists are
-  the schematic views for now.
+  the schematic views for now, and the CACE datasheet (cace/README.md)
+  reads them.
 - The sizing model's headroom check flags the bleed at ff_hot (2 / (gm/ID)
-  of 0.327 V against a load gate-source voltage of 0.282 V at 0.30 V). The
-  design review measured 0.29 V across it at the trip point and found that
-  enough. No bench prints the headroom.
+  of the bleed above the load gate-source voltage by 9 mV to 41 mV), and
+  the steered mirror current at 0.80 V on tt and ff_hot is 1.16 and 1.31
+  times the balanced one in the model against the plan's 1.1. No bench
+  prints either.

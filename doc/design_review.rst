@@ -126,8 +126,10 @@ simulated. The cases are given in the table below.
      - The delay bench also starts from 62.5 mV and from 0.5 V on the far
        side, against the same 80 ns. The frontend mrss bench adds inputs
        5 LSB below and above a coarse level.
-     - pending row comparator:spec:delay_rise_030 until the comparator and
-       its delay bench exist
+     - delay rows, each the longest of the three starts (benches/delay.sp).
+       The run of 2026-12-22 (section 4) gives 264.7 ns at 0.30 V on
+       ss_cold from the 0.5 V start, 137.4 ns of it the recovery. The rows
+       are missed and pending
    * - S2
      - With 63 columns in segment 3 and one in segment 4, RF(3) carries
        3.0 pF (tau 20 ns) and RF(4) about 0.5 pF (tau 3 ns). At 20 ns RF(3)
@@ -227,12 +229,12 @@ No comparator bench has run yet.
 =====================================
 
 The comparator and its bias cell were built as schematics and run with the
-noise and supply benches at every corner
-(``signoff sim signoff/comparator.toml BENCH --corner CORNER --schematic``,
-2026-12-22), with benches/tail.sp (``python3 -m miramp.sizing.scan --bench
-tail``) and with the decks of benches/review (``make review``). The figure
-for each finding and the sizing model's prediction, where no bench exists
-yet, are given in the table below. doc/comparator.rst gives every figure.
+noise, supply, offset, delay and input capacitance benches at every corner
+(``signoff sim signoff/comparator.toml noise supply offset delay cin
+--schematic -j 7``, 2026-12-22, the circuit of section 6), with
+benches/tail.sp (``python3 -m miramp.sizing.scan --bench tail``) and with
+the decks of benches/review (``make review``). The figure for each finding
+is given in the table below. doc/comparator.rst gives every figure.
 
 .. list-table::
    :header-rows: 1
@@ -242,44 +244,44 @@ yet, are given in the table below. doc/comparator.rst gives every figure.
      - Schematic figure
      - Still open
    * - R1
-     - worst current 4.71 uA (ff_hot, 0.80 V, 250 uV past the trip point);
-       4.08 uA to 4.71 uA at 0.30 V and 0.80 V on every corner
-     - delay rows; the design review measured 130 ns to 342 ns (W1)
+     - worst current 4.63 uA (ff_hot, output high, ramp at the far end);
+       delay at 0.30 V and 0.80 V 101 ns to 265 ns against 80 ns
+     - delay rows, missed (doc/comparator.rst, section 8.2)
    * - R2
-     - worst noise 145.6 uV (ff_hot, 0.80 V); 119.4 uV to 145.6 uV over
+     - worst noise 138.6 uV (ff_hot, 0.80 V); 115.3 uV to 138.6 uV over
        every corner and level
      - rows after extraction
    * - R3
-     - none yet; the design review's 40 runs at ss_cold gave 1.51 mV to
-       2.15 mV
-     - offset bench, 40 samples at every corner
+     - offset sigma 2.03 mV to 2.65 mV over 40 samples at every corner and
+       level, worst at 0.80 V on ss_cold
+     - rows after extraction
    * - R4
-     - none yet; beta B / beta A = 0.6 latches at about 4.1 sigma (W6)
-     - offset bench, both search directions in every sample
+     - hysteresis 0 in all 120 samples; beta B / beta A = 0.5 with A of
+       1.8 um2 latches at 5.5 sigma at 0.30 V on ss_cold
+     - rows after extraction
    * - R5
-     - none yet; the model predicts 0.57 mV for the spread on ss_cold
-     - offset bench (stretch row)
+     - sigma of vos_080 - vos_030 of 0.45 mV (tt), 1.16 mV (ss_cold) and
+       0.26 mV (ff_hot) against the 0.25 mV stretch target
+     - stretch row, missed; mirrors near triode on ss_cold (W4)
    * - S1
-     - none yet; the model predicts a recovery of 80.3 ns in a delay of
-       137.3 ns at 0.30 V on ss_cold, and the design review measured
-       342 ns from a 0.5 V start there
-     - delay bench with starts of 10 mV, 62.5 mV and 0.5 V
+     - 264.7 ns from the 0.5 V start at 0.30 V on ss_cold, split into
+       137.4 ns of recovery, 85.5 ns of decision and 41.8 ns of output chain
+     - delay rows, missed
    * - S3
-     - diode current 0.088 uA of a 0.637 uA side current at 0.30 V on
-       ss_cold; noise 142.1 uV there
+     - diode current 0.086 uA of a 0.619 uA side current at 0.30 V on
+       ss_cold; noise 134.0 uV there
      - rows after extraction
    * - S4
-     - 4.26 uA with the ramp 5 mV from the pixel and 4.64 uA fully steered
-       at 0.80 V on ff_hot; every supply row takes the larger of the state
-       near the trip point and the far end
+     - every supply row takes the larger of the state 250 uV past the trip
+       point and the far end; worst 4.63 uA
      - rows after extraction
    * - V1
-     - I(0.3 V) / I(0.8 V) of 0.793 (tt), 0.374 (ss_cold) and 0.893
-       (ff_hot); current at 0.80 V at most 4.71 uA and noise at 0.30 V at
-       most 145.1 uV on ff_hot and ss_cold
+     - I(0.3 V) / I(0.8 V) of 0.801 (tt), 0.387 (ss_cold) and 0.893
+       (ff_hot)
      - rows after extraction
    * - V2
-     - no clamp; the steered current is held by the cascodes
+     - no clamp is kept; a clamp with an ideal gate source conducted at
+       balance on ff_hot (doc/comparator.rst, section 8.2)
      - none beyond S4
 
 5 Review of the comparator revision
@@ -338,10 +340,11 @@ Figures of the comparator now in use are in doc/comparator.rst.
        bandwidth on 0.15 uA to 0.32 uA, and the cross-coupled loads slow
        the preamplifier.
      - high
-     - None yet. The delay bench and the sizing for delay are the next step
-       of the comparator (buffer current, recovery after a coarse step),
-       and any change reruns the noise and supply rows.
-     - delay rows, pending
+     - Partly. The output chain of section 6 (buffer floor from VBN, PMOS
+       gain stage) takes 31 ns to 55 ns, and loads of 1/1 speed the
+       preamplifier. The delay is still 101 ns to 265 ns. The attempts and
+       the analysis are in doc/comparator.rst, section 8.2.
+     - delay rows, missed and pending
    * - W2
      - Near the trip point the buffer output rests between the rails and the
        output inverter conducts through both devices. At 250 uV past the
@@ -362,32 +365,32 @@ Figures of the comparator now in use are in doc/comparator.rst.
        on a fine bus leave 0.18 LSB to 0.33 LSB of error 20 ns after a step
        against 0.05 LSB.
      - high
-     - None yet. The input capacitance bench will report the charge of a
-       1 LSB step over 20 ns. The levers are a smaller alpha or less
-       gate-drain overlap, against the noise rows, since a cascode on the
-       pair has no headroom at 0.80 V on ss_cold.
-     - input_cap row, pending; rampgen inl and dnl rows
+     - None. The input capacitance bench reports the charge of a 1 LSB
+       step over 20 ns: 69 fF to 152 fF, worst with the pixel 10 mV above
+       the ramp, where the ramp side is nearly idle. A narrower pair and
+       neutralizing devices were tried (doc/comparator.rst, section 8.2).
+     - input_cap row, missed and pending; rampgen inl and dnl rows
    * - W4
      - At 0.55 V and 0.80 V on ss_cold the mirrors run in triode at balance
        (47 mV to 49 mV), pass 62 % to 65 % of the diode current and have
        an incremental gain of 0.31 to 0.35. The limit set by VBL is 0.69 uA
        to 0.75 uA against a balanced diode current of 0.68 uA.
      - medium
-     - The noise rows hold there (113.8 uV and 120.7 uV before the output
-       stage of W2). The cost falls on delay and offset, and a VBL limit
-       with margin over the balanced diode current would raise the steered
-       current at ff_hot by about 0.27 uA. Left to the delay and offset
-       work.
-     - offset and delay rows, pending
+     - None. The noise rows hold (122.8 uV at 0.80 V on ss_cold). The cost
+       shows in the offset sigma (2.65 mV at 0.80 V on ss_cold against
+       2.03 mV at 0.30 V) and the spread. A VBL diode of 4/1 was tried and
+       gave about the same offset for 0.23 uA more current
+       (doc/comparator.rst, section 8.2).
+     - offset_sigma and offset_spread rows
    * - W5
      - When 64 columns of a flat image decide together, VBP dips by 23 mV
        (ss_cold) to 33 mV (tt) and stays 9 mV low after 800 ns. Both diodes
        of every column turn off, and at 0.30 V on ss_cold the delay grows
        from 337 ns to 608 ns.
      - medium
-     - None yet. Decoupling of about ten times the line capacitance on VBP
-       in the bias cell, a low-impedance VBP driver, or a clamp that keeps
-       the idle preamplifier output below VDD.
+     - None yet. The revision review found the same kick on VBN and VBP
+       with the new circuit (case D1 of section 6), and its fix belongs to
+       the bias cell.
      - delay rows; frontend mrss flat-image inputs
    * - W6
      - With beta B / beta A = 0.6 the decision stage latches at about
@@ -396,7 +399,68 @@ Figures of the comparator now in use are in doc/comparator.rst.
        5 sigma holds 0.30 mV of hysteresis. The sizing model's latch limit
        (0.647) reads this margin high.
      - low
-     - None yet. beta B / beta A of 0.5 or larger decision devices, with
-       the model's latch limit taken from the kit's coefficient.
-     - hysteresis rows, pending (a 40-sample run will not show 2 columns
-       in 10^5)
+     - beta B / beta A of 0.5 with A of 1.8 um2 and B of 0.9 um2, which
+       latches at 5.5 sigma with the kit's coefficient.
+     - hysteresis rows: 0 in all 120 samples (a 40-sample run will not
+       show 2 columns in 10^5)
+
+6 Review of the second comparator revision
+==========================================
+
+The delay, offset and input capacitance benches led to a second revision
+(doc/comparator.rst, section 8.2): the long inverter was replaced by a PMOS
+gain stage with an NMOS load from VBN, the buffer got a floor tail from VBN
+beside its self-biased tail, the loads went to 1/1, the decision ratio to
+0.5 with larger devices, the common-source diode to 2/2 and IREF to 3.1 uA.
+A clamp between the preamplifier outputs was tried and not kept. This is a
+change to the plan's output stage, so the revision had a design review by
+one reviewer with no part in it, given the specification, the plan, a
+description of the revision with its measured figures, and its netlists.
+The reviewer ran ngspice decks of its own at the signoff corners and at
+crossings, with a flat image modelled as one column and current sources
+drawing 63 times its bias-line currents. Those decks are not in the
+repository. The faults found are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - A dark flat image at 0.300238 V on ss_cold, after the ramp returns
+       from 0.8 V and the columns hand over to RF(0), pulls VBP down by
+       26 mV and VBN by 19 mV through the drains of 64 tails and 128
+       bleeds. The bleed then exceeds the side current, the mirror current
+       falls from 160 nA to 0.4 nA for about 500 ns, and OUT rises after
+       856 ns against 264 ns for a column with quiet bias lines (566 ns
+       against 168 ns at tt). A pixel at 0.301215 V then converts 1 LSB
+       high. VBP alone gives 531 ns and VBN alone 320 ns.
+     - high
+     - None yet. VBN and VBP need a low impedance at the columns: a
+       buffered or stronger replica, no series rppd on VBN, or bypass of
+       about 100 pF on each (20 pF was not enough in the reviewer's run).
+       The fix belongs to the bias cell of the front-end tile.
+     - delay rows; frontend mrss flat-image inputs
+   * - D2
+     - At ff, -40 C, 1.32 V, within the specification's ranges but not a
+       locked corner, the column draws 4.90 uA 250 uV past the trip point
+       at 0.80 V (4.56 uA at ff_hot), and 5.04 uA in one of 30 mismatch
+       samples. The self-biased buffer tail carries 0.67 uA there against
+       0.28 uA at ff_hot.
+     - low
+     - None yet. A longer self-biased tail or a lower gate for it, and this
+       crossing added to the crossing runs of the supply bench.
+     - crossings row (signoff/pending)
+
+The cases that held in the reviewer's runs were the gain stage's
+systematic offset (within 0.14 mV at the three corners and six crossings),
+the output chain 250 uV past the trip point (fully switched, at most
+4.56 uA on the signoff corners), one clean trip in every one of 30 mismatch
+samples at ff_hot 0.80 V and ss_cold 0.30 V, the far-end states on six
+corners (3.8 uA to 4.9 uA, no stuck state), start-up with 64 columns on the
+bias lines, the kick of 64 outputs switching on VBN (at most 3 mV and
+1.6 ns), and a flat image in coarse segment 6.

@@ -45,22 +45,29 @@ def test_cross_coupled_loads_left_out_at_zero():
     assert not any(name.startswith("XCROSSLOAD") for name in found)
 
 
-def test_buffer_tail_is_self_biased():
+def test_buffer_tail_is_self_biased_above_a_floor():
     found = devices(comparator.subcircuit())
-    assert found["XBUFFER_TAIL"][0][1] == "buffer_mirror"
-    assert "VBN" not in found["XBUFFER_TAIL"][0]
+    assert found["XBUFFER_TAIL"][0] == ["buffer_tail", "buffer_mirror", "VSS", "VSS"]
+    assert found["XBUFFER_FLOOR"][0] == ["buffer_tail", "VBN", "VSS", "VSS"]
+
+
+def test_gain_stage_load_from_vbn():
+    found = devices(comparator.subcircuit())
+    assert found["XSTAGE_P"][0] == ["stage_out", "buffer_out", "VDD", "VDD"]
+    assert found["XSTAGE_N"][0] == ["stage_out", "VBN", "VSS", "VSS"]
 
 
 def test_output_sense_follows_the_pair():
     # INP drives preamp_p and its mirror decide_p, which pulls the buffer's
-    # mirror side; buffer_out then rises and two inversions give OUT high
+    # mirror side; buffer_out then rises, the PMOS stage turns off, and the
+    # inverter gives OUT high
     found = devices(comparator.subcircuit())
     pair = comparator.pair_cell(Sizing())
     assert found["XPAIR"][0][:4] == ["preamp_p", "preamp_m", "INP", "INM"]
     assert found["XBUFFER_P"][0][:2] == ["buffer_mirror", "decide_p"]
     assert found["XBUFFER_M"][0][:2] == ["buffer_out", "decide_m"]
-    assert found["XPREINVERT_N"][0][:2] == ["inverter_in", "buffer_out"]
-    assert found["XINVERT_N"][0][:2] == ["OUT", "inverter_in"]
+    assert found["XSTAGE_P"][0][:2] == ["stage_out", "buffer_out"]
+    assert found["XINVERT_N"][0][:2] == ["OUT", "stage_out"]
     assert pair.ports[:4] == ["D1", "D2", "G1", "G2"]
 
 

@@ -4,6 +4,8 @@
 
 import dataclasses
 import re
+import statistics
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -57,15 +59,17 @@ def test_side_current_matches_ngspice(tmp_path, corner):
     assert model.tail(corner, 0.80)[0] == pytest.approx(high, rel=0.05)
 
 
-# Listed miss: with the chosen 3.3 uA tail at ff_hot the model gives 0.870
-# against 0.892. The 2.4 uA tail at tt, a miss of the earlier whole-width
-# model (0.821 against 0.844), is met since the pair is looked up by finger.
+# Listed miss: with the earlier 3.3 uA tail at ff_hot the model gives 0.870
+# against 0.892. The 3.1 uA tail now in use meets it at ff_hot. The 2.4 uA
+# tail at tt, a miss of the earlier whole-width model (0.821 against 0.844),
+# is met since the pair is looked up by finger.
 EARLIER = dataclasses.replace(Sizing(), tail_current=2.4e-6)
+PREVIOUS = dataclasses.replace(Sizing(), tail_current=3.3e-6)
 
 
 @pytest.mark.parametrize("corner, sizing", [
-    ("tt", Sizing()), ("ss_cold", Sizing()),
-    pytest.param("ff_hot", Sizing(), marks=pytest.mark.xfail(
+    ("tt", Sizing()), ("ss_cold", Sizing()), ("ff_hot", Sizing()),
+    pytest.param("ff_hot", PREVIOUS, marks=pytest.mark.xfail(
         strict=True, reason="listed miss: tail ratio 0.022 below ngspice, 3.3 uA tail at ff_hot")),
     ("tt", EARLIER),
 ])
@@ -92,14 +96,12 @@ def schematic(tmp_path, bench, corner):
     return found
 
 
-# Listed misses: at 0.55 V and 0.80 V on ss_cold the model reads 20 % and
-# 25 % low; it leaves out the load of the long inverter on the buffer.
+# At 0.55 V and 0.80 V on ss_cold the model read 20 % and 25 % low on the
+# earlier circuit with the long inverter, and these were listed misses. With
+# the gain stage in its place both lie within 20 %, and they are run as
+# ordinary cases.
 @pytest.mark.parametrize("corner, level", [
-    ("tt", 0.30), ("ff_hot", 0.80),
-    pytest.param("ss_cold", 0.55, marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: model noise 20 % below the schematic")),
-    pytest.param("ss_cold", 0.80, marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: model noise 25 % below the schematic")),
+    ("tt", 0.30), ("ff_hot", 0.80), ("ss_cold", 0.55), ("ss_cold", 0.80),
 ])
 def test_noise_model_within_20_percent_of_schematic(tmp_path, corner, level):
     found = schematic(tmp_path, "noise", corner)
@@ -111,3 +113,37 @@ def test_current_model_within_20_percent_of_schematic(tmp_path):
     found = schematic(tmp_path, "supply", "ff_hot")
     point = Comparator(Sizing()).evaluate("ff_hot", 0.80)
     assert point.current * 1e6 == pytest.approx(found["idd_080_low"], rel=0.20)
+
+
+# ---------------------------------------------------------------------------
+# Delay and offset of the model against the schematic
+# ---------------------------------------------------------------------------
+# The delay is held at one point, the rise at 0.55 V on tt, whose worst
+# start is the clipped 0.5 V one. The offset sigma is held at 0.30 V on tt
+# against 40 mismatch samples (seeds 1 to 40) of the offset bench.
+
+def test_delay_model_within_25_percent_of_schematic(tmp_path):
+    found = schematic(tmp_path, "delay", "tt")
+    point = Comparator(Sizing()).evaluate("tt", 0.55)
+    assert point.delay * 1e9 == pytest.approx(found["tpd_rise_055"], rel=0.25)
+
+
+def offset_samples(tmp_path, corner, count):
+    table = scan.corners()
+
+    def one(seed):
+        text = scan.deck("offset", Sizing(), corner, table, seed=seed)
+        log = scan.checked(sweep.run_deck(text, str(tmp_path / f"seed_{seed}"),
+                                          sweep.spiceinit(), "offset"), f"seed {seed}")
+        return scan.figures("\n".join(line for line in log.splitlines()
+                                      if re.match(r"^\w+ = \S+$", line)))
+
+    with ThreadPoolExecutor(2) as pool:
+        return list(pool.map(one, range(1, count + 1)))
+
+
+def test_offset_model_within_25_percent_of_40_samples(tmp_path):
+    samples = offset_samples(tmp_path, "tt", 40)
+    sigma = statistics.pstdev([sample["vos_030"] for sample in samples])
+    model = Comparator(Sizing()).evaluate("tt", 0.30).offset * 1e3
+    assert model == pytest.approx(sigma, rel=0.25)

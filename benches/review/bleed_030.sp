@@ -15,7 +15,7 @@
 
 Vdd    vdd    0 {vdd}
 Vbias  vddb   0 {vdd}
-Iref   vddb   iref 3.3u
+Iref   vddb   iref 3.1u
 Vrb    vrb    0 0.30
 Vp     inp    0 0.30
 Vm     inm    0 0.30

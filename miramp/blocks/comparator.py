@@ -80,7 +80,7 @@ def subcircuit(sizing=None, name="comparator"):
     cell.device("SOURCE", NMOS, ("common", "common", "VSS", "VSS"),
                 w=s.source_width, l=s.source_length, ng=1)
 
-    # self-biased buffer: the tail gate sits on the mirror diode
+    # self-biased buffer above a floor from VBN
     cell.device("BUFFER_P", NMOS, ("buffer_mirror", "decide_p", "buffer_tail", "VSS"),
                 w=s.buffer_input_width, l=s.buffer_input_length, ng=1)
     cell.device("BUFFER_M", NMOS, ("buffer_out", "decide_m", "buffer_tail", "VSS"),
@@ -91,12 +91,16 @@ def subcircuit(sizing=None, name="comparator"):
                 w=s.buffer_load_width, l=s.buffer_load_length, ng=1)
     cell.device("BUFFER_TAIL", NMOS, ("buffer_tail", "buffer_mirror", "VSS", "VSS"),
                 w=s.buffer_tail_width, l=s.buffer_tail_length, ng=1)
+    cell.device("BUFFER_FLOOR", NMOS, ("buffer_tail", "VBN", "VSS", "VSS"),
+                w=s.buffer_floor_width, l=s.buffer_floor_length, ng=1)
 
-    # long inverter, so that no stage near the trip point draws much
-    inverter(cell, "PREINVERT", "buffer_out", "inverter_in", s.preinverter_width,
-             s.preinverter_length_n, s.preinverter_width, s.preinverter_length_p)
+    # gain stage, so that the output inverter sees a rail near the trip point
+    cell.device("STAGE_P", PMOS, ("stage_out", "buffer_out", "VDD", "VDD"),
+                w=s.stage_width, l=s.stage_length, ng=1)
+    cell.device("STAGE_N", NMOS, ("stage_out", "VBN", "VSS", "VSS"),
+                w=s.stage_load_width, l=s.stage_load_length, ng=1)
 
     # output inverter
-    inverter(cell, "INVERT", "inverter_in", "OUT", s.inverter_width, s.inverter_length,
+    inverter(cell, "INVERT", "stage_out", "OUT", s.inverter_width, s.inverter_length,
              s.inverter_width, s.inverter_length)
     return cell

@@ -93,10 +93,12 @@ OVERDRIVE = 250e-6
 LOAD = 20e-15
 NOISE_BAND = (1.0, 1e7)
 
-# Pelgrom coefficients of the plan's 40-sample Monte Carlo at tt (V um)
-AVT = {"nmos": 3.3e-3, "pmos": 2.1e-3}
+# Threshold mismatch of a pair of devices (V um), from 40-sample runs of
+# diode-connected pairs on the kit's mismatch models at tt
+AVT = {"nmos": 3.9e-3, "pmos": 3.0e-3}
 
 WIRE = 3e-15
+DRAIN = 0.8e-15     # F per um of pair width, drain junction and overlap
 PAIR_HEADROOM = 0.4
 
 
@@ -108,7 +110,7 @@ PAIR_HEADROOM = 0.4
 class Sizing:
     """Every device of the comparator in um, the tail current in A."""
 
-    tail_current:   float = 3.30e-6    # tail at its own diode reference
+    tail_current:   float = 3.10e-6    # tail at its own diode reference
     tail_width:     float = 10.0
     tail_length:    float = 8.0
     input_width:    float = 10.0
@@ -118,28 +120,31 @@ class Sizing:
     bleed_width:    float = 2.0
     bleed_length:   float = 6.0
     bleed_fingers:  int = 2
-    load_width:     float = 1.5        # diode load, one mirror finger
-    load_length:    float = 1.5
+    load_width:     float = 1.0        # diode load, one mirror finger
+    load_length:    float = 1.0
     mirror_ratio:   int = 1
     cross_ratio:    float = 0.75       # cross-coupled PMOS beside each diode load
     cascode_width:  float = 2.0
     cascode_length: float = 1.0
     limit_width:    float = 6.0        # VBL diode of the bias cell
     limit_length:   float = 1.0
-    diode_width:    float = 1.5        # decision diode, beta A
-    decision_fingers: tuple = (5, 3)   # A and B fingers of one unit
+    diode_width:    float = 1.8        # decision diode, beta A
+    decision_fingers: tuple = (6, 3)   # A and B fingers of one unit
     decision_length: float = 1.0
-    source_width:   float = 10.0       # common-source diode
-    source_length:  float = 1.0
+    source_width:   float = 2.0        # common-source diode
+    source_length:  float = 2.0
     buffer_input_width:  float = 1.0   # NMOS pair of the buffer
-    buffer_input_length: float = 0.5
-    buffer_load_width:   float = 0.3   # PMOS mirror load
-    buffer_load_length:  float = 8.0
-    buffer_tail_width:   float = 0.15   # tail, gate on the mirror diode
-    buffer_tail_length:  float = 8.0
-    preinverter_width:    float = 0.15  # long inverter ahead of the output
-    preinverter_length_n: float = 8.0
-    preinverter_length_p: float = 4.0
+    buffer_input_length: float = 1.0
+    buffer_load_width:   float = 0.5   # PMOS mirror load
+    buffer_load_length:  float = 1.0
+    buffer_tail_width:   float = 0.15  # self-biased tail, gate on the mirror diode
+    buffer_tail_length:  float = 16.0
+    buffer_floor_width:  float = 0.9   # floor tail from VBN
+    buffer_floor_length: float = 8.0
+    stage_width:    float = 0.3        # PMOS gain stage on the buffer output
+    stage_length:   float = 0.5
+    stage_load_width:  float = 0.6     # its NMOS load from VBN
+    stage_load_length: float = 8.0
     inverter_width: float = 0.5
     inverter_length: float = 0.13
 
@@ -214,6 +219,7 @@ class Point:
     gain: float = 0.0
     boost: float = 1.0
     buffer: float = 0.0
+    stage: float = 0.0
     balanced_current: float = 0.0
     steered_current: float = 0.0
     white: float = 0.0
@@ -385,11 +391,13 @@ class Comparator:
     # output buffer
 
     def buffer(self, corner, node):
-        """Self-biased buffer at balance with its inputs at the decision-node level:
-        current, and its input noise (V^2/Hz, white and flicker coefficient)."""
+        """Buffer at balance with its inputs at the decision-node level: current,
+        and its input noise (V^2/Hz, white and flicker coefficient). The tail is
+        the floor from VBN and the self-biased device on the mirror diode."""
         s = self.sizing
         vdd = CORNERS[corner]
         tables = self.tables
+        reference = self.bias_gate(corner)
 
         def excess(current):
             half = current / 2
@@ -404,7 +412,9 @@ class Comparator:
             if source <= 0 or gate <= 0:
                 return current
             return current - tables.drain_current("nmos", corner, s.buffer_tail_length,
-                                                  s.buffer_tail_width, gate, source)
+                                                  s.buffer_tail_width, gate, source) \
+                - tables.drain_current("nmos", corner, s.buffer_floor_length,
+                                       s.buffer_floor_width, reference, source)
 
         current = bisect(excess, 1e-11, 5e-6, steps=50)
         half = current / 2
@@ -414,6 +424,13 @@ class Comparator:
         white = refer * (device.white + load.white)
         flicker = refer * (device.flicker + load.flicker)
         return current, white, flicker, device
+
+    def stage_current(self, corner):
+        """Load of the gain stage from VBN, drawn while its output is high."""
+        s = self.sizing
+        vdd = CORNERS[corner]
+        return self.tables.drain_current("nmos", corner, s.stage_load_length,
+                                         s.stage_load_width, self.bias_gate(corner), vdd)
 
     def inverter_drive(self, corner):
         s = self.sizing
@@ -478,8 +495,10 @@ class Comparator:
         buffer_white, buffer_flicker = 0.0, 0.0
         if with_buffer:
             point.buffer, buffer_white, buffer_flicker, _ = self.buffer(corner, point.node)
-        point.balanced_current = 2 * point.side + 2 * point.mirror + point.buffer
-        point.steered_current = point.steered_tail + point.steered_mirror + point.buffer
+            point.stage = self.stage_current(corner)
+        point.balanced_current = 2 * point.side + 2 * point.mirror + point.buffer + point.stage
+        point.steered_current = (point.steered_tail + point.steered_mirror + point.buffer
+                                 + point.stage)
 
         # input noise; the buffer's differential input noise is taken as a
         # current at each decision node, half of it a side
@@ -519,6 +538,9 @@ class Comparator:
                 device_a.gm * AVT["nmos"] / math.sqrt(area(width_a, s.decision_length)),
                 device_b.gm * AVT["nmos"] / math.sqrt(area(width_b, s.decision_length)))
                 / (gain * boost * pair.gm),
+            # the buffer pair over the voltage gain to the decision nodes
+            "buffer": AVT["nmos"] / math.sqrt(area(s.buffer_input_width, s.buffer_input_length))
+                * max(device_a.gm - device_b.gm, 1e-12) / (gain * boost * pair.gm),
         }
         point.offset_parts = parts
         point.offset = math.sqrt(sum(value ** 2 for value in parts.values()))
@@ -537,20 +559,31 @@ class Comparator:
             start = min(gain * boost * pair.gm * start_size / effective, device_a.vgs)
             point.decision = tau * math.log(1 + start / final)
 
+            # the preamplifier output settles from a swing of one load VSG to
+            # its gain times the overdrive, on the net conductance of its loads
+            output_capacitance = (load.cgg + mirror.cgg + (2 * cross.cgg if cross else 0.0)
+                                  + s.input_width * DRAIN + WIRE)
+            preamp_gain = pair.gm * boost / load.gm
+            point.recovery = output_capacitance * boost / load.gm * math.log(
+                max(1.0, load.vgs / (preamp_gain * OVERDRIVE)))
+
             # a start that starves the ramp side turns its diode load off
             starved = 2 * point.side / (1 + math.exp(start_size * pair.gm_id))
             if starved < point.bleed:
                 # the bleed is off near VDD, so the first part of the swing runs on
                 # the whole side current and only the rest on the diode's share
-                output_capacitance = load.cgg + mirror.cgg + WIRE
                 knee = min(2.0 / bleed.gm_id, load.vgs)
-                point.recovery = output_capacitance * (knee / point.side
-                                                       + (load.vgs - knee) / point.diode)
+                point.recovery += output_capacitance * (knee / point.side
+                                                        + (load.vgs - knee) / point.diode)
         if with_buffer:
+            # the buffer output swings the stage gate by a quarter of the supply,
+            # and the stage load alone pulls the inverter input down
+            stage_gate = s.stage_width * s.stage_length * tables.oxide(
+                "pmos", corner, s.stage_length) + WIRE
             inverter = s.inverter_width * s.inverter_length * (
                 tables.oxide("nmos", corner, 0.5) + tables.oxide("pmos", corner, 0.5)) + WIRE
-            slew = max(point.buffer, 1e-12)
-            point.output = (inverter * vdd / 2 / slew
+            point.output = (stage_gate * vdd / 4 / max(point.buffer / 2, 1e-12)
+                            + inverter * vdd / 2 / max(point.stage, 1e-12)
                             + LOAD * vdd / 2 / self.inverter_drive(corner))
         return point
 

@@ -24,9 +24,9 @@ PARALLEL = 6
 
 # The neighbourhood of the chosen point; every combination is run.
 GRID = {
-    "tail_current":         (3.2e-6, 3.3e-6, 3.4e-6),
-    "limit_width":          (6.0, 7.0),
-    "preinverter_length_p": (2.0, 4.0),
+    "tail_current":       (3.0e-6, 3.1e-6, 3.2e-6),
+    "buffer_floor_width": (0.6, 0.9),
+    "stage_load_width":   (0.3, 0.6),
 }
 
 
@@ -64,7 +64,8 @@ def cells(sizing):
     return "\n".join(kept)
 
 
-def deck(name, sizing, corner, table):
+def deck(name, sizing, corner, table, seed=None):
+    """The bench at one corner; with a seed, on the kit's mismatch models."""
     with open(os.path.join(ROOT, "benches", f"{name}.sp")) as handle:
         title, body = handle.read().split("\n", 1)
     body, count = re.subn(r"^\.param\s+iref\s*=\s*\S+", f".param iref  = {sizing.tail_current!r}",
@@ -72,7 +73,8 @@ def deck(name, sizing, corner, table):
     if count != 1:
         raise ScanError(f"benches/{name}.sp: no single .param iref")
     mos, res, temperature, vdd = table[corner]
-    return (f"{title}\n.lib cornerMOSlv.lib {mos}\n.lib cornerRES.lib {res}\n"
+    mismatch = "" if seed is None else f"_mismatch\n.option seed={int(seed)}"
+    return (f"{title}\n.lib cornerMOSlv.lib {mos}{mismatch}\n.lib cornerRES.lib {res}\n"
             f".temp {temperature}\n.param vdd = {vdd}\n{cells(sizing)}\n{body}")
 
 

@@ -1,0 +1,69 @@
+v {xschem version=3.4.7 file_version=1.2
+* ===========================================================================
+* noise.sch         CACE bench for comparator input noise
+* ===========================================================================
+* written by cace/templates.py from benches/noise.sp
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/code.sym} 0 0 0 0 {name=noise only_toplevel=true
+value="
+* corner
+.lib cornerMOSlv.lib mos_CACE\{process\}
+.lib cornerRES.lib res_CACE\{res\}
+.temp CACE\{temp\}
+.param vdd = CACE\{vdd\}
+.include CACE\{DUT_path\}
+
+* benches/noise.sp
+.param level = 0.30
+.param iref  = 3.1u
+.param gain  = 1
+
+Vdd    vdd    0 \{vdd\}
+Vbias  vddb   0 \{vdd\}
+Iref   vddb   iref \{iref\}
+Vrb    vrb    0 0.30
+Vp     inp    0 dc \{level\} ac 1
+Vset   set    0 \{level\}
+
+* servo, DC only
+Bservo servo  0 v = v(set) + \{gain\} * (v(out) - \{vdd\} / 2)
+Lservo servo  inm 1e9
+Cservo inm    0 1
+
+Xbias  iref vrb vbn vbp vbl vddb 0 comparator_bias
+Xdut   inp inm out vbn vbp vbl vdd 0 comparator
+Cload  out    0 20f
+
+.control
+* figures for CACE, in SI units
+set cace_vn_030 = 1e99
+set cace_vn_055 = 1e99
+set cace_vn_080 = 1e99
+foreach name 030 055 080
+  if $name eq '030'
+    alterparam level = 0.30
+  end
+  if $name eq '055'
+    alterparam level = 0.55
+  end
+  if $name eq '080'
+    alterparam level = 0.80
+  end
+  reset
+  noise v(out) vp dec 20 1 10meg
+  let vn = inoise_total * 1e6
+  echo \\"vn_$name = $&vn\\"
+  let cace_value = vn * 1e-06
+  set cace_vn_$name = \\"$&cace_value\\"
+  destroy all
+end
+
+* figures for CACE
+echo $cace_vn_030 $cace_vn_055 $cace_vn_080 > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+.endc
+"}

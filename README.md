@@ -18,11 +18,11 @@ On a fresh machine with the tools below, from the repository root:
 sweeps of the kit (about 15 s), and `make sizing` recomputes the comparator's
 decision ratio from them and prints the model's predictions for every row.
 `make scan` runs the comparator's noise and supply benches on the schematic
-at every corner over a grid of tail current, VBL diode and output-stage
-length, and picks the least noise within the current budget (about
-6 minutes on six cores). All three run outside CI. The tables are committed,
-and pytest compares a table entry, the tail solve and the model's noise and
-current with separate ngspice runs.
+at every corner over a grid of tail current, buffer floor and gain-stage
+load, and picks the least noise within the current budget (about 6 minutes
+on six cores). All three run outside CI. The tables are committed, and
+pytest compares a table entry, the tail solve and the model's noise,
+current, delay and offset with separate ngspice runs.
 
 `make test` fails when any sign-off verdict is SIGNOFF FAIL or SIGNOFF ERROR.
 A verdict of SIGNOFF OPEN means that everything that failed is listed in
@@ -43,10 +43,15 @@ and stops with a message when one is missing.
 | Python 3.11 or later, pytest | build and tests (`pip install -e ".[test]"`) |
 
 The specification asks for xschem benches driven by CACE datasheets. The
-benches so far are plain ngspice decks run by signoff at each corner, and
-the scan runs the same decks with one .spiceinit in each run folder. CACE
-has not been tried on this machine yet. The comparator has no xschem view
-yet, so its SPICE netlist is its schematic.
+benches are plain ngspice decks, which signoff runs at each corner and
+which the scan runs with one .spiceinit in each run folder. CACE 2.13.0,
+installed from PyPI into a virtual environment, ran the comparator's noise,
+delay and offset benches at the three corners, with 40 mismatch seeds for
+the offset sigma, on 2026-12-22. Its datasheet, the script that writes its
+xschem templates from benches/*.sp and the commands are in cace/README.md.
+CACE is not installed or run by CI, and the sign-off figures are those of
+`signoff run`. The comparator has no xschem view yet, so its SPICE netlist
+is its schematic.
 
 ## 3 Layout
 
@@ -59,9 +64,10 @@ yet, so its SPICE netlist is its schematic.
 | miramp/blocks | comparator and its bias cell, as schematics written from the sizing |
 | miramp/cells.py, miramp/build.py | the cells at their sizes, and the build |
 | miramp/sizing | device tables (sweep.py writes tables/*.csv), their lookup, the comparator sizing model, and the schematic scan |
-| benches/ | ngspice decks that signoff runs (pair, mirror, noise, supply), tail.sp for the datasheet, and benches/review with the design review cases |
+| benches/ | ngspice decks that signoff runs (pair, mirror, noise, supply, offset, delay, cin), tail.sp for the datasheet, and benches/review with the design review cases |
 | signoff/ | NAME.toml, the locked NAME.limits.toml copies, pending |
-| tests/ | pytest; own test inputs in tests/cases (stand-in cells for the benches); files taken from elsewhere will go in tests/fixtures and fault patches in tests/faults (neither exists yet) |
+| tests/ | pytest; own test inputs in tests/cases (stand-in cells for the benches), planted faults in tests/faults (applied by signoff's fault check); files taken from elsewhere will go in tests/fixtures, which does not exist yet |
+| cace/ | CACE datasheet of the comparator, its template writer and its README |
 | doc/ | datasheets and the design review table |
 
 ## 4 Open items
