@@ -236,12 +236,15 @@ threshold at 0.30 V on ss_cold (n VT about 28 mV) is 2 n VT ln 2 = 39 mV,
 or 5.5 sigma. With the earlier B/A = 0.6 and A of 1.5 um2 it was 3.9 sigma
 (case W6).
 
-The same 40-sample runs were made by CACE with seeds 1 to 40 on the netlist
-of step 16 of section 8 (cace/README.md). Its offset sigma was 1.63 mV to
-2.48 mV against 2.07 mV to 3.02 mV from ``signoff sim`` on that netlist. The
-two runs use different seeds, and one set of seeds gives the same draws at
-every corner, so the difference, about 20 % at every corner and level, is
-the sampling spread of 40 samples (about 11 % in sigma for each set).
+The same 40-sample runs were made by CACE with seeds 1 to 40 on the same
+netlist (cace/README.md, run of 2026-12-22 04:47 UTC). Its offset sigma was
+1.57 mV to 2.20 mV against 2.03 mV to 2.65 mV from ``signoff sim``, and its
+noise, delay and systematic offset equal those of ``signoff sim``. The two
+Monte Carlo runs use different seeds, and each uses its seeds at every
+corner. A difference of about 20 % at every corner and level is therefore
+consistent with the sampling spread of one set of 40 samples (about 11 % in
+sigma for each set), if the same seed gives related draws at each corner,
+which was not checked. The sign-off figures are the ones held to the row.
 
 6 Delay and input capacitance
 =============================

@@ -3,35 +3,15 @@
 # ===========================================================================
 
 import math
-import os
 import re
 
 import pytest
 
 from miramp.sizing import sweep
 from miramp.sizing.comparator import Sizing
+from stand_in import bench, broken, run
 
-ROOT = os.path.join(os.path.dirname(__file__), os.pardir)
-CASES = os.path.join(os.path.dirname(__file__), "cases")
 BOLTZMANN = 1.380649e-23
-
-
-def bench(name):
-    with open(os.path.join(ROOT, "benches", f"{name}.sp")) as handle:
-        return handle.read()
-
-
-def run(tmp_path, name, stub, vdd=1.2):
-    """The bench with its cells replaced by stand-ins, as figures by name."""
-    title, body = bench(name).split("\n", 1)
-    text = f"{title}\n.param vdd = {vdd}\n.include {os.path.join(CASES, stub)}\n{body}"
-    log = sweep.run_deck(text, str(tmp_path), sweep.spiceinit(), name)
-    figures = {}
-    for line in log.splitlines():
-        found = re.match(r"^(\w+)\s*=\s*(\S+)\s*$", line)
-        if found:
-            figures[found.group(1)] = float(found.group(2))
-    return figures, log
 
 
 # stand-in: 1 uA plus 4 uA per volt of input difference
@@ -93,10 +73,8 @@ def test_noise_matches_one_resistor(tmp_path):
 
 
 def test_noise_bench_fails_on_a_broken_cell(tmp_path):
-    broken = tmp_path / "broken.spice"
-    broken.write_text(".subckt comparator INP INM OUT\n.ends comparator\n")
     with pytest.raises(sweep.SweepError):
-        run(tmp_path / "run", "noise", str(broken))
+        run(tmp_path / "run", "noise", broken(tmp_path))
 
 
 @pytest.mark.parametrize("name", ["noise", "supply"])

@@ -3,49 +3,20 @@
 # ===========================================================================
 
 import math
-import os
 import re
 
 import pytest
 
 from miramp.sizing import scan, sweep
 from miramp.sizing.comparator import Sizing
+from stand_in import bench, broken, run
 
-ROOT = os.path.join(os.path.dirname(__file__), os.pardir)
-CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 LEVELS = {"030": 0.30, "055": 0.55, "080": 0.80}
 ROWS = [f"{direction}_{level}" for direction in ("rise", "fall") for level in LEVELS]
 STARTS = (10e-3, 62.5e-3, 0.5)
 OVERDRIVE = 250e-6
 LN2 = math.log(2)
-
-
-def bench(name):
-    with open(os.path.join(ROOT, "benches", f"{name}.sp")) as handle:
-        return handle.read()
-
-
-def run(tmp_path, name, stub, vdd=1.2, **params):
-    """Figures by name, from the bench on stand-in cells, void on any ngspice error."""
-    title, body = bench(name).split("\n", 1)
-    lines = "".join(f".param {key} = {value}\n" for key, value in params.items())
-    text = (f"{title}\n.param vdd = {vdd}\n{lines}"
-            f".include {os.path.join(CASES, stub)}\n{body}")
-    log = sweep.run_deck(text, str(tmp_path), sweep.spiceinit(), name)
-    scan.checked(log, name)
-    figures = {}
-    for line in log.splitlines():
-        found = re.match(r"^(\w+)\s*=\s*(\S+)\s*$", line)
-        if found:
-            figures[found.group(1)] = float(found.group(2))
-    return figures, log
-
-
-def broken(tmp_path):
-    path = tmp_path / "broken.spice"
-    path.write_text(".subckt comparator INP INM OUT\n.ends comparator\n")
-    return str(path)
 
 
 # ---------------------------------------------------------------------------

@@ -3,7 +3,6 @@
 # ===========================================================================
 
 import math
-import os
 import re
 
 import pytest
@@ -11,27 +10,17 @@ import pytest
 from miramp.sizing import scan, sweep
 from miramp.sizing.comparator import Sizing
 
-ROOT = os.path.join(os.path.dirname(__file__), os.pardir)
-STUB = os.path.join(os.path.dirname(__file__), "cases", "stub_latch.spice")
+import stand_in
+
+STUB = "stub_latch.spice"
 LEVELS = ("030", "055", "080")
 STEP = 5e-3          # mV, the fine step of the search
 SLOPE = 2e-6         # V, the stand-in's logistic width
 
 
 def run(tmp_path, offset=0.0, hysteresis=0.0, slope=0.0, stub=STUB):
-    with open(os.path.join(ROOT, "benches", "offset.sp")) as handle:
-        title, body = handle.read().split("\n", 1)
-    text = (f"{title}\n.param vdd = 1.2\n.param stub_offset = {offset!r}\n"
-            f".param stub_hysteresis = {hysteresis!r}\n.param stub_slope = {slope!r}\n"
-            f".include {stub}\n{body}")
-    log = scan.checked(sweep.run_deck(text, str(tmp_path), sweep.spiceinit(), "offset"),
-                       "offset")
-    figures = {}
-    for line in log.splitlines():
-        found = re.match(r"^(\w+)\s*=\s*(\S+)\s*$", line)
-        if found:
-            figures[found.group(1)] = float(found.group(2))
-    return figures, log
+    return stand_in.run(tmp_path, "offset", stub, stub_offset=repr(offset),
+                        stub_hysteresis=repr(hysteresis), stub_slope=repr(slope))
 
 
 def true_hysteresis(feedback):
@@ -121,20 +110,16 @@ def test_hysteresis_just_inside_and_past_the_fine_window(tmp_path, hysteresis, f
 
 
 def test_output_that_never_trips_prints_no_figure(tmp_path):
-    stuck = os.path.join(os.path.dirname(__file__), "cases", "stub_supply_stuck.spice")
-    figures, log = run(tmp_path, stub=stuck)
+    figures, log = run(tmp_path, stub="stub_supply_stuck.spice")
     assert not any(name.startswith(("vos", "hys")) for name in figures)
     assert "sweeps without a single trip; no figures" in log
 
 
 def test_broken_cell_fails(tmp_path):
-    broken = tmp_path / "broken.spice"
-    broken.write_text(".subckt comparator INP INM OUT\n.ends comparator\n")
     with pytest.raises((sweep.SweepError, scan.ScanError)):
-        run(tmp_path / "run", stub=str(broken))
+        run(tmp_path / "run", stub=stand_in.broken(tmp_path))
 
 
 def test_reference_current_is_the_sizing_tail():
-    with open(os.path.join(ROOT, "benches", "offset.sp")) as handle:
-        found = re.search(r"^\.param\s+iref\s*=\s*(\S+)u\s*$", handle.read(), re.M)
+    found = re.search(r"^\.param\s+iref\s*=\s*(\S+)u\s*$", stand_in.bench("offset"), re.M)
     assert found and float(found.group(1)) * 1e-6 == pytest.approx(Sizing().tail_current)

@@ -41,44 +41,36 @@ The option -j 3 keeps at most three ngspice runs going at once. `-p mismatch_tt`
 
 ## Figures of 2026-12-22
 
-`make views` ran at 03:39 UTC, and the CACE run RUN_2026-12-22_03-42-42 started at 03:42 UTC on the netlist written then. That netlist is step 16 of the design attempts in doc/comparator.rst (section 8.2), before the loads and the buffer inputs went to 1/1, so its figures differ from the datasheet's, which were run on step 17. It used cace 2.13.0, ngspice-45 and XSCHEM V3.4.7 and took 3 min 31 s for all 12 parameters and 129 ngspice runs. CACE exited with 2 because every delay figure is above 80 ns. All other figures passed.
+`make views` and the two scripts ran at 04:47 UTC, and the CACE run RUN_2026-12-22_04-47-12 started at 04:47 UTC on the netlist written then, the circuit of doc/comparator.rst (step 17 of its section 8.2). It used cace 2.13.0, ngspice-45 and XSCHEM V3.4.7 with -j 6 and took 1 min 36 s. CACE exited with 2 because every delay figure is above 80 ns. All other figures passed. An earlier run of the same datasheet (RUN_2026-12-22_03-42-42) was made on the netlist of step 16.
 
-Input-referred noise from 1 Hz to 10 MHz in uV rms:
+The noise, delay and systematic offset figures are the same, to the printed digits, as those of `signoff sim` on that netlist in doc/comparator.rst. Input-referred noise from 1 Hz to 10 MHz in uV rms:
 
 | corner  | vn_030  | vn_055  | vn_080  |
 | :------ | ------: | ------: | ------: |
-| tt      | 117.732 | 118.037 | 122.853 |
-| ss_cold | 132.555 | 119.239 | 127.269 |
-| ff_hot  | 135.843 | 135.436 | 138.901 |
-
-These differ from the figures of the first CACE run at 02:39 UTC (122.940 uV to 145.614 uV). That run's template still had iref at 3.3 uA, and benches/noise.sp now sets 3.1 uA.
+| tt      | 118.329 | 117.074 | 121.185 |
+| ss_cold | 133.973 | 115.273 | 122.809 |
+| ff_hot  | 136.794 | 135.730 | 138.590 |
 
 Delay in ns, limit 80 ns:
 
 | corner  | rise_030 | rise_055 | rise_080 | fall_030 | fall_055 | fall_080 |
 | :------ | -------: | -------: | -------: | -------: | -------: | -------: |
-| tt      |  135.217 |  108.282 |   83.187 |  100.660 |   98.263 |   93.508 |
-| ss_cold |  213.934 |   99.736 |   83.847 |  169.811 |   96.749 |   97.011 |
-| ff_hot  |  141.185 |  128.927 |  102.078 |  100.612 |  104.541 |   98.655 |
+| tt      |  163.625 |  131.962 |  103.982 |  124.566 |  118.274 |  111.833 |
+| ss_cold |  264.658 |  121.165 |  101.282 |  209.472 |  116.150 |  115.342 |
+| ff_hot  |  165.858 |  152.885 |  125.366 |  120.158 |  124.593 |  117.276 |
 
 Systematic offset of the nominal circuit in mV, limit +/-0.5 mV:
 
 | corner  | vos_030 | vos_055 | vos_080 |
 | :------ | ------: | ------: | ------: |
-| tt      |   0.023 |   0.057 |   0.083 |
-| ss_cold |   0.013 |   0.072 |   0.090 |
-| ff_hot  |  -0.017 |  -0.007 |   0.003 |
+| tt      |   0.027 |   0.060 |   0.088 |
+| ss_cold |   0.012 |   0.068 |   0.087 |
+| ff_hot  |  -0.007 |   0.003 |   0.013 |
 
-Offset sigma over seeds 1 to 40 in mV, limit 3 mV. The largest hysteresis of the 40 seeds was 0.000 mV at every corner and level, so both sweeps crossed in the same 5 uV step. sigma_spread has no limit in this datasheet.
+Offset sigma over seeds 1 to 40 in mV, limit 3 mV. The largest hysteresis of the 40 seeds was 0.000 mV at every corner and level, so both sweeps crossed in the same 5 uV step. The sign-off samples of the same netlist give 2.03 mV to 2.65 mV. They use other seeds, and the difference is discussed in doc/comparator.rst, section 5.
 
-| corner  | sigma_030 | sigma_055 | sigma_080 | sigma_spread |
-| :------ | --------: | --------: | --------: | -----------: |
-| tt      |     1.628 |     1.792 |     1.915 |        0.497 |
-| ss_cold |     1.669 |     2.294 |     2.482 |        1.248 |
-| ff_hot  |     1.643 |     1.714 |     1.805 |        0.284 |
-
-The noise, delay and offset decks at tt, assembled the way miramp/sizing/scan.py does it and run directly with ngspice, printed the same numbers as CACE. The sigmas computed again from the 120 data files agree with the table. The netlists CACE wrote hold the bench text line for line, apart from the lines the script adds.
-
-## What did not work
-
-The first run of offset_tt and mismatch_tt at 03:41 UTC (RUN_2026-12-22_03-41-44) lost three of the 40 tt runs, seeds 15 to 17, with "Subprocess exited with error code -15". They ended on a SIGTERM in the middle of the simulation, and the cause was not found. CACE then gave no figure for mismatch_tt and marked its six rows "Error". The full run one minute later had no such error.
+| corner  | sigma_030 | sigma_055 | sigma_080 |
+| :------ | --------: | --------: | --------: |
+| tt      |     1.569 |     1.685 |     1.778 |
+| ss_cold |     1.598 |     2.053 |     2.200 |
+| ff_hot  |     1.577 |     1.628 |     1.694 |
