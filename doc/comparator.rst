@@ -366,19 +366,23 @@ ff_hot   0.80  -12 % +2 %    -36 %  -14 % (108 ns)
 ======== ===== ===== ======= ====== ==============
 
 The model reads the current within 6 %, the noise 8 % to 15 % low and the
-delay within 23 %. Its offset is 35 % below the sign-off samples. Against
-40 samples with seeds 1 to 40 at tt (1.55 mV, 1.66 mV and 1.76 mV at the
-three levels, run on 2026-12-22 with ``scan.deck(..., seed=N)``) it is 15 %
-to 20 % low. A sensitivity run on the netlist of step 16 of section 8, in which a 1 mV
-source in series with the gate of one device at a time moved the trip
-point, gave at 0.80 V on ss_cold 1.0 mV of input offset per mV for the pair,
-0.14 for the buffer inputs, 0.26 for the decision diodes and 0.19 for the
-diode loads. Summed with the device-pair coefficients divided by the root
-of 2 for one device, it gave 2.2 mV, and with the same coefficients taken
-for one device 3.1 mV, against 3.0 mV from sign-off's samples on that
-netlist. The kit's mismatch in the comparator therefore reads about the
-root of 2 higher than its diode-connected device pairs suggest. The cause
-was not found, and the model keeps the device-pair coefficients.
+delay within 23 %. Its offset is 35 % below the sign-off samples. Against 40
+samples with seeds 1 to 40 at tt (1.55 mV, 1.66 mV and 1.76 mV at the three
+levels, run on 2026-12-22 by a working script that builds each deck with
+``scan.deck(..., seed=N)`` as tests/test_sizing_bench.py does, not kept) it
+is 15 % to 20 % low.
+
+A sensitivity run on the netlist of step 16 of section 8, made on 2026-12-22
+with a working script that was not kept, in which a 1 mV source in series
+with the gate of one device at a time moved the trip point, gave at 0.80 V
+on ss_cold 1.0 mV of input offset per mV for the pair, 0.14 for the buffer
+inputs, 0.26 for the decision diodes and 0.19 for the diode loads. Summed
+with the device-pair coefficients divided by the root of 2 for one device,
+it gave 2.2 mV, and with the same coefficients taken for one device 3.1 mV,
+against 3.0 mV from sign-off's samples on that netlist. The kit's mismatch
+in the comparator therefore reads about the root of 2 higher than its diode-
+connected device pairs suggest. The cause was not found, and the model keeps
+the device-pair coefficients.
 
 In pytest (tests/test_sizing_bench.py) the model's noise at 0.30 V on tt,
 0.80 V on ff_hot and 0.55 V and 0.80 V on ss_cold, its current at 0.80 V on

@@ -7,9 +7,11 @@ import re
 
 import pytest
 
-from miramp.sizing import sweep
+from miramp.sizing import scan, sweep
 from miramp.sizing.comparator import Sizing
 from stand_in import bench, broken, run
+
+BENCHES = ("noise", "supply", "offset", "delay", "cin")
 
 BOLTZMANN = 1.380649e-23
 
@@ -72,12 +74,13 @@ def test_noise_matches_one_resistor(tmp_path):
         assert figures[f"vn_{level}"] == pytest.approx(expected, rel=0.02)
 
 
-def test_noise_bench_fails_on_a_broken_cell(tmp_path):
-    with pytest.raises(sweep.SweepError):
-        run(tmp_path / "run", "noise", broken(tmp_path))
+@pytest.mark.parametrize("name", BENCHES)
+def test_bench_fails_on_a_broken_cell(tmp_path, name):
+    with pytest.raises((sweep.SweepError, scan.ScanError)):
+        run(tmp_path / "run", name, broken(tmp_path))
 
 
-@pytest.mark.parametrize("name", ["noise", "supply"])
+@pytest.mark.parametrize("name", BENCHES + ("tail",))
 def test_bench_reference_current_is_the_sizing_tail(name):
     found = re.search(r"^\.param\s+iref\s*=\s*(\S+)u\s*$", bench(name), re.M)
     assert found, f"{name}.sp has no .param iref"

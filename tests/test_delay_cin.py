@@ -3,14 +3,11 @@
 # ===========================================================================
 
 import math
-import re
 
 import pytest
 
-from miramp.sizing import scan, sweep
-from miramp.sizing.comparator import Sizing
-from stand_in import bench, broken, run
-
+from miramp.sizing import scan
+from stand_in import run
 
 LEVELS = {"030": 0.30, "055": 0.55, "080": 0.80}
 ROWS = [f"{direction}_{level}" for direction in ("rise", "fall") for level in LEVELS]
@@ -156,11 +153,6 @@ def test_delay_trip_search_reaches_32_mV(tmp_path, offset, found):
         assert "has no single trip within +/-32 mV" in log and "has no trip point" in log
 
 
-def test_delay_bench_fails_on_a_broken_cell(tmp_path):
-    with pytest.raises(sweep.SweepError):
-        run(tmp_path / "run", "delay", broken(tmp_path))
-
-
 def test_delay_bench_fails_without_the_stage_nets(tmp_path):
     with pytest.raises(scan.ScanError, match="xdut.preamp_p"):
         run(tmp_path, "delay", "stub_latch.spice",
@@ -225,19 +217,3 @@ def test_cin_needs_charge_on_the_input(tmp_path, capacitance, printed):
 def test_cin_trip_state_switches_a_latch_with_hysteresis(tmp_path):
     figures, _ = run(tmp_path, "cin", "stub_cin_latch.spice", stub_hysteresis="0.3m")
     assert figures["cin_trip"] == pytest.approx(30, abs=2)
-
-
-def test_cin_bench_fails_on_a_broken_cell(tmp_path):
-    with pytest.raises(sweep.SweepError):
-        run(tmp_path / "run", "cin", broken(tmp_path))
-
-
-# ---------------------------------------------------------------------------
-# Reference current
-# ---------------------------------------------------------------------------
-
-@pytest.mark.parametrize("name", ["delay", "cin"])
-def test_bench_reference_current_is_the_sizing_tail(name):
-    found = re.search(r"^\.param\s+iref\s*=\s*(\S+)u\s*$", bench(name), re.M)
-    assert found, f"{name}.sp has no .param iref"
-    assert float(found.group(1)) * 1e-6 == pytest.approx(Sizing().tail_current)

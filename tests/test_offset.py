@@ -3,12 +3,8 @@
 # ===========================================================================
 
 import math
-import re
 
 import pytest
-
-from miramp.sizing import scan, sweep
-from miramp.sizing.comparator import Sizing
 
 import stand_in
 
@@ -113,13 +109,3 @@ def test_output_that_never_trips_prints_no_figure(tmp_path):
     figures, log = run(tmp_path, stub="stub_supply_stuck.spice")
     assert not any(name.startswith(("vos", "hys")) for name in figures)
     assert "sweeps without a single trip; no figures" in log
-
-
-def test_broken_cell_fails(tmp_path):
-    with pytest.raises((sweep.SweepError, scan.ScanError)):
-        run(tmp_path / "run", stub=stand_in.broken(tmp_path))
-
-
-def test_reference_current_is_the_sizing_tail():
-    found = re.search(r"^\.param\s+iref\s*=\s*(\S+)u\s*$", stand_in.bench("offset"), re.M)
-    assert found and float(found.group(1)) * 1e-6 == pytest.approx(Sizing().tail_current)
