@@ -45,7 +45,7 @@ sizing:
 # Comparator schematic over a grid of sizes, then the choice
 scan: views
 	@mkdir -p $(BUILD)
-	@$(PYTHON) -m miramp.sizing.scan --run $(BUILD)/scan > $(BUILD)/scan.txt; \
+	@$(PYTHON) -m miramp.scan --run $(BUILD)/scan > $(BUILD)/scan.txt; \
 	status=$$?; cat $(BUILD)/scan.txt; exit $$status
 
 # Plan cases of the design review, run outside CI

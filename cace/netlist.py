@@ -21,8 +21,8 @@ def main():
         with open(path) as handle:
             text += handle.read() + "\n"
 
-    # Keep the first comparator_pair only. Both files define it, and ngspice
-    # warns about the second copy.
+    # Keep the first copy of a subcircuit that both files define, because
+    # ngspice warns about the second.
     kept, seen = [], set()
     for match in re.finditer(r"^\.subckt (\S+).*?^\.ends \1\n", text, re.M | re.S):
         if match.group(1) not in seen:

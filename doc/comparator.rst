@@ -168,7 +168,7 @@ ff_hot   9.71 uA   0.152 uA
 ======== ========= ===============
 
 The preamplifier currents at balance were printed by
-``python3 -m miramp.sizing.scan --bench tail`` (benches/tail.sp) on the same
+``python3 -m miramp.scan --bench tail`` (benches/tail.sp) on the same
 netlists on 2026-12-22. They are given in the table below, in uA. The tail
 ratio is I(0.3 V) / I(0.8 V), held at 0.85 or more at ff_hot for finding
 V1. The diode at 0.30 V on ss_cold carries 0.086 uA, 0.14 of the side

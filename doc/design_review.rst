@@ -232,7 +232,7 @@ The comparator and its bias cell were built as schematics and run with the
 noise, supply, offset, delay and input capacitance benches at every corner
 (``signoff sim signoff/comparator.toml noise supply offset delay cin
 --schematic -j 7``, 2026-12-22, the circuit of section 6), with
-benches/tail.sp (``python3 -m miramp.sizing.scan --bench tail``) and with
+benches/tail.sp (``python3 -m miramp.scan --bench tail``) and with
 the decks of benches/review (``make review``). The figure for each finding
 is given in the table below. doc/comparator.rst gives every figure.
 

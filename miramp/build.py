@@ -17,6 +17,15 @@ SCHEMATICS = {
 }
 
 
+def source(function):
+    """Repository path of the module that defines a builder."""
+    return function.__module__.replace(".", "/") + ".py"
+
+
+def header(name, builder, sizes):
+    return f"* {name}: written by miramp.build from {source(builder)}, sizes from {sizes}\n"
+
+
 def write(name, builder, params, out):
     layout, cell, spice = builder(name=name, **params)
     gds = os.path.join(out, "gds", f"{name}.gds")
@@ -27,7 +36,7 @@ def write(name, builder, params, out):
     text = spice.text()
     netlist.check_no_multiplier(text, {name})
     with open(cir, "w") as handle:
-        handle.write(f"* {name}: written by miramp.build from miramp/cells.py\n")
+        handle.write(header(name, builder, "miramp/cells.py"))
         handle.write(text)
     return gds, cir
 
@@ -39,7 +48,7 @@ def write_schematic(name, builder, out):
     text = spice.text()
     netlist.check_no_multiplier(text, {name} | {child.name for child in spice.children})
     with open(cir, "w") as handle:
-        handle.write(f"* {name}: written by miramp.build from the comparator sizing\n")
+        handle.write(header(name, builder, "miramp/sizing/comparator.py"))
         handle.write(text)
     return (cir,)
 

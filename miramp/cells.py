@@ -2,7 +2,27 @@
 # cells.py          Primitive cells at the sizes the blocks use
 # ===========================================================================
 
-from miramp.primitives import current_mirror, diff_pair, guard_ring
+from miramp.mosrow import MosRow, Slot
+from miramp.primitives import current_mirror, diff_pair
+from miramp.primitives.guard_ring import check_kind
+
+RING_DEVICE = {"p": "nmos", "n": "pmos"}
+
+
+def guard_ring_cell(name="guard_ring", kind="p", width=0.5, device_width=1.0,
+                    device_length=1.0):
+    """A ring around one device whose body it ties.
+
+    A ring alone holds no device, so LVS has nothing to match; the enclosed
+    device makes the ring's connection to the body a checked net.
+    """
+    row = MosRow(RING_DEVICE[check_kind(kind)], device_width, device_length,
+                 [Slot("M1", "G", "S", "D")], top_nets=["D", "S"], bottom_nets=["G"],
+                 bulk="RING")
+    row.ring_width = width
+    layout, cell = row.layout(name)
+    return layout, cell, row.subcircuit(name, ["D", "G", "S", "RING"])
+
 
 # Input pair: 10 um / 1 um a side in two 5 um fingers. Preamplifier load
 # and mirror: PMOS 4 um / 2 um a side in two fingers, ratio 1. Tail mirror:
@@ -17,8 +37,8 @@ PRIMITIVES = {
                                                     fingers=2, ratios=(1,), dummies=1)),
     "diff_pair_p": (diff_pair.build, dict(kind="pmos", width=5.0, length=1.0,
                                           fingers=2, dummies=1)),
-    "guard_ring": (guard_ring.build, dict(kind="p", width=0.5)),
-    "guard_ring_n": (guard_ring.build, dict(kind="n", width=0.5)),
+    "guard_ring": (guard_ring_cell, dict(kind="p", width=0.5)),
+    "guard_ring_n": (guard_ring_cell, dict(kind="n", width=0.5)),
 }
 
 # Generator extremes, held clean in DRC and LVS beside the cells in use,
@@ -32,7 +52,7 @@ EXTREMES = {
                                                 fingers=1, ratios=(2, 3))),
     "mirror_long_p": (current_mirror.build, dict(kind="pmos", width=10.0, length=8.0,
                                                  fingers=1, ratios=(4,))),
-    "ring_min_n": (guard_ring.build, dict(kind="n", width=0.3, device_width=0.15,
+    "ring_min_n": (guard_ring_cell, dict(kind="n", width=0.3, device_width=0.15,
                                           device_length=0.13)),
 }
 

@@ -5,7 +5,8 @@
 import os
 import re
 
-from miramp.sizing import scan, sweep
+from miramp import scan
+from miramp.sizing import sweep
 
 ROOT = os.path.join(os.path.dirname(__file__), os.pardir)
 CASES = os.path.join(os.path.dirname(__file__), "cases")

@@ -7,7 +7,8 @@ import re
 
 import pytest
 
-from miramp.sizing import scan, sweep
+from miramp import scan
+from miramp.sizing import sweep
 from miramp.sizing.comparator import Sizing
 from stand_in import bench, broken, run
 

@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from miramp.sizing import scan
+from miramp import scan
 from stand_in import run
 
 LEVELS = {"030": 0.30, "055": 0.55, "080": 0.80}

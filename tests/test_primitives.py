@@ -4,7 +4,8 @@
 
 import pytest
 
-from miramp.primitives import current_mirror, diff_pair, guard_ring
+from miramp import cells
+from miramp.primitives import current_mirror, diff_pair
 from miramp.primitives.current_mirror import CurrentMirror, interleave
 from miramp.primitives.diff_pair import DiffPair
 from miramp.primitives.guard_ring import GuardRing
@@ -124,6 +125,11 @@ def test_ring_unknown_kind_fails():
         GuardRing((0, 0, 4, 4), "x", 0.5)
 
 
+def test_ring_cell_unknown_kind_fails():
+    with pytest.raises(ValueError, match="guard ring kind must be one of"):
+        cells.guard_ring_cell(kind="x")
+
+
 def test_ring_box_too_small_fails():
     with pytest.raises(ValueError, match="too small"):
         GuardRing((0, 0, 0.4, 4), "p", 0.5)
@@ -133,8 +139,9 @@ def test_ring_outer_edge():
     assert GuardRing((0, 0, 4, 4), "n", 0.5).outer == (-0.5, -0.5, 4.5, 4.5)
 
 
-@pytest.mark.parametrize("module", [diff_pair, current_mirror, guard_ring])
-def test_every_primitive_builds(module):
-    layout, cell, spice = module.build()
+@pytest.mark.parametrize("builder", [diff_pair.build, current_mirror.build,
+                                     cells.guard_ring_cell])
+def test_every_primitive_builds(builder):
+    layout, cell, spice = builder()
     assert cell.bbox().width() > 0
     assert spice.lines

@@ -6,7 +6,7 @@ import dataclasses
 
 import pytest
 
-from miramp.sizing import scan
+from miramp import scan
 from miramp.sizing.comparator import Sizing, SizingError
 
 

@@ -9,7 +9,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from miramp.sizing import scan, sweep
+from miramp import scan
+from miramp.sizing import sweep
 from miramp.sizing.comparator import CORNERS, Comparator, Sizing
 from miramp.sizing.tables import TEMPERATURE
 

@@ -24,7 +24,7 @@ def subcircuit(sizing=None, name="comparator_bias"):
     s = sizing or Sizing()
     s.check()
     cell = Subcircuit(name, PORTS)
-    pair = pair_cell(s)
+    pair = pair_cell(s, f"{name}_pair")
     tails = CurrentMirror("nmos", s.tail_width, s.tail_length, fingers=1, ratios=(1, 1),
                           dummies=1).subcircuit(f"{name}_tail")
 

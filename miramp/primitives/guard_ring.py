@@ -8,13 +8,18 @@ from miramp import pdk
 KINDS = ("p", "n")
 
 
+def check_kind(kind):
+    if kind not in KINDS:
+        raise ValueError(f"guard ring kind must be one of {KINDS}, not '{kind}'")
+    return kind
+
+
 class GuardRing:
     """A closed tap ring whose inner Activ edge is the given box."""
 
     def __init__(self, box, kind="p", width=0.5, net="RING"):
         x1, y1, x2, y2 = box
-        if kind not in KINDS:
-            raise ValueError(f"guard ring kind must be one of {KINDS}, not '{kind}'")
+        check_kind(kind)
         minimum = pdk.RULES["cont_size"] + 2 * pdk.RULES["cont_in_activ"]
         if width < minimum - 1e-9:
             raise ValueError(f"guard ring width {width} um is below {minimum:.2f} um")
@@ -75,18 +80,3 @@ class GuardRing:
             lay.pin(cell, "Metal1", self.net, x1, y1, x2, y2)
         return cell
 
-
-def build(name="guard_ring", kind="p", width=0.5, device_width=1.0, device_length=1.0):
-    """Test cell: a ring around one device whose body it ties.
-
-    A ring alone holds no device, so LVS has nothing to match; the enclosed
-    device makes the ring's connection to the body a checked net.
-    """
-    from miramp.mosrow import MosRow, Slot
-
-    device = "nmos" if kind == "p" else "pmos"
-    row = MosRow(device, device_width, device_length, [Slot("M1", "G", "S", "D")],
-                 top_nets=["D", "S"], bottom_nets=["G"], bulk="RING")
-    row.ring_width = width
-    layout, cell = row.layout(name)
-    return layout, cell, row.subcircuit(name, ["D", "G", "S", "RING"])

@@ -733,7 +733,7 @@ def least_inside(rows, budget, what):
 
 def choose_once(tables, sizing, log):
     """The choices this model makes: the decision ratio against latching. The
-    tail current, alpha and the VBL diode come from schematic runs (scan.py),
+    tail current, alpha and the VBL diode come from schematic runs (miramp/scan.py),
     because this model reads the noise 10 % to 20 % low."""
     limit = min(point.ratio_limit for point in Comparator(sizing, tables).all_points().values())
     fingers = decision_ratio(limit)

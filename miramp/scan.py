@@ -17,8 +17,8 @@ from miramp.sizing import sweep
 from miramp.sizing.comparator import (BUDGETS, LEVELS, LIMITS_FILE, Sizing, SizingError,
                                       least_inside, level_name, locked)
 
-GENERATOR = "python3 -m miramp.sizing.scan"
-ROOT = os.path.join(os.path.dirname(__file__), os.pardir, os.pardir)
+GENERATOR = "python3 -m miramp.scan"
+ROOT = os.path.join(os.path.dirname(__file__), os.pardir)
 BENCHES = ("noise", "supply")
 PARALLEL = 6
 
