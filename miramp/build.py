@@ -6,7 +6,7 @@ import argparse
 import os
 import sys
 
-from miramp import netlist
+from miramp import netlist, pdk
 from miramp.blocks import bias, comparator
 from miramp.cells import CELLS
 
@@ -60,13 +60,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
     names = args.cells or list(CELLS) + list(SCHEMATICS)
     for name in names:
-        if name in SCHEMATICS:
-            paths = write_schematic(name, SCHEMATICS[name], args.out)
-        elif name in CELLS:
-            builder, params = CELLS[name]
-            paths = write(name, builder, params, args.out)
-        else:
+        if name not in SCHEMATICS and name not in CELLS:
             parser.error(f"unknown cell {name}")
+        try:
+            if name in SCHEMATICS:
+                paths = write_schematic(name, SCHEMATICS[name], args.out)
+            else:
+                builder, params = CELLS[name]
+                paths = write(name, builder, params, args.out)
+        except pdk.KitError as error:
+            print(f"miramp.build: {error}", file=sys.stderr)
+            return 2
         for path in paths:
             print(path)
     return 0

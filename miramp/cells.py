@@ -5,6 +5,7 @@
 from miramp.mosrow import MosRow, Slot
 from miramp.primitives import current_mirror, diff_pair
 from miramp.primitives.guard_ring import check_kind
+from miramp.sizing.comparator import Sizing
 
 RING_DEVICE = {"p": "nmos", "n": "pmos"}
 
@@ -24,17 +25,23 @@ def guard_ring_cell(name="guard_ring", kind="p", width=0.5, device_width=1.0,
     return layout, cell, row.subcircuit(name, ["D", "G", "S", "RING"])
 
 
-# Input pair: 10 um / 1 um a side in two 5 um fingers. Preamplifier load
-# and mirror: PMOS 4 um / 2 um a side in two fingers, ratio 1. Tail mirror:
-# NMOS 10 um / 1 um, ratio 1. The PMOS pair is drawn for its checks only.
+# The cells in use take the comparator's sizes: its input pair, its PMOS
+# load with the mirror of ratio k, and the bias cell's NMOS tail mirror with
+# its two outputs. The PMOS pair is drawn for its checks only.
+
+SIZING = Sizing()
 
 PRIMITIVES = {
-    "diff_pair": (diff_pair.build, dict(kind="nmos", width=5.0, length=1.0,
-                                        fingers=2, dummies=1)),
-    "current_mirror": (current_mirror.build, dict(kind="pmos", width=2.0, length=2.0,
-                                                  fingers=2, ratios=(1,), dummies=1)),
-    "current_mirror_n": (current_mirror.build, dict(kind="nmos", width=5.0, length=1.0,
-                                                    fingers=2, ratios=(1,), dummies=1)),
+    "diff_pair": (diff_pair.build, dict(kind="nmos",
+                                        width=SIZING.input_width / SIZING.input_fingers,
+                                        length=SIZING.input_length,
+                                        fingers=SIZING.input_fingers, dummies=1)),
+    "current_mirror": (current_mirror.build, dict(kind="pmos", width=SIZING.load_width,
+                                                  length=SIZING.load_length, fingers=1,
+                                                  ratios=(SIZING.mirror_ratio,), dummies=1)),
+    "current_mirror_n": (current_mirror.build, dict(kind="nmos", width=SIZING.tail_width,
+                                                    length=SIZING.tail_length, fingers=1,
+                                                    ratios=(1, 1), dummies=1)),
     "diff_pair_p": (diff_pair.build, dict(kind="pmos", width=5.0, length=1.0,
                                           fingers=2, dummies=1)),
     "guard_ring": (guard_ring_cell, dict(kind="p", width=0.5)),
@@ -56,6 +63,15 @@ EXTREMES = {
                                           device_length=0.13)),
 }
 
+# Lengths an odd number of grid steps long put the middle of a gate between
+# grid points, which once cost the gate via 5 nm of width.
+
+ODD = {
+    "pair_odd_n": (diff_pair.build, dict(kind="nmos", width=0.7, length=0.185, fingers=2)),
+    "mirror_odd_p": (current_mirror.build, dict(kind="pmos", width=0.16, length=7.995,
+                                                fingers=1, ratios=(4,))),
+}
+
 # Whole-number sizes, given as int, must reach the netlist in um and not in
 # metres, which ngspice and LVS would read from a bare 'l=4'.
 
@@ -65,4 +81,4 @@ WHOLE = {
                                                   fingers=1, ratios=(1,))),
 }
 
-CELLS = {**PRIMITIVES, **EXTREMES, **WHOLE}
+CELLS = {**PRIMITIVES, **EXTREMES, **ODD, **WHOLE}

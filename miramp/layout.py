@@ -2,6 +2,8 @@
 # layout.py         klayout.db drawing helpers
 # ===========================================================================
 
+import math
+
 import klayout.db as db
 
 from miramp import pdk
@@ -13,6 +15,11 @@ DBU = 0.001
 def snap(value):
     """Round a length in um onto the 5 nm manufacturing grid."""
     return round(round(value / GRID) * GRID, 6)
+
+
+def grid_centre(low, high):
+    """Middle of two grid edges, moved down onto the grid where it falls between."""
+    return round(math.floor((low + high) / 2 / GRID + 1e-6) * GRID, 6)
 
 
 def to_dbu(value):

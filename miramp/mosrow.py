@@ -2,6 +2,7 @@
 # mosrow.py         One row of single-finger MOS devices
 # ===========================================================================
 
+import math
 from dataclasses import dataclass
 
 from miramp import layout as lay
@@ -28,6 +29,11 @@ GATE_METAL        = (-0.45, -0.19)
 GATE_HEAD_MIN     = 0.30
 PSD_OVER_ROW      = 0.30
 
+# Below this finger width the kit's PCells place source and drain contacts
+# only on a 10 nm multiple, and draw an unconnected device otherwise.
+CONTACT_WIDTH     = 0.30
+CONTACT_STEP      = 0.01
+
 
 @dataclass
 class Slot:
@@ -50,6 +56,28 @@ def check_size(kind, width, length):
                          f"{pdk.RULES['mos_length_min']} um")
     if abs(lay.snap(width) - width) > 1e-9 or abs(lay.snap(length) - length) > 1e-9:
         raise ValueError(f"width {width} um and length {length} um must lie on the 5 nm grid")
+    steps = width / CONTACT_STEP
+    if width < CONTACT_WIDTH - 1e-9 and abs(steps - round(steps)) > 1e-6:
+        lower = max(math.floor(steps) * CONTACT_STEP, pdk.RULES["mos_width_min"])
+        upper = math.ceil(steps) * CONTACT_STEP
+        raise ValueError(f"finger width {width} um gets no source or drain contacts from the "
+                         f"kit's PCell below {CONTACT_WIDTH} um unless it is a multiple of "
+                         f"{CONTACT_STEP * 1000:.0f} nm; use {lower:.2f} um or {upper:.2f} um")
+
+
+def gate_head(gx1, gx2):
+    """Centre and edges of the gate head over a gate from gx1 to gx2.
+
+    A gate an odd number of grid steps long has its middle between grid
+    points, and edges taken as middle +/- half a width would each round on
+    their own. The centre is therefore moved down onto the grid, and every
+    edge is the gate's own or the centre plus a whole number of steps.
+    """
+    centre = lay.grid_centre(gx1, gx2)
+    if gx2 - gx1 >= GATE_HEAD_MIN - 1e-9:
+        return centre, (gx1, gx2)
+    half = GATE_HEAD_MIN / 2
+    return centre, (lay.snap(centre - half), lay.snap(centre + half))
 
 
 class MosRow:
@@ -124,16 +152,14 @@ class MosRow:
                 left, right = right, left
             for strip, net in ((left, slot.source), (right, slot.drain)):
                 lay.rect(cell, "Metal1", strip[0], width - 0.1, strip[2], top_end)
-                lay.via1(cell, (strip[0] + strip[2]) / 2, top_y[net])
+                lay.via1(cell, lay.grid_centre(strip[0], strip[2]), top_y[net])
 
             gx1, _, gx2, _ = shifted(gate)
-            centre = (gx1 + gx2) / 2
-            half = max(gx2 - gx1, GATE_HEAD_MIN) / 2
+            centre, (hx1, hx2) = gate_head(gx1, gx2)
             inset = pdk.RULES["cont_in_poly"]
-            lay.rect(cell, "GatPoly", centre - half, GATE_POLY[0], centre + half, GATE_POLY[1])
-            lay.contacts(cell, centre - half + inset, GATE_CONTACT[0],
-                         centre + half - inset, GATE_CONTACT[1])
-            lay.rect(cell, "Metal1", centre - half, GATE_METAL[0], centre + half, GATE_METAL[1])
+            lay.rect(cell, "GatPoly", hx1, GATE_POLY[0], hx2, GATE_POLY[1])
+            lay.contacts(cell, hx1 + inset, GATE_CONTACT[0], hx2 - inset, GATE_CONTACT[1])
+            lay.rect(cell, "Metal1", hx1, GATE_METAL[0], hx2, GATE_METAL[1])
             lay.rect(cell, "Metal1", centre - TRACK_WIDTH / 2, bottom_end,
                      centre + TRACK_WIDTH / 2, GATE_METAL[1])
             lay.via1(cell, centre, bottom_y[slot.gate])

@@ -81,7 +81,8 @@ def kit_root(kit=KIT):
         raise KitError(f"kit '{kit}' is not supported: miramp draws for {KIT} only")
     pdk_root = os.environ.get("PDK_ROOT", "")
     if not pdk_root:
-        raise KitError("PDK_ROOT is not set")
+        raise KitError(f"PDK_ROOT is not set: export PDK_ROOT as the folder that holds "
+                       f"{kit} (for example export PDK_ROOT=/opt/pdk)")
     root = os.path.join(pdk_root, kit)
     if not os.path.isdir(root):
         raise KitError(f"kit '{kit}' is not installed under {pdk_root}")

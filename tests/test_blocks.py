@@ -9,6 +9,7 @@ import pytest
 
 from miramp import netlist
 from miramp.blocks import bias, comparator
+from miramp.cells import CELLS
 from miramp.sizing.comparator import Sizing
 
 
@@ -102,3 +103,13 @@ def test_no_multiplier_on_own_cells():
         names = {cell.name} | {child.name for child in cell.children}
         netlist.check_no_multiplier(text, names)
         assert not re.search(r"\bm=", text)
+
+
+def test_primitive_cells_are_the_comparator_devices():
+    sizing = Sizing()
+    cells = {name: builder(name=name, **params)[2] for name, (builder, params) in CELLS.items()
+             if name in ("diff_pair", "current_mirror", "current_mirror_n")}
+    assert cells["diff_pair"].lines == comparator.pair_cell(sizing).lines
+    assert cells["current_mirror"].lines == comparator.load_cell(sizing).lines
+    tails = [child for child in bias.subcircuit(sizing).children if child.name.endswith("_tail")]
+    assert cells["current_mirror_n"].lines == tails[0].lines

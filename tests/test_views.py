@@ -7,6 +7,7 @@ import re
 import klayout.db as db
 import pytest
 
+from miramp import build
 from miramp import layout as lay
 from miramp.cells import CELLS
 
@@ -45,3 +46,15 @@ def test_halved_device_is_seen():
     _, cell = pair.layout()
     spice = DiffPair(width=2.5, length=1.0).subcircuit()
     assert drawn_gates(cell) != written_gates(spice)
+
+
+@pytest.mark.parametrize("name, source", [
+    ("diff_pair", "miramp/primitives/diff_pair.py, sizes from miramp/cells.py"),
+    ("guard_ring", "miramp/cells.py, sizes from miramp/cells.py"),
+    ("comparator", "miramp/blocks/comparator.py, sizes from miramp/sizing/comparator.py"),
+    ("comparator_bias", "miramp/blocks/bias.py, sizes from miramp/sizing/comparator.py"),
+])
+def test_spice_header_names_its_source(tmp_path, name, source):
+    build.main(["--out", str(tmp_path), name])
+    with open(tmp_path / "spice" / f"{name}.spice") as handle:
+        assert handle.readline() == f"* {name}: written by miramp.build from {source}\n"

@@ -11,18 +11,27 @@ same sizes.
 
 On a fresh machine with the tools below, from the repository root:
 
+    export PDK_ROOT=/opt/pdk      # the folder that holds ihp-sg13g2
+    export PDK=ihp-sg13g2
+    pip install -e ".[test]"
     make          # every GDS and SPICE view into build/
     make test     # pytest, then `signoff run` on every signoff/NAME.toml
 
+Without PDK_ROOT the build stops with a message that names the variable.
+`make test` took about four minutes on the 8-core machine of 2026-12-22,
+and `signoff run` starts eight ngspice runs at once there. `bash .ci/run`
+does the same after installing what it needs.
+
 `make tables` rewrites the device tables of the sizing code from ngspice
-sweeps of the kit (about 15 s), and `make sizing` recomputes the comparator's
-decision ratio from them and prints the model's predictions for every row.
-`make scan` runs the comparator's noise and supply benches on the schematic
-at every corner over a grid of tail current, buffer floor and gain-stage
-load, and picks the least noise within the current budget (about 6 minutes
-on six cores). All three run outside CI. The tables are committed, and
-pytest compares a table entry, the tail solve and the model's noise,
-current, delay and offset with separate ngspice runs.
+sweeps of the kit (56 s with four ngspice runs at once on 2026-12-22, and
+the tables came out equal to the committed ones), and `make sizing`
+recomputes the comparator's decision ratio from them and prints the model's
+predictions for every row. `make scan` runs the comparator's noise and
+supply benches on the schematic at every corner over a grid of tail current,
+buffer floor and gain-stage load, and picks the least noise within the
+current budget (about 6 minutes on six cores). All three run outside CI.
+The tables are committed, and pytest compares a table entry, the tail solve
+and the model's noise, current, delay and offset with separate ngspice runs.
 
 `make test` fails when any sign-off verdict is SIGNOFF FAIL or SIGNOFF ERROR.
 A verdict of SIGNOFF OPEN means that everything that failed is listed in
@@ -41,6 +50,7 @@ and stops with a message when one is missing.
 | ngspice 45 | benches |
 | IHP SG13G2 kit under $PDK_ROOT | PCells, DRC deck, models |
 | Python 3.11 or later, pytest | build and tests (`pip install -e ".[test]"`) |
+| make, patch, git | the build, the planted faults that signoff applies, CI (Debian packages, which .ci/run installs when missing) |
 
 The specification asks for xschem benches driven by CACE datasheets. The
 benches are plain ngspice decks, which signoff runs at each corner and
@@ -62,8 +72,9 @@ is its schematic.
 | miramp/netlist.py | SPICE writer |
 | miramp/primitives | diff_pair, current_mirror, guard_ring |
 | miramp/blocks | comparator and its bias cell, as schematics written from the sizing |
-| miramp/cells.py, miramp/build.py | the cells at their sizes, and the build |
-| miramp/sizing | device tables (sweep.py writes tables/*.csv), their lookup, the comparator sizing model, and the schematic scan |
+| miramp/cells.py, miramp/build.py | the signed-off cells at their sizes (with the guard ring's test cell), and the build |
+| miramp/sizing | device tables (sweep.py writes tables/*.csv), their lookup and the comparator sizing model; it imports only the kit and its tables |
+| miramp/scan.py | the comparator schematic over a grid of sizes (`make scan`) |
 | benches/ | ngspice decks that signoff runs (pair, mirror, noise, supply, offset, delay, cin), tail.sp for the datasheet, and benches/review with the design review cases |
 | signoff/ | NAME.toml, the locked NAME.limits.toml copies, pending |
 | tests/ | pytest; own test inputs in tests/cases (stand-in cells for the benches), planted faults in tests/faults (applied by signoff's fault check); files taken from elsewhere will go in tests/fixtures, which does not exist yet |
