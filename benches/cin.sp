@@ -4,18 +4,19 @@
 * ===========================================================================
 * INM steps up by 1 LSB (488.28125 uV) in a 1 ns edge at 5 ns, from ramp
 * levels of 0.30 V to 0.80 V in 0.1 V steps. The charge that Vm delivers
-* from 5 ns to 25 ns, over the step, is the capacitance in fF. In each
-* ramp level INP sits 62.5 mV, 10 mV and 2 mV below and above the ramp,
-* and once 244.140625 uV above the trip point, so that the step crosses it
-* at its middle. That trip point is the upward one of a single coarse and
-* fine search as in offset.sp, at the nearest of 0.30, 0.55 and 0.80 V of
-* INP. Each case starts from its operating point and runs to 25 ns in
-* steps of at most 50 ps, and the charge is the trapezoidal sum over the
-* steps from 5 ns. cin_max is the largest of all 42 cases, at the ramp
-* level cin_max_ramp in V and with INP cin_max_state above the ramp in mV.
-* cin_trip is the largest of the trip states, and cin_low and cin_high the
-* largest of the other states with OUT below and above half the supply at
-* 5 ns. Without every trip point no figure is printed.
+* from 5 ns to 25 ns, over the step, is the capacitance in fF. In each ramp
+* level INP sits 62.5 mV, 10 mV and 2 mV below and above the ramp, and once
+* 244.140625 uV above the trip point, so that the step crosses it at its
+* middle. That trip point is the upward one of a single coarse and fine
+* search as in offset.sp, but in coarse steps of 200 uV over +/-32 mV, at
+* the nearest of 0.30, 0.55 and 0.80 V of INP. Each case starts from its
+* operating point and runs to 25 ns in steps of at most 50 ps, and the
+* charge is the trapezoidal sum over the steps from 5 ns. cin_max is the
+* largest of all 42 cases, at the ramp level cin_max_ramp in V and with INP
+* cin_max_state above the ramp in mV. cin_trip is the largest of the trip
+* states, and cin_low and cin_high the largest of the other states with OUT
+* below and above half the supply at 5 ns. Without every trip point, or
+* with OUT never low or never high before the step, no figure is printed.
 
 .param iref  = 3.1u
 .param ramp  = 0.55
@@ -73,6 +74,7 @@ let cin_high = -1
 let cin_trip = -1
 let lows = 0
 let highs = 0
+let complete = 1
 
 * states below the ramp, the trip point and above
 let states[0] = -62.5m
@@ -201,24 +203,27 @@ else
   end
 
   * figures
-  * An INM left open draws no charge, and its zero would meet the limit.
+  * An INM left open draws no charge, and its zero would meet the limit. A
+  * state that OUT never took before the step is missing from cin_max.
   if cin_max < 0.1
     echo "cin: no figures, INM draws less than 0.1 fF in every case"
-  else
+    let complete = 0
+  end
+  if lows = 0
+    echo "cin: no figures, OUT was never low before the step"
+    let complete = 0
+  end
+  if highs = 0
+    echo "cin: no figures, OUT was never high before the step"
+    let complete = 0
+  end
+  if complete = 1
     echo "cin_max = $&cin_max"
     echo "cin_max_ramp = $&cin_max_ramp"
     echo "cin_max_state = $&cin_max_state"
     echo "cin_trip = $&cin_trip"
-    if lows > 0
-      echo "cin_low = $&cin_low"
-    else
-      echo "cin: OUT was never low before the step"
-    end
-    if highs > 0
-      echo "cin_high = $&cin_high"
-    else
-      echo "cin: OUT was never high before the step"
-    end
+    echo "cin_low = $&cin_low"
+    echo "cin_high = $&cin_high"
   end
 end
 .endc

@@ -2,22 +2,22 @@
 * ===========================================================================
 * delay.sp          Comparator delay, 250 uV past the trip point
 * ===========================================================================
-* At each level of INP the trip point is searched as in offset.sp, and the
-* ramp INM then steps from a start on the far side of it to 250 uV past it,
-* in a 1 ns edge at 20 ns. The rise takes the upward trip and the fall the
-* downward one. The starts are 10 mV, 62.5 mV and 0.5 V from the trip point.
-* A start beyond 0.3 V to 0.8 V of INM is clipped to the range, but to no
-* less than 10 mV. The delay runs from 20 ns to the last crossing of half
-* the supply by OUT, and each figure is the longest of its three starts,
-* in ns. Every case runs to 520 ns in steps of at most 0.5 ns. A case whose
-* OUT is more than 10 % of the supply from its rail at 19 ns, or does not
-* end past half the supply after crossing it, leaves its row without a
-* figure. The worst case is split at the last crossings of the
-* preamplifier and decision stage outputs through their values in an
-* operating point at the trip point. start_ is the start after clipping in
-* mV, and trip_ and end_ the input difference at the trip point and at the
-* end of the run in mV. Crossings are found from the vectors rather than
-* by meas, so a case without one fails no measure.
+* At each level of INP the trip point is searched as in offset.sp, but in
+* coarse steps of 200 uV over +/-32 mV, and the ramp INM then steps from a
+* start on the far side of it to 250 uV past it, in a 1 ns edge at 20 ns.
+* The rise takes the upward trip and the fall the downward one. The starts
+* are 10 mV, 62.5 mV and 0.5 V from the trip point. A start beyond 0.3 V to
+* 0.8 V of INM is clipped to the range, but to no less than 10 mV. The delay
+* runs from 20 ns to the last crossing of half the supply by OUT, and each
+* figure is the longest of its three starts, in ns. Every case runs to
+* 520 ns in steps of at most 0.5 ns. A case whose OUT is more than 10 % of
+* the supply from its rail at 19 ns, or does not end past half the supply
+* after crossing it, leaves its row without a figure. The worst case is
+* split at the last crossings of the preamplifier and decision stage outputs
+* through their values in an operating point at the trip point. start_ is
+* the start after clipping in mV, and trip_ and end_ the input difference at
+* the trip point and at the end of the run in mV. Crossings are found from
+* the vectors rather than by meas, so a case without one fails no measure.
 
 .param iref  = 3.1u
 .param pixel = 0.55

@@ -68,11 +68,70 @@ def test_supply_trip_out_of_the_bracket_prints_no_figure(tmp_path):
     assert "no trip point" in log
 
 
+# stand-in: OUT swings from stub_bottom to stub_top of the supply, trip at stub_offset
+
+def supply_trip(tmp_path, offset="0.3m", bottom=0, top=1):
+    return run(tmp_path, "supply", "stub_supply_trip.spice",
+               stub_offset=offset, stub_bottom=bottom, stub_top=top)
+
+
+@pytest.mark.parametrize("offset", [3.95e-3, -3.95e-3])
+def test_supply_trip_just_inside_the_bracket(tmp_path, offset):
+    figures, _ = supply_trip(tmp_path, offset=repr(offset))
+    for level in ("030", "055", "080"):
+        assert figures[f"trip_{level}"] == pytest.approx(offset * 1e3, abs=2e-5)
+        below, above = abs(offset - 250e-6), abs(offset + 250e-6)
+        assert figures[f"near_low_{level}"] == pytest.approx(1 + 4 * below, rel=1e-4)
+        assert figures[f"near_high_{level}"] == pytest.approx(1 + 4 * above, rel=1e-4)
+        assert f"idd_{level}_low" in figures and f"idd_{level}_high" in figures
+
+
+@pytest.mark.parametrize("offset", [4.05e-3, -4.05e-3])
+def test_supply_trip_just_past_the_bracket(tmp_path, offset):
+    figures, log = supply_trip(tmp_path, offset=repr(offset))
+    assert not any(name.startswith("idd_0") for name in figures)
+    assert "no trip point between -4 mV and +4 mV" in log
+
+
+@pytest.mark.parametrize("bottom, top, low, high", [
+    (0.09, 0.91, True, True), (0.11, 1, False, True), (0, 0.89, True, False),
+])
+def test_supply_prints_only_its_settled_states(tmp_path, bottom, top, low, high):
+    figures, log = supply_trip(tmp_path, bottom=bottom, top=top)
+    for level in ("030", "055", "080"):
+        assert (f"idd_{level}_low" in figures) == low
+        assert (f"idd_{level}_high" in figures) == high
+        assert (f"supply: idd_{level}_low not settled" in log) != low
+        assert (f"supply: idd_{level}_high not settled" in log) != high
+
+
+# stand-in: an amplifier of stub_gain behind one resistor
+
 def test_noise_matches_one_resistor(tmp_path):
-    figures, _ = run(tmp_path, "noise", "stub_noise.spice")
+    figures, _ = run(tmp_path, "noise", "stub_noise.spice", stub_gain=1e5)
     expected = math.sqrt(4 * BOLTZMANN * 300.15 * 10e3 * (10e6 - 1)) * 1e6
     for level in ("030", "055", "080"):
         assert figures[f"vn_{level}"] == pytest.approx(expected, rel=0.02)
+        assert figures[f"gain_{level}"] == pytest.approx(1e5, rel=1e-3)
+
+
+# The bound is half the supply over 250 uV: 2400 at 1.2 V and 2640 at 1.32 V.
+
+@pytest.mark.parametrize("vdd, gain, printed", [
+    (1.2, 2376, False), (1.2, 2424, True), (1.32, 2614, False), (1.32, 2666, True),
+    (1.2, -1e5, False),
+])
+def test_noise_needs_gain_at_the_trip_point(tmp_path, vdd, gain, printed):
+    figures, log = run(tmp_path, "noise", "stub_noise.spice", vdd=vdd, stub_gain=gain)
+    for level in ("030", "055", "080"):
+        assert (f"vn_{level}" in figures) == printed
+        assert (f"noise: no vn_{level}, gain" in log) != printed
+
+
+def test_noise_of_a_stuck_output_prints_no_figure(tmp_path):
+    figures, log = run(tmp_path, "noise", "stub_supply_stuck.spice")
+    assert not any(name.startswith("vn_") for name in figures)
+    assert "noise: no vn_055, gain 0 from INP to OUT at 1 Hz is below 2400" in log
 
 
 @pytest.mark.parametrize("name", BENCHES)

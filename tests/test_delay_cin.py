@@ -153,6 +153,44 @@ def test_delay_trip_search_reaches_32_mV(tmp_path, offset, found):
         assert "has no single trip within +/-32 mV" in log and "has no trip point" in log
 
 
+def test_delay_without_a_downward_trip_in_the_fine_window(tmp_path):
+    figures, log = run(tmp_path, "delay", "stub_delay_latch.spice", stub_hysteresis="1.2013m")
+    for row in ROWS:
+        assert (f"tpd_{row}" in figures) == row.startswith("rise")
+    assert "level 0.55 has no single downward trip within 1 mV" in log
+    assert "fall at 0.55 V has no trip point" in log
+
+
+# stand-in: OUT high from the rise to the fall of input difference and above the return
+
+BANDS = {
+    "dip":  ("0.3013m", "0.4513m", "0.5513m", "no single upward trip within 1 mV"),
+    "high": ("-1", "1", "2", "no single trip within +/-32 mV"),
+    "low":  ("1", "2", "3", "no single trip within +/-32 mV"),
+}
+
+
+@pytest.mark.parametrize("band", BANDS)
+def test_delay_without_one_trip_prints_no_figure(tmp_path, band):
+    rise, fall, back, message = BANDS[band]
+    figures, log = run(tmp_path, "delay", "stub_band.spice",
+                       stub_rise=rise, stub_fall=fall, stub_return=back)
+    assert not any(name.startswith("tpd_") for name in figures)
+    assert message in log and "rise at 0.55 V has no trip point" in log
+
+
+# stand-in: trip at +0.4 mV in DC, OUT held at one rail in every transient
+
+@pytest.mark.parametrize("rail", [0, 1])
+def test_delay_with_out_held_at_a_rail_prints_no_figure(tmp_path, rail):
+    figures, log = run(tmp_path, "delay", "stub_force.spice", stub_rail=rail)
+    assert not any(name.startswith("tpd_") for name in figures)
+    stuck = "rise" if rail else "fall"
+    assert f"{stuck} at 0.55 V from 10 mV not settled, OUT at {rail * 1.2:g} V" in log
+    for direction in ("rise", "fall"):
+        assert f"{direction} at 0.55 V from 10 mV does not cross half the supply" in log
+
+
 def test_delay_bench_fails_without_the_stage_nets(tmp_path):
     with pytest.raises(scan.ScanError, match="xdut.preamp_p"):
         run(tmp_path, "delay", "stub_latch.spice",
@@ -201,6 +239,22 @@ def test_cin_trip_search_reaches_32_mV(tmp_path, offset, found):
     assert ("cin_max" in figures) == found
     if not found:
         assert "no single trip within +/-32 mV" in log and "no figures" in log
+
+
+@pytest.mark.parametrize("band", BANDS)
+def test_cin_without_one_trip_prints_no_figure(tmp_path, band):
+    rise, fall, back, message = BANDS[band]
+    figures, log = run(tmp_path, "cin", "stub_band.spice",
+                       stub_rise=rise, stub_fall=fall, stub_return=back)
+    assert not any(name.startswith("cin_") for name in figures)
+    assert message in log and "cin: no figures" in log
+
+
+@pytest.mark.parametrize("rail, state", [(1, "low"), (0, "high")])
+def test_cin_with_out_held_at_a_rail_prints_no_figure(tmp_path, rail, state):
+    figures, log = run(tmp_path, "cin", "stub_force.spice", stub_rail=rail)
+    assert not any(name.startswith("cin_") for name in figures)
+    assert f"cin: no figures, OUT was never {state} before the step" in log
 
 
 @pytest.mark.parametrize("capacitance, printed", [("0.09f", False), ("0.11f", True)])

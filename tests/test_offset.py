@@ -77,12 +77,24 @@ def test_spread_keeps_its_sign(tmp_path, slope):
 # Search windows
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("offset, found", [(31.8013e-3, True), (32.2013e-3, False)])
+@pytest.mark.parametrize("offset", [50.2013e-3, -50.2013e-3])
+def test_offset_of_a_half_width_input_is_printed(tmp_path, offset):
+    figures, _ = run(tmp_path, offset=offset)
+    for level in LEVELS:
+        assert figures[f"vos_{level}"] == pytest.approx(offset * 1e3, abs=3e-3)
+        assert figures[f"hys_{level}"] == 0.0
+
+
+@pytest.mark.parametrize("offset, found", [
+    (63.8013e-3, True), (64.2013e-3, False), (-63.8013e-3, True), (-64.2013e-3, False),
+])
 def test_trip_just_inside_and_past_the_coarse_window(tmp_path, offset, found):
     figures, log = run(tmp_path, offset=offset)
     assert ("vos_055" in figures) == found
-    if not found:
-        assert "no single trip within +/-32 mV" in log
+    if found:
+        assert figures["vos_055"] == pytest.approx(offset * 1e3, abs=3e-3)
+    else:
+        assert "no single trip within +/-64 mV" in log
         assert not any(name.startswith(("vos", "hys")) for name in figures)
 
 
@@ -103,6 +115,40 @@ def test_hysteresis_just_inside_and_past_the_fine_window(tmp_path, hysteresis, f
         assert abs(figures["hys_055"] - hysteresis) <= STEP
     else:
         assert "no single downward trip within 1 mV" in log
+
+
+# The upward trip 1.3 uV above a coarse point puts the coarse trip 199 uV
+# above it, so the fine sweeps reach 801 uV below it.
+
+@pytest.mark.parametrize("hysteresis, found", [(0.78, True), (0.82, False)])
+def test_hysteresis_at_the_worst_coarse_alignment(tmp_path, hysteresis, found):
+    upward = 0.4013e-3
+    figures, log = run(tmp_path, offset=upward - hysteresis * 1e-3 / 2,
+                       hysteresis=feedback_for(hysteresis))
+    assert ("hys_055" in figures) == found
+    if found:
+        assert abs(figures["hys_055"] - hysteresis) <= STEP
+    else:
+        assert "no single downward trip within 1 mV" in log
+
+
+# ---------------------------------------------------------------------------
+# Cells that do not work
+# ---------------------------------------------------------------------------
+
+# stand-in: OUT high from the rise to the fall of input difference and above the return
+
+@pytest.mark.parametrize("rise, fall, back, message", [
+    ("0.3013m", "10.3013m", "1", "no single trip within +/-64 mV"),
+    ("0.3013m", "0.4513m", "0.5513m", "no single upward trip within 1 mV"),
+    ("-1", "0.3013m", "1", "no single trip within +/-64 mV"),
+], ids=["twice", "dip", "inverted"])
+def test_output_without_one_rising_crossing_prints_no_figure(tmp_path, rise, fall, back,
+                                                             message):
+    figures, log = stand_in.run(tmp_path, "offset", "stub_band.spice",
+                                stub_rise=rise, stub_fall=fall, stub_return=back)
+    assert not any(name.startswith(("vos", "hys")) for name in figures)
+    assert message in log and "no figures" in log
 
 
 def test_output_that_never_trips_prints_no_figure(tmp_path):

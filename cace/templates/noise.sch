@@ -44,6 +44,21 @@ Cload  out    0 20f
 set cace_vn_030 = 1e99
 set cace_vn_055 = 1e99
 set cace_vn_080 = 1e99
+* scratch vectors made before the first analysis stay in the const plot
+let gain = 0
+let bound = 0
+let vn = 0
+
+* least gain
+* A cell with less gain cannot take OUT from the trip point to a rail with
+* the 250 uV of the delay bench, and a stuck one would refer no noise to
+* its input and print zero. At 1.08 V to 1.32 V the bound is 2160 to 2640,
+* against 2.6e5 to 1.7e6 at the three corners and levels from signoff sim
+* on the schematic.
+op
+let bound = v(vdd) / 2 / 250u
+destroy all
+
 foreach name 030 055 080
   if $name eq '030'
     alterparam level = 0.30
@@ -55,12 +70,23 @@ foreach name 030 055 080
     alterparam level = 0.80
   end
   reset
-  noise v(out) vp dec 20 1 10meg
-  let vn = inoise_total * 1e6
-  echo \\"vn_$name = $&vn\\"
-  let cace_value = vn * 1e-06
-  set cace_vn_$name = \\"$&cace_value\\"
+
+  * gain at 1 Hz, in phase
+  ac lin 1 1 1
+  let gain = real(v(out))
   destroy all
+
+  if gain < bound
+    echo \\"noise: no vn_$name, gain $&gain from INP to OUT at 1 Hz is below $&bound\\"
+  else
+    noise v(out) vp dec 20 1 10meg
+    let vn = inoise_total * 1e6
+    echo \\"vn_$name = $&vn\\"
+    let cace_value = vn * 1e-06
+    set cace_vn_$name = \\"$&cace_value\\"
+    echo \\"gain_$name = $&gain\\"
+    destroy all
+  end
 end
 
 * figures for CACE

@@ -49,8 +49,13 @@ let hystereses = vector(3)
 * scratch vectors made before the first analysis stay in the const plot
 let level = 0
 let half = 0
-let window = 32m
-let coarse = 200u
+* coarse step
+* The coarse trip is the middle of the step in which OUT rises, so it lies
+* within 200 uV of the upward trip. The fine sweeps then hold the upward
+* trip with 800 uV to spare, and the downward trip for any hysteresis below
+* 800 uV, against the limit of 250 uV.
+let window = 64m
+let coarse = 400u
 let fine_window = 1m
 let fine = 5u
 let top = 0
@@ -97,7 +102,7 @@ while index < 3
   let trip = (first - 0.5) * coarse - window
   destroy all
   if found = 0
-    echo \\"offset: level $&level has no single trip within +/-32 mV\\"
+    echo \\"offset: level $&level has no single trip within +/-64 mV\\"
     let failures = failures + 1
     let trip = 0
   end

@@ -2,14 +2,14 @@
 * ===========================================================================
 * stub_noise.spice  Stand-in cells, one noisy resistor at the input
 * ===========================================================================
-* An ideal amplifier behind a 10 kohm resistor in series with INP. The
-* input noise from 1 Hz to 10 MHz is sqrt(4 k T R (10 MHz - 1 Hz)),
-* 40.7 uV at 27 C.
+* An ideal amplifier of stub_gain behind a 10 kohm resistor in series with
+* INP. The input noise from 1 Hz to 10 MHz is sqrt(4 k T R (10 MHz - 1 Hz)),
+* 40.7 uV at 27 C. stub_gain comes from the test.
 
 .subckt comparator INP INM OUT VBN VBP VBL VDD VSS
 Rinput INP inner 10k
 Rleak inner VSS 1e15
-Eamp amp VSS inner INM 1000
+Eamp amp VSS inner INM {stub_gain}
 Bout OUT VSS v = v(VDD) / 2 + max(-v(VDD) / 2, min(v(VDD) / 2, v(amp)))
 .ends comparator
 
