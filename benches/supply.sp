@@ -59,6 +59,7 @@ let middle = 0
 let lower_out = 0
 let bracketed = 0
 let brackets = 0
+let complete = 1
 let trip = 0
 let step = 0
 let settled = 0
@@ -159,16 +160,20 @@ end
 * figures, each only with its output settled and every trip bracketed
 if brackets < 3
   echo "supply: no trip point between -4 mV and +4 mV at every level"
-  let settled = -1
+  let complete = 0
 end
 let index = 0
 foreach figure idd_030_low idd_055_low idd_080_low
   let value = lows[index]
   let out = low_outs[index]
-  if out < settled
-    echo "$figure = $&value"
+  if complete = 0
+    echo "supply: no $figure without every trip point"
   else
-    echo "supply: $figure not settled, output at $&out V"
+    if out < settled
+      echo "$figure = $&value"
+    else
+      echo "supply: $figure not settled, output at $&out V"
+    end
   end
   let index = index + 1
 end
@@ -176,10 +181,14 @@ let index = 0
 foreach figure idd_030_high idd_055_high idd_080_high
   let value = highs[index]
   let out = high_outs[index]
-  if out > supply - settled
-    echo "$figure = $&value"
+  if complete = 0
+    echo "supply: no $figure without every trip point"
   else
-    echo "supply: $figure not settled, output at $&out V"
+    if out > supply - settled
+      echo "$figure = $&value"
+    else
+      echo "supply: $figure not settled, output at $&out V"
+    end
   end
   let index = index + 1
 end

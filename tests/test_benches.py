@@ -50,7 +50,8 @@ def test_supply_ramp_mean_lies_between_its_states(tmp_path):
 def test_supply_without_settled_output_prints_no_figure(tmp_path):
     figures, log = run(tmp_path, "supply", "stub_supply_stuck.spice")
     assert not any(name.startswith("idd_0") for name in figures)
-    assert "no trip point" in log and "not settled" in log
+    assert "no trip point" in log and "no idd_030_low without every trip point" in log
+    assert "not settled" not in log
 
 
 def test_supply_finds_an_offset_trip_point(tmp_path):
