@@ -24,7 +24,7 @@ def points_with(level=0.30, **figures):
                           offset_parts=dict(PARTS), noise=100e-6, recovery=0.0,
                           decision=30e-9, output=5e-9, balanced_current=4e-6,
                           steered_current=4e-6, ratio_limit=0.9, bleed_headroom=0.1,
-                          buffer=0.3e-6, input_capacitance=20e-15)
+                          buffer=0.3e-6, input_capacitance=20e-15, systematic=20e-6)
             if at == level:
                 for name, value in figures.get(corner, {}).items():
                     setattr(point, name, value)
@@ -95,6 +95,49 @@ def test_spread_at_limit_is_no_miss():
 def test_missing_prediction_fails():
     with pytest.raises(SizingError, match="no prediction"):
         misses(points_with(tt={"noise": math.nan}))
+
+
+# ---------------------------------------------------------------------------
+# Systematic offset
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value", [0.5001e-3, -0.5001e-3])
+def test_systematic_offset_just_past_either_limit_misses(value):
+    points = points_with(level=0.55, ss_cold={"systematic": value})
+    assert missed(points) == [("offset_055", "ss_cold")]
+
+
+@pytest.mark.parametrize("value", [0.5e-3, -0.5e-3])
+def test_systematic_offset_at_either_limit_is_no_miss(value):
+    assert missed(points_with(level=0.55, ss_cold={"systematic": value})) == []
+
+
+def test_point_without_systematic_offset_fails():
+    assert math.isnan(Point("ff_hot", 0.80).systematic)
+    points = points_with(level=0.80, ff_hot={"systematic": math.nan})
+    with pytest.raises(SizingError, match="offset_080 at ff_hot has no prediction"):
+        misses(points)
+
+
+def test_model_without_buffer_has_no_systematic_offset():
+    point = comparator.Comparator().evaluate("tt", 0.55, with_buffer=False)
+    assert math.isnan(point.systematic)
+
+
+def test_gate_current_lowers_the_systematic_offset(monkeypatch):
+    model = comparator.Comparator()
+    leaky = model.evaluate("ff_hot", 0.80).systematic
+    monkeypatch.setitem(comparator.GATE_CURRENT, "ff_hot", 0.0)
+    tight = comparator.Comparator().evaluate("ff_hot", 0.80).systematic
+    assert 0 < leaky < tight
+
+
+def test_gate_current_rises_with_gate_voltage_and_area():
+    model = comparator.Comparator()
+    base = model.gate_current("tt", 0.8, 0.15, 16)
+    assert model.gate_current("tt", 0.8 + comparator.GATE_EFOLD, 0.15, 16) == \
+        pytest.approx(base * math.e)
+    assert model.gate_current("tt", 0.8, 0.3, 16) == pytest.approx(2 * base)
 
 
 def test_missing_level_fails():

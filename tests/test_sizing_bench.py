@@ -148,3 +148,69 @@ def test_offset_model_within_25_percent_of_40_samples(tmp_path):
     sigma = statistics.pstdev([sample["vos_030"] for sample in samples])
     model = Comparator(Sizing()).evaluate("tt", 0.30).offset * 1e3
     assert model == pytest.approx(sigma, rel=0.25)
+
+
+# ---------------------------------------------------------------------------
+# Systematic offset of the model against the schematic
+# ---------------------------------------------------------------------------
+# The nominal offset comes from the gain stage's gate sitting one stage VSG
+# below VDD while the balanced buffer output sits one load VSG below it, less
+# what the self-biased tail's gate current moves the buffer output. On tt the
+# model reads 0.076 mV at 0.80 V against 0.088 mV. On ff_hot the gate current
+# nearly closes the gap (in the schematic at 0.55 V, 3.3 nA against the 3.7 nA
+# that the gap needs at the buffer output), and the model does not resolve the
+# residue: it reads 0.032 mV at 0.80 V against 0.013 mV, a listed miss.
+
+@pytest.mark.parametrize("corner", [
+    "tt",
+    pytest.param("ff_hot", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: systematic offset 0.032 mV against 0.013 mV at "
+                            "0.80 V on ff_hot, where the gate current nearly cancels the "
+                            "stage gap")),
+])
+def test_systematic_offset_model_within_30_percent_of_schematic(tmp_path, corner):
+    found = schematic(tmp_path, "offset", corner)
+    model = Comparator(Sizing()).evaluate(corner, 0.80).systematic * 1e3
+    assert model == pytest.approx(found["vos_080"], rel=0.30)
+
+
+def gate_deck(corner, sizing):
+    s = sizing
+    return f"""self-biased buffer tail, gate current
+.lib cornerMOSlv.lib {sweep.CORNERS[corner][0]}
+.temp {TEMPERATURE[corner]}
+vg g 0 1.0
+vd d 0 0.15
+xtail d g 0 0 sg13_lv_nmos w={s.buffer_tail_width}u l={s.buffer_tail_length}u ng=1
+.control
+foreach gate 0.8 1.0
+  alter vg dc = $gate
+  op
+  echo "gate $gate $&@n.xtail.nsg13_lv_nmos[ige]"
+end
+.endc
+.end
+"""
+
+
+def gate_currents(text):
+    found = {float(gate): float(current) for gate, current in
+             re.findall(r"^gate (\S+) (\S+)\s*$", text, re.M)}
+    if sorted(found) != [0.8, 1.0]:
+        raise AssertionError(f"expected gate currents at 0.8 V and 1.0 V, found {found}")
+    return found
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_gate_current_matches_ngspice(tmp_path, corner):
+    sizing = Sizing()
+    text = sweep.run_deck(gate_deck(corner, sizing), str(tmp_path), sweep.spiceinit())
+    model = Comparator(sizing)
+    for gate, current in gate_currents(scan.checked(text, "gate current")).items():
+        assert model.gate_current(corner, gate, sizing.buffer_tail_width,
+                                  sizing.buffer_tail_length) == pytest.approx(current, rel=0.10)
+
+
+def test_garbled_gate_current_output_fails():
+    with pytest.raises(AssertionError, match="expected gate currents"):
+        gate_currents("gate 0.8 1.9e-10\ngate 1.0\n")

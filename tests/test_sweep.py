@@ -129,3 +129,61 @@ def test_garbled_line_raises():
                     "Error: &onoise_spectrum[3]: no such variable."):
         with pytest.raises(sweep.SweepError):
             sweep.parse_log(good + "\n" + garbled)
+
+
+# ---------------------------------------------------------------------------
+# Fresh plots
+# ---------------------------------------------------------------------------
+# Each echoed line names the plot that was current. A failed analysis leaves
+# the one before current, so a plot named twice, or one of another kind (the
+# const plot before the first op), means a line holds stale values.
+
+BIAS = "bias {} -4.7e-06 8.1e-05 3.0e-06 1.9e-14 {} 0.4 0"
+
+
+def records(plots):
+    return sweep.parse_log("\n".join(BIAS.format(plot, 0.3) for plot in plots))
+
+
+def test_fresh_plots_pass():
+    sweep.check_plots(records(["op1", "op2", "op3"]), "bias", "op")
+
+
+@pytest.mark.parametrize("plots", [["op1", "op2", "op2"], ["op2", "op1", "op2"]])
+def test_plot_named_twice_fails(plots):
+    with pytest.raises(sweep.SweepError, match="an analysis failed"):
+        sweep.check_plots(records(plots), "bias", "op")
+
+
+@pytest.mark.parametrize("plots", [["const", "op1"], ["op1", "dc1"]])
+def test_plot_of_another_kind_fails(plots):
+    with pytest.raises(sweep.SweepError, match="fresh op plots"):
+        sweep.check_plots(records(plots), "bias", "op")
+
+
+def test_each_tag_is_held_to_its_own_plots():
+    text = "\n".join([BIAS.format("op1", 0.3),
+                      "noise noise1 1000 1E+06 3.1e-25 2.9e-25",
+                      BIAS.format("op2", 0.3),
+                      "noise noise1 1000 1E+06 3.1e-25 2.9e-25"])
+    found = sweep.parse_log(text)
+    sweep.check_plots(found, "bias", "op")
+    with pytest.raises(sweep.SweepError, match="'noise' lines"):
+        sweep.check_plots(found, "noise", "noise")
+
+
+# A tag without lines passes check_plots, which only holds freshness, since
+# the output table has no noise lines; the count is held by points().
+def test_missing_line_fails_the_points():
+    job = sweep.Job("output", "nmos", "tt", 1, 1, 0, (0.3, 0.35), (0.4,))
+    log = "\n".join(BIAS.format(f"op{index}", gate) for index, gate in
+                    enumerate(job.vgs, 1))
+    assert len(sweep.points(job, log)) == 2
+    with pytest.raises(sweep.SweepError, match="1 operating points, expected 2"):
+        sweep.points(job, BIAS.format("op1", 0.3))
+
+
+def test_stale_line_fails_the_points():
+    job = sweep.Job("output", "nmos", "tt", 1, 1, 0, (0.3, 0.35), (0.4,))
+    with pytest.raises(sweep.SweepError, match="an analysis failed"):
+        sweep.points(job, BIAS.format("op1", 0.3) + "\n" + BIAS.format("op1", 0.35))

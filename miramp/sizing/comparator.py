@@ -97,6 +97,14 @@ NOISE_BAND = (1.0, 1e7)
 # diode-connected pairs on the kit's mismatch models at tt
 AVT = {"nmos": 3.9e-3, "pmos": 3.0e-3}
 
+# Gate current of the buffer's self-biased tail (A per um2 of drawn gate) at
+# VGS = 1.0 V, and the VGS step of one e-fold, from op runs of one
+# sg13_lv_nmos 0.15/16 at VDS = 0.15 V on 2026-12-22 (the deck of
+# tests/test_sizing_bench.py). A 1/1 device carries about half as much per
+# um2, so the figures hold for narrow, long devices only.
+GATE_CURRENT = {"tt": 2.49e-10, "ss_cold": 3.5e-11, "ff_hot": 1.39e-9}
+GATE_EFOLD = 0.18
+
 WIRE = 3e-15
 DRAIN = 0.8e-15     # F per um of pair width, drain junction and overlap
 PAIR_HEADROOM = 0.4
@@ -228,6 +236,7 @@ class Point:
     factor: float = 0.0
     offset: float = 0.0
     offset_parts: dict = dataclasses.field(default_factory=dict)
+    systematic: float = math.nan
     node: float = 0.0
     input_capacitance: float = 0.0
     node_capacitance: float = 0.0
@@ -425,6 +434,37 @@ class Comparator:
         flicker = refer * (device.flicker + load.flicker)
         return current, white, flicker, device
 
+    def gate_current(self, corner, vgs, width, length):
+        """Gate current of a narrow, long NMOS."""
+        return GATE_CURRENT[corner] * width * length * math.exp((vgs - 1.0) / GATE_EFOLD)
+
+    def systematic_offset(self, corner, point, device, front):
+        """Input difference at which the output trips in the nominal circuit.
+
+        The balanced buffer output sits one load VSG below VDD, while the gain
+        stage holds the inverter at its trip (taken at half the supply) with its
+        gate one stage VSG below VDD. The self-biased tail's gate current, drawn
+        through the mirror diode and copied into the output, covers part of that
+        gap without any input. The rest is referred to the input through the
+        buffer pair and the gain to the decision nodes.
+        """
+        s = self.sizing
+        vdd = CORNERS[corner]
+        tables = self.tables
+        half = point.buffer / 2
+        vsg = tables.vgs("pmos", corner, s.buffer_load_length, s.buffer_load_width, half)
+        load = tables.point("pmos", corner, s.buffer_load_length, s.buffer_load_width, half,
+                            vds=vsg)
+        trip = vdd / 2
+        stage = tables.drain_current("nmos", corner, s.stage_load_length, s.stage_load_width,
+                                     self.bias_gate(corner), trip)
+        stage_vsg = tables.vgs("pmos", corner, s.stage_length, s.stage_width, stage,
+                               vds=vdd - trip)
+        leakage = self.gate_current(corner, vdd - load.vgs, s.buffer_tail_width,
+                                    s.buffer_tail_length)
+        needed = (load.vgs - stage_vsg) * (device.gds + load.gds) - leakage
+        return needed / device.gm / front
+
     def stage_current(self, corner):
         """Load of the gain stage from VBN, drawn while its output is high."""
         s = self.sizing
@@ -494,7 +534,8 @@ class Comparator:
         # output buffer
         buffer_white, buffer_flicker = 0.0, 0.0
         if with_buffer:
-            point.buffer, buffer_white, buffer_flicker, _ = self.buffer(corner, point.node)
+            point.buffer, buffer_white, buffer_flicker, buffer_pair = self.buffer(corner,
+                                                                                  point.node)
             point.stage = self.stage_current(corner)
         point.balanced_current = 2 * point.side + 2 * point.mirror + point.buffer + point.stage
         point.steered_current = (point.steered_tail + point.steered_mirror + point.buffer
@@ -544,6 +585,11 @@ class Comparator:
         }
         point.offset_parts = parts
         point.offset = math.sqrt(sum(value ** 2 for value in parts.values()))
+
+        # systematic offset, through the gain to the decision nodes
+        if with_buffer:
+            front = gain * boost * pair.gm / max(device_a.gm - device_b.gm, 1e-12)
+            point.systematic = self.systematic_offset(corner, point, buffer_pair, front)
 
         # delay: recovery, decision and buffer
         buffer_gates = 2 / 3 * s.buffer_input_width * s.buffer_input_length * tables.oxide(
@@ -615,10 +661,10 @@ def predictions(points, ratio):
         rows.append((f"noise_{level_name(level)}", at(level, lambda p: p.noise)))
     for level in LEVELS:
         rows.append((f"offset_sigma_{level_name(level)}", at(level, lambda p: p.offset)))
-    # the nominal circuit is symmetric, and below the latch limit the loop has
-    # no hysteresis; above it the row is failed outright
     for level in LEVELS:
-        rows.append((f"offset_{level_name(level)}", at(level, lambda p: 0.0)))
+        rows.append((f"offset_{level_name(level)}", at(level, lambda p: p.systematic)))
+    # below the latch limit the loop has no hysteresis; above it the row is
+    # failed outright
     for level in LEVELS:
         rows.append((f"hysteresis_{level_name(level)}",
                      at(level, lambda p: 0.0 if ratio <= p.ratio_limit else math.inf)))
