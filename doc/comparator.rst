@@ -194,8 +194,11 @@ point starts from the one before, so a latching decision stage keeps its
 state through a sweep. The offset is the mean of the two interpolated trips,
 and the hysteresis is the distance between the 5 uV intervals in which the
 two sweeps cross. Under sign-off the bench runs once on the nominal models
-(the systematic offset rows) and 40 times on the kit's mismatch models with
-fixed seeds at every corner (the sigma and hysteresis rows).
+(the systematic offset rows) and 40 times on the kit's mismatch models at
+every corner (the sigma and hysteresis rows), with seeds 1 to 40, one for
+each sample. Sign-off's header loads the mismatch sections of the LV and HV
+MOS, resistor, capacitor and HBT libraries. The sigma rows take the sample
+standard deviation, divided by N - 1 for N samples.
 
 The systematic offset of the nominal schematic is given in the table below,
 in mV, against the limit of +/-0.5 mV.
@@ -236,15 +239,68 @@ threshold at 0.30 V on ss_cold (n VT about 28 mV) is 2 n VT ln 2 = 39 mV,
 or 5.5 sigma. With the earlier B/A = 0.6 and A of 1.5 um2 it was 3.9 sigma
 (case W6).
 
-The same 40-sample runs were made by CACE with seeds 1 to 40 on the same
-netlist (cace/README.md, run of 2026-12-22 04:47 UTC). Its offset sigma was
-1.57 mV to 2.20 mV against 2.03 mV to 2.65 mV from ``signoff sim``, and its
-noise, delay and systematic offset equal those of ``signoff sim``. The two
-Monte Carlo runs use different seeds, and each uses its seeds at every
-corner. A difference of about 20 % at every corner and level is therefore
-consistent with the sampling spread of one set of 40 samples (about 11 % in
-sigma for each set), if the same seed gives related draws at each corner,
-which was not checked. The sign-off figures are the ones held to the row.
+The same netlist was run by CACE with seeds 1 to 40 (CACE datasheet of the
+comparator, figures of 2026-12-22, run of 04:47 UTC). Its noise, delay and
+systematic offset equal those of ``signoff sim``, but its offset sigma was
+1.57 mV to 2.20 mV against 2.03 mV to 2.65 mV, 17 % to 23 % lower at every
+corner and level. The two runs use the same seeds but not the same draws.
+The CACE template, like the scan's offset deck
+(``miramp.scan.deck("offset", Sizing(), corner, scan.corners(), seed=N)``),
+loads only the mismatch section of the LV MOS library. Sign-off's header
+also loads those of the HV MOS, resistor, capacitor and HBT libraries, and
+with these four sections added the scan's deck gives sign-off's samples
+exactly. Of the devices those four sections cover, the comparator and bias
+cell hold only the VBN filter, an rppd that carries no DC current.
+
+This was checked on 2026-12-22 on the netlists of ``make views``, with
+``signoff sim signoff/comparator.toml offset --schematic -j 2`` (40 samples
+at each corner, the figures of the tables above again) and with a working
+script, not kept, that ran the scan's deck through
+``miramp.sizing.sweep.run_deck`` with and without the four sections. The
+first sample at tt is given in the table below, in mV. The deck with the
+four sections also gave sign-off's samples 2 and 3 at tt and samples 1 to 3
+at ss_cold and ff_hot to the printed digits.
+
+================================ ======= ======= =======
+Seed 1 at tt                     0.30 V  0.55 V  0.80 V
+================================ ======= ======= =======
+sign-off                         -0.672  -1.162  -1.468
+scan deck                        -0.142  -0.277  -0.352
+scan deck with the four sections -0.672  -1.162  -1.468
+================================ ======= ======= =======
+
+The sigma of each set of 40 draws is given in the table below, in mV,
+divided by N - 1. The scan deck's set equals the CACE figures to the printed
+digits. A third set at tt was drawn by ``signoff sim
+signoff/comparator.toml offset --schematic --corner tt --seed 2 -j 2``
+(seeds 20001 to 20040, 2026-12-22).
+
+======== ======================= ======================= =======================
+Corner   Scan deck (CACE)        Sign-off, seeds 1 to 40 Sign-off, --seed 2
+         0.30 / 0.55 / 0.80 V    0.30 / 0.55 / 0.80 V    0.30 / 0.55 / 0.80 V
+======== ======================= ======================= =======================
+tt       1.569 / 1.685 / 1.778   2.028 / 2.125 / 2.225   1.872 / 1.966 / 2.038
+ss_cold  1.598 / 2.053 / 2.200   2.026 / 2.476 / 2.652   not run
+ff_hot   1.577 / 1.628 / 1.694   2.054 / 2.095 / 2.162   not run
+======== ======================= ======================= =======================
+
+Within each set a seed gives nearly the same offset at every corner. Over
+the 40 samples, vos_030 at tt correlates with vos_030 at ss_cold and at
+ff_hot at 0.998 to 0.999, and with vos_080 at ss_cold at 0.91. Between the
+two sets the offsets of one seed are unrelated (correlation -0.08 to +0.02
+at each corner and level). Each set therefore carries one sampling error to
+every corner and level, which is why the gap is about the same everywhere.
+The sigma of 40 samples spreads by about 11 % for each set, or about 16 %
+for the ratio of two sets, and the gap of 17 % to 23 % is 1.1 to 1.5 times
+that. The third set lies between the two.
+
+The estimators do not add to the gap. Sign-off's help names the statistic
+"sigma" without its divisor, but with two samples at tt (``--samples 2``),
+-0.672 mV and -2.832 mV at 0.30 V, it printed 1.527 mV, their difference
+over the root of 2, which is the N - 1 form. The CACE script
+(cace/scripts/sigma.py) uses Python's ``statistics.stdev``, also N - 1. The
+sizing test of section 7 divides by N, which reads 1.3 % lower with 40
+samples. The sign-off figures are the ones held to the row.
 
 6 Delay and input capacitance
 =============================
@@ -366,11 +422,14 @@ ff_hot   0.80  -12 % +2 %    -36 %  -14 % (108 ns)
 ======== ===== ===== ======= ====== ==============
 
 The model reads the current within 6 %, the noise 8 % to 15 % low and the
-delay within 23 %. Its offset is 35 % below the sign-off samples. Against 40
-samples with seeds 1 to 40 at tt (1.55 mV, 1.66 mV and 1.76 mV at the three
-levels, run on 2026-12-22 by a working script that builds each deck with
-``scan.deck(..., seed=N)`` as tests/test_sizing_bench.py does, not kept) it
-is 15 % to 20 % low.
+delay within 23 %. Its offset is 35 % to 37 % below the sign-off samples.
+Against the scan deck's 40 draws at tt (section 5), the draws of
+tests/test_sizing_bench.py, with the sigma divided by N as that test does
+(1.55 mV, 1.66 mV and 1.76 mV at the three levels, run on 2026-12-22 by a
+working script, not kept), it is 15 % to 20 % low, and against sign-off's
+set drawn with ``--seed 2`` at tt 30 % to 31 % low. These sets differ by
+sampling (section 5), so the model's offset error is known only to within
+that spread.
 
 A sensitivity run on the netlist of step 16 of section 8, made on 2026-12-22
 with a working script that was not kept, in which a 1 mV source in series
@@ -379,18 +438,21 @@ on ss_cold 1.0 mV of input offset per mV for the pair, 0.14 for the buffer
 inputs, 0.26 for the decision diodes and 0.19 for the diode loads. Summed
 with the device-pair coefficients divided by the root of 2 for one device,
 it gave 2.2 mV, and with the same coefficients taken for one device 3.1 mV,
-against 3.0 mV from sign-off's samples on that netlist. The kit's mismatch
-in the comparator therefore reads about the root of 2 higher than its diode-
-connected device pairs suggest. The cause was not found, and the model keeps
-the device-pair coefficients.
+against 3.0 mV from sign-off's samples on that netlist. Against sign-off's
+samples the kit's mismatch in the comparator therefore reads about the root
+of 2 higher than its diode-connected device pairs suggest. On the netlist of
+this datasheet sign-off's set of draws reads 17 % to 23 % above the scan
+deck's set (section 5), so part of that factor may be sampling. The cause
+was not found, and the model keeps the device-pair coefficients.
 
 In pytest (tests/test_sizing_bench.py) the model's noise at 0.30 V on tt,
 0.80 V on ff_hot and 0.55 V and 0.80 V on ss_cold, its current at 0.80 V on
 ff_hot and its delay (rise at 0.55 V on tt) are held within 20 % (delay
 25 %) of fresh runs of the same benches, and its offset at 0.30 V on tt
-within 25 % of 40 samples with seeds 1 to 40. The noise at 0.55 V and
-0.80 V on ss_cold, listed misses on the earlier circuit (20 % and 25 %
-low), now lie within 20 % and run as ordinary cases. The tail solve agrees
+within 25 % of the scan deck's 40 draws with seeds 1 to 40 (section 5,
+sigma divided by N). The noise at 0.55 V and 0.80 V on ss_cold, listed
+misses on the earlier circuit (20 % and 25 % low), now lie within 20 % and
+run as ordinary cases. The tail solve agrees
 with a pair-and-tail run within 5 % in side current and 0.02 in tail ratio,
 except with the earlier 3.3 uA tail at ff_hot, where the model gives 0.870
 against 0.892, a listed miss. The model takes the input capacitance as the
@@ -589,8 +651,9 @@ the buffer floor width (0.6 um, 0.9 um) and the gain-stage load width
 - The stretch row offset_spread misses on every corner (0.26 mV to
   1.16 mV), worst on ss_cold, where the mirrors run near triode at 0.55 V
   and 0.80 V (case W4).
-- The sizing model reads the offset sigma 35 % below sign-off's samples and
-  takes no Miller capacitance into the input capacitance (section 7).
+- The sizing model reads the offset sigma 35 % to 37 % below sign-off's
+  samples (15 % to 20 % below the scan deck's draws at tt) and takes no
+  Miller capacitance into the input capacitance (section 7).
 - An xschem view of the comparator and bias cell. The SPICE netlists are
   the schematic views for now, and the CACE datasheet (cace/README.md)
   reads them.

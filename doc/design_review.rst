@@ -12,7 +12,9 @@ Design review of the plan
 The plan of the front end was worked through at its worst corners before
 design work. The findings, their fixes and the rows or runs that cover them
 are given in the table below. Row names are those of the locked limits, and
-benches are those of signoff/NAME.toml.
+benches are those of signoff/NAME.toml. The ramp generator and front end
+have no configuration or bench yet, so their rows stand in signoff/pending
+(``rampgen:*`` and ``frontend:*``).
 
 .. list-table::
    :header-rows: 1
@@ -43,8 +45,9 @@ benches are those of signoff/NAME.toml.
      - Noise factor F = 1 + (1 - b) + fB + (1 - b)(1 + fD) / k in the budget,
        and bleed sources that carry about 60 % of the pair current around the
        diode loads. Noise at ff_hot and current are the binding pair.
-     - comparator rows noise_030, noise_055 and noise_080 at every corner;
-       noise bench at the crossing ff, 1.08 V, 85 C
+     - comparator rows noise_030, noise_055 and noise_080 at every corner.
+       The noise bench at the crossing ff, 1.08 V, 85 C has not been run. It
+       stands under ``crossings:*`` in signoff/pending
    * - R3
      - Referred through k gm, the decision devices need about 178 um2 each in
        weak inversion for their offset share, 945 fF on a node held at 15 fF.
@@ -100,12 +103,17 @@ benches are those of signoff/NAME.toml.
 ===============
 
 A second set of cases was found by reading the plan and the specification.
-Cases 3 and 4 were simulated at schematic level with the decks in
+Cases 3 and 4 were simulated at schematic level with the decks then in
 benches/review (``make review``, 2026-12-21). The circuit there is a first
 cut (input pair 10 um / 1 um, tail 20 um / 1 um, PMOS loads 4 um / 2 um,
-bleed 0.78 uA from one shared VBP), not a sizing of the comparator, which is
-not built yet. Cases 1 and 2 concern blocks not built yet and were not
-simulated. The cases are given in the table below.
+bleed 0.78 uA from one shared VBP), not a sizing of the comparator, which
+was not built at the time of this review. The decks in benches/review now
+hold the comparator and bias cell instead. The first-cut decks are kept only
+in the repository's history (commit 29533bc). Run again from there on
+2026-12-22 (``git show 29533bc:benches/review/NAME.sp``, then ``ngspice -b``
+beside the kit's .spiceinit), they gave the failing-case figures of S3 and
+S4 below. Cases 1 and 2 concern blocks not built yet and were not simulated.
+The cases are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -152,11 +160,12 @@ simulated. The cases are given in the table below.
      - VBP comes from a replica of the pair and tail in the bias cell with
        its gates at VRB, so every bleed carries b of the smallest side
        current. On the comparator schematic at 0.30 V on ss_cold the diode
-       keeps 0.088 uA of a 0.636 uA side current (benches/review/bleed_030.sp,
-       now a deck of the comparator and bias cell, and benches/tail.sp,
-       2026-12-22).
+       keeps 0.0858 uA of a 0.619 uA side current (benches/review/bleed_030.sp,
+       now a deck of the comparator and bias cell, run by ``make review`` on
+       2026-12-22, and benches/tail.sp, which prints the same).
      - comparator row noise_030 on every corner, met on the schematic at
-       142.1 uV on ss_cold; pending until the layout exists
+       134.0 uV on ss_cold (``signoff sim signoff/comparator.toml noise
+       --schematic``, 2026-12-22); pending until the layout exists
    * - S4
      - The current formula 2I + 2k(1 - b)I holds only at balance. Fully
        steered, the conducting side's diode and mirror carry the whole tail
@@ -170,12 +179,14 @@ simulated. The cases are given in the table below.
        a PMOS diode fed by a copy of the tail reference (case C1 of
        section 5). The supply bench takes the larger of balance and the
        ramp at the far end of the range. On the comparator schematic at
-       0.80 V on ff_hot the column draws 4.26 uA with the ramp 5 mV from
-       the pixel and 4.64 uA steered (benches/review/steered_current.sp,
-       now a deck of the comparator and bias cell, 2026-12-22).
+       0.80 V on ff_hot the column draws 4.43 uA with the ramp 5 mV from
+       the pixel and 4.63 uA steered (benches/review/steered_current.sp,
+       now a deck of the comparator and bias cell, run by ``make review`` on
+       2026-12-22).
      - comparator rows current_030_low to current_080_high, met on the
-       schematic at every corner, at most 4.71 uA (ff_hot); pending until
-       the layout exists
+       schematic at every corner, at most 4.63 uA (ff_hot, ``signoff sim
+       signoff/comparator.toml supply --schematic``, 2026-12-22); pending
+       until the layout exists
 
 3 Review of the revised plan
 ============================
@@ -183,10 +194,12 @@ simulated. The cases are given in the table below.
 The plan was revised for cases S3 and S4, and the revision had one more
 design review by a reviewer with no part in it, given the specification,
 the plan and the locked limits. The two faults found, both shown with short simulations of a
-first-cut deck, are given in the table below. The sizing code
-(``python3 -m miramp.sizing.comparator``) computes the budgets named under
-the fixes, and doc/comparator.rst gives its printout for the chosen sizes.
-No comparator bench has run yet.
+first-cut deck, are given in the table below. That deck is not in the
+repository. The sizing code (``python3 -m miramp.sizing.comparator``)
+computes the budgets named under the fixes, and the comparator datasheet,
+section 7, compares its figures with the schematic runs. At the time of this
+review no comparator bench had run. The schematic runs made since are those
+of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -233,8 +246,12 @@ noise, supply, offset, delay and input capacitance benches at every corner
 (``signoff sim signoff/comparator.toml noise supply offset delay cin
 --schematic -j 7``, 2026-12-22, the circuit of section 6), with
 benches/tail.sp (``python3 -m miramp.scan --bench tail``) and with
-the decks of benches/review (``make review``). The figure for each finding
-is given in the table below. doc/comparator.rst gives every figure.
+the decks of benches/review (``make review``, 2026-12-22). The figure for
+each finding is given in the table below. doc/comparator.rst gives every
+figure. The five benches, run again with ``-j 2`` on 2026-12-22 on the
+netlists of ``make views`` after the bias cell's replica pair became its own
+subcircuit, printed the same figures, and so did the tail deck, run one
+corner at a time.
 
 .. list-table::
    :header-rows: 1
@@ -352,12 +369,17 @@ Figures of the comparator now in use are in doc/comparator.rst.
        the bench, which stood 5 mV off balance, did not see it.
      - high
      - The supply bench now bisects the trip point and takes the state
-       250 uV past it. A long inverter (NMOS 0.15/8, PMOS 0.15/4) sits
-       between the buffer and the output inverter, so that the output
-       inverter's input is at a rail 250 uV past the trip point. Worst
-       current 4.71 uA (ff_hot, 0.80 V, output low), at a cost of about
-       6 uV of noise at ff_hot.
-     - supply rows at every corner (doc/comparator.rst, section 4)
+       250 uV past it. The long inverter first added for this case was
+       removed in the second revision (section 6). The buffer now has a
+       floor tail from VBN beside its self-biased tail, and a PMOS gain
+       stage with an NMOS load from VBN sits between the buffer output and
+       the output inverter. 250 uV past the trip point the column draws at
+       most 4.56 uA (ff_hot, 0.80 V, output low) on the schematic
+       (``signoff sim signoff/comparator.toml supply --schematic``,
+       2026-12-22).
+     - supply rows current_030_low to current_080_high at every corner,
+       each the larger of the state 250 uV past the trip point and the far
+       end; their figures stand in the current rows of signoff/pending
    * - W3
      - The ramp input draws 53 fF to 101 fF of charge per 1 LSB step over
        20 ns, because the cross-coupled loads raise the gain that
@@ -378,8 +400,9 @@ Figures of the comparator now in use are in doc/comparator.rst.
      - medium
      - None. The noise rows hold (122.8 uV at 0.80 V on ss_cold). The cost
        shows in the offset sigma (2.65 mV at 0.80 V on ss_cold against
-       2.03 mV at 0.30 V) and the spread. A VBL diode of 4/1 was tried and
-       gave about the same offset for 0.23 uA more current
+       2.03 mV at 0.30 V) and the spread. A VBL diode of 4/1 was tried,
+       with about the same offset sigma predicted by the sizing model
+       (2.67 mV, not simulated) for 0.23 uA more current
        (doc/comparator.rst, section 8.2).
      - offset_sigma and offset_spread rows
    * - W5

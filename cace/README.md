@@ -11,13 +11,15 @@ comparator.yaml is a CACE datasheet for the column comparator with the IHP SG13G
 
 CACE 2.13.0 substitutes conditions only in xschem templates and stops with an error on a SPICE template, whose substitution it has not implemented. Each bench is therefore a template whose single code block holds the bench with the corner lines written by CACE. templates.py writes templates/noise.sch, delay.sch and offset.sch from benches/*.sp, and `python3 cace/templates.py --check` exits with 1 when a template no longer matches its bench. Besides the corner lines, the script adds only lines that keep each figure in SI units and write them to the data file CACE reads. A figure that the bench does not print reaches CACE as 1e99 and fails its limit.
 
-The DUT is the netlist that netlist.py writes from build/spice, with comparator_pair kept once. The datasheet names that folder as its verilog path so that CACE uses it without an xschem schematic of the comparator. The symbol xschem/comparator.sym is only there because CACE copies it next to every bench.
+The DUT is the netlist that netlist.py writes from build/spice/comparator.spice and comparator_bias.spice. It keeps the first copy of any subcircuit that both files define, and today none is defined twice, because the bias cell's replica pair is its own subcircuit comparator_bias_pair (the run of 04:47 UTC below was made while it was a second copy of comparator_pair, which netlist.py kept once). The datasheet names that folder as its verilog path so that CACE uses it without an xschem schematic of the comparator. The symbol xschem/comparator.sym is only there because CACE copies it next to every bench.
 
 ## Monte Carlo
 
-CACE 2.13.0 has no Monte Carlo engine of its own, but it runs a condition over a range and can collate the runs of one condition for a user script. The mismatch parameters set process to tt_mismatch, ss_mismatch or ff_mismatch, which selects that section of cornerMOSlv.lib, and run the seed condition from 1 to 40 into `.option seed`. CACE collates the 40 runs of a corner on the seed. Its spec calculations are only minimum, maximum, median and average, so scripts/sigma.py returns the sample standard deviation of each offset as sigma_030, sigma_055, sigma_080 and sigma_spread. The hysteresis limit takes the maximum over the 40 seeds.
+CACE 2.13.0 has no Monte Carlo engine of its own, but it runs a condition over a range and can collate the runs of one condition for a user script. The mismatch parameters set process to tt_mismatch, ss_mismatch or ff_mismatch, which selects that section of cornerMOSlv.lib, and run the seed condition from 1 to 40 into `.option seed`. CACE collates the 40 runs of a corner on the seed. Its spec calculations are only minimum, maximum, median and average, so scripts/sigma.py returns the sample standard deviation of each offset, divided by N - 1 for N seeds as sign-off's sigma is, as sigma_030, sigma_055, sigma_080 and sigma_spread. The hysteresis limit takes the maximum over the 40 seeds.
 
-CACE passes the seeds as 1.0 to 40.0. A small deck with mos_tt_mismatch gave the same device voltages for seed=3 and seed=3.0, for two runs with the same seed, and before and after `alterparam` and `reset` within one run. The three levels of one offset run therefore see the same mismatch sample.
+The templates load no other mismatch section. Sign-off's header also loads the mismatch sections of cornerMOShv.lib, cornerRES.lib, cornerCAP.lib and cornerHBT.lib, so the same seed gives other draws for the comparator's devices there, although the comparator holds no device of those libraries except the VBN filter, which carries no DC current. The Column comparator datasheet, section 5, gives the check and its figures.
+
+CACE passes the seeds as 1.0 to 40.0. A small deck with mos_tt_mismatch gave the same device voltages for seed=3 and seed=3.0, for two runs with the same seed, and before and after `alterparam` and `reset` within one run. The three levels of one offset run therefore see the same mismatch sample. The scan's offset deck, which loads the same two libraries as the template, was run on 2026-12-22 with the integer seeds 1 to 40 by a working script, not kept, and gave the offset sigma of the table below to the printed digits at every corner, so the seeds 1.0 to 40.0 draw as 1 to 40 do.
 
 ## Running it
 
@@ -67,7 +69,7 @@ Systematic offset of the nominal circuit in mV, limit +/-0.5 mV:
 | ss_cold |   0.012 |   0.068 |   0.087 |
 | ff_hot  |  -0.007 |   0.003 |   0.013 |
 
-Offset sigma over seeds 1 to 40 in mV, limit 3 mV. The largest hysteresis of the 40 seeds was 0.000 mV at every corner and level, so both sweeps crossed in the same 5 uV step. The sign-off samples of the same netlist give 2.03 mV to 2.65 mV. They use other seeds, and the difference is discussed in doc/comparator.rst, section 5.
+Offset sigma over seeds 1 to 40 in mV, limit 3 mV. The largest hysteresis of the 40 seeds was 0.000 mV at every corner and level, so both sweeps crossed in the same 5 uV step. The sign-off samples of the same netlist give 2.03 mV to 2.65 mV, and the figures here are 17 % to 23 % below them. The two use the same seeds 1 to 40 but other draws, because sign-off's header also loads the mismatch sections of the HV MOS, resistor, capacitor and HBT libraries. Within each set a seed gives nearly the same offset at every corner, so one set's sampling error is the same at every corner and level. The ratio of the sigma of two sets of 40 samples spreads by about 16 %, and the gap is 1.1 to 1.5 times that. Both divide by N - 1. The Column comparator datasheet, section 5, gives the runs and figures.
 
 | corner  | sigma_030 | sigma_055 | sigma_080 |
 | :------ | --------: | --------: | --------: |
