@@ -48,7 +48,7 @@ scan: views
 	@$(PYTHON) -m miramp.scan --run $(BUILD)/scan > $(BUILD)/scan.txt; \
 	status=$$?; cat $(BUILD)/scan.txt; exit $$status
 
-# Plan cases of the design review, run outside CI
+# Plan cases of the design review, run outside CI, one ngspice thread each
 REVIEW_DECKS := $(wildcard benches/review/*.sp)
 
 review: views
@@ -57,6 +57,7 @@ review: views
 	    name=$$(basename $$deck .sp); \
 	    mkdir -p $(BUILD)/review/$$name; \
 	    cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/review/$$name/; \
+	    echo "set num_threads=1" >> $(BUILD)/review/$$name/.spiceinit; \
 	    cp $$deck $(BUILD)/review/$$name/; \
 	    (cd $(BUILD)/review/$$name && PDK=ihp-sg13g2 ngspice -b $$name.sp > $$name.log 2>&1) || exit 1; \
 	    echo "== $$name"; grep -E '^vin' $(BUILD)/review/$$name/$$name.log; \

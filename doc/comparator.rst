@@ -123,8 +123,14 @@ The figures of sections 4 to 6 were printed by
 ``signoff sim signoff/comparator.toml noise supply offset delay cin
 --schematic -j 7``, run on 2026-12-22 on the netlists of ``make views``
 (the run of this revision). The noise bench holds the trip point with a
-DC-only servo and integrates the input noise from 1 Hz to 10 MHz. The input
-noise is given in the table below, in uV rms, against the limit of 150 uV.
+DC-only servo and integrates the input noise from 1 Hz to 10 MHz. It first
+takes the gain from INP to OUT at 1 Hz, and prints no noise figure at a
+level whose gain is below half the supply over 250 uV (2160 to 2640 from
+1.08 V to 1.32 V), because a cell with less gain cannot take its output to
+a rail with the delay rows' overdrive and a stuck one reads no noise. The
+schematic's least gain is 2.6e5 (0.80 V on ss_cold), from the same bench on
+2026-12-22. The input noise is given in the table below, in uV rms, against
+the limit of 150 uV.
 
 ======== ====== ====== ====== ==================
 Corner   0.30 V 0.55 V 0.80 V Margin at worst
@@ -187,9 +193,13 @@ ff_hot   1.519    1.701    0.893      1.187     0.186
 =======================
 
 The offset bench sweeps the ramp input INM with the pixel input held at the
-level. A coarse DC sweep of 200 uV steps over +/-32 mV of input difference
+level. A coarse DC sweep of 400 uV steps over +/-64 mV of input difference
 finds the trip point, and two sweeps of 5 uV steps over +/-1 mV around it
-find the upward trip (difference rising) and the downward trip. Each DC
+find the upward trip (difference rising) and the downward trip. The coarse
+trip lies within 200 uV of the upward one, so a hysteresis of up to 0.8 mV
+is resolved, and a cell with more prints no figure. The planted
+half-width input device reads 23.1 mV to 43.2 mV in this search
+(``signoff run signoff/comparator.toml --only faults`` on 2026-12-22). Each DC
 point starts from the one before, so a latching decision stage keeps its
 state through a sweep. The offset is the mean of the two interpolated trips,
 and the hysteresis is the distance between the 5 uV intervals in which the
@@ -305,8 +315,9 @@ samples. The sign-off figures are the ones held to the row.
 6 Delay and input capacitance
 =============================
 
-The delay bench finds the trip point at each level with the search of the
-offset bench, then steps INM in a 1 ns edge at 20 ns from a start on the
+The delay bench finds the trip point at each level with the offset bench's
+earlier search (200 uV steps over +/-32 mV, then 5 uV steps over +/-1 mV),
+then steps INM in a 1 ns edge at 20 ns from a start on the
 far side of the trip point to 250 uV past it, with 20 fF on OUT. The rise
 takes the upward trip and the fall the downward one. The starts are
 10 mV, 62.5 mV and 0.5 V from the trip point. A start beyond 0.3 V to 0.8 V
@@ -356,8 +367,10 @@ The input capacitance bench steps INM by 1 LSB (488.3 uV) in a 1 ns edge
 from ramp levels of 0.30 V to 0.80 V in 0.1 V steps, with the pixel 62.5 mV,
 10 mV and 2 mV below and above the ramp and once at the trip point, and
 divides the charge that INM draws from the start of the edge to 20 ns
-after it by the step. The figures are given in the table below, in fF,
-against the limit of 40 fF.
+after it by the step. It prints no figure when the output did not take
+both states before the steps, because the largest figure would then miss a
+whole state. The figures are given in the table below, in fF, against the
+limit of 40 fF.
 
 ======== ======= ========= ========== ======== =========================
 Corner   Largest Output    Output     At trip  Where the largest occurs
@@ -400,6 +413,32 @@ from one load VSG to its gain times the overdrive, on the net conductance of
 its loads, plus the slew of a starved ramp side, the decision stage's time
 constant over the same ratio, and the slews of the buffer output, the gain
 stage and the inverter.
+
+The systematic offset comes from the output chain. At balance the buffer
+output sits one buffer-load VSG below VDD, while the gain stage trips with
+its gate one stage VSG below VDD, so the buffer output must move by the
+difference (about 37 mV on tt). The self-biased buffer tail (0.15/16) draws
+gate current from the mirror diode, which the mirror copies to the output
+and which closes part of that gap with no input (0.14 nA on tt, 3.2 nA to
+3.5 nA on ff_hot, about 1.4 % of the buffer current there). The model takes
+the gap times the output conductance less the gate current, over the
+buffer's gm and the gain to the decision nodes, with the gate current fitted
+to op runs of one 0.15/16 NMOS at each corner. The model against the
+schematic's nominal offset (``signoff sim signoff/comparator.toml offset
+--schematic --samples 0`` on 2026-12-22) is given in the table below, in mV,
+as model and simulation.
+
+======== =============== =============== ===============
+Corner   0.30 V          0.55 V          0.80 V
+======== =============== =============== ===============
+tt       0.032 / 0.027   0.063 / 0.060   0.076 / 0.088
+ss_cold  0.014 / 0.012   0.069 / 0.068   0.085 / 0.087
+ff_hot   0.002 / -0.007  0.019 / 0.003   0.032 / 0.013
+======== =============== =============== ===============
+
+On ff_hot the gate current nearly cancels the gap, and the remainder lies
+below what the model resolves: it extrapolates the VSG gap below the
+tables' 1 um width and takes the output conductance at a VDS of 0.4 V.
 
 The model is compared with the figures of sections 4 to 6 in the table
 below, as the model over the simulation. The current is the larger of the
@@ -452,7 +491,11 @@ ff_hot and its delay (rise at 0.55 V on tt) are held within 20 % (delay
 within 25 % of the scan deck's 40 draws with seeds 1 to 40 (section 5,
 sigma divided by N). The noise at 0.55 V and 0.80 V on ss_cold, listed
 misses on the earlier circuit (20 % and 25 % low), now lie within 20 % and
-run as ordinary cases. The tail solve agrees
+run as ordinary cases. Its systematic offset at 0.80 V is held within 30 %
+of a fresh offset run on tt, and the same case on ff_hot
+(0.032 mV against 0.013 mV) is a listed miss. The fitted gate current is
+held within 10 % of a fresh op run of the 0.15/16 device at every corner.
+The tail solve agrees
 with a pair-and-tail run within 5 % in side current and 0.02 in tail ratio,
 except with the earlier 3.3 uA tail at ff_hot, where the model gives 0.870
 against 0.892, a listed miss. The model takes the input capacitance as the

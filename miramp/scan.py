@@ -65,7 +65,8 @@ def cells(sizing):
 
 
 def deck(name, sizing, corner, table, seed=None):
-    """The bench at one corner; with a seed, on the kit's mismatch models."""
+    """The bench at one corner; with a seed, on the low-voltage MOS mismatch
+    section, while resistors and the other device libraries stay nominal."""
     with open(os.path.join(ROOT, "benches", f"{name}.sp")) as handle:
         title, body = handle.read().split("\n", 1)
     body, count = re.subn(r"^\.param\s+iref\s*=\s*\S+", f".param iref  = {sizing.tail_current!r}",

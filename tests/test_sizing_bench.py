@@ -121,7 +121,9 @@ def test_current_model_within_20_percent_of_schematic(tmp_path):
 # ---------------------------------------------------------------------------
 # The delay is held at one point, the rise at 0.55 V on tt, whose worst
 # start is the clipped 0.5 V one. The offset sigma is held at 0.30 V on tt
-# against 40 mismatch samples (seeds 1 to 40) of the offset bench.
+# against 40 mismatch samples (seeds 1 to 40) of the scan's offset deck,
+# which loads the low-voltage MOS mismatch section only, with the standard
+# deviation taken over N (sign-off and CACE divide by N - 1).
 
 def test_delay_model_within_25_percent_of_schematic(tmp_path):
     found = schematic(tmp_path, "delay", "tt")

@@ -187,3 +187,14 @@ def test_stale_line_fails_the_points():
     job = sweep.Job("output", "nmos", "tt", 1, 1, 0, (0.3, 0.35), (0.4,))
     with pytest.raises(sweep.SweepError, match="an analysis failed"):
         sweep.points(job, BIAS.format("op1", 0.3) + "\n" + BIAS.format("op1", 0.35))
+
+
+# ---------------------------------------------------------------------------
+# One thread a run
+# ---------------------------------------------------------------------------
+
+def test_run_holds_ngspice_to_one_thread(tmp_path):
+    deck = ("* threads\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho threads = $num_threads\n"
+            ".endc\n.end\n")
+    log = sweep.run_deck(deck, str(tmp_path), sweep.spiceinit(), "threads")
+    assert "threads = 1" in log.splitlines()

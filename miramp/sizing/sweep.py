@@ -22,6 +22,7 @@ WIDTH_UM = 4                 # width of the separate noise check
 WIDTHS = (1, 4, 16)
 PARALLEL = 4
 RUN_TIMEOUT = 900
+ONE_THREAD = "set num_threads=1"
 
 CORNERS = {
     "tt":      ("mos_tt", 27),
@@ -181,9 +182,14 @@ def spiceinit():
 def run_deck(text, folder, init, name="deck"):
     os.makedirs(folder, exist_ok=True)
     shutil.copy(init, os.path.join(folder, ".spiceinit"))
+
+    # ngspice's own startup file runs two OpenMP threads, and OMP_NUM_THREADS
+    # does not override it, so every run is held to one here.
+    with open(os.path.join(folder, ".spiceinit"), "a") as handle:
+        handle.write(f"\n{ONE_THREAD}\n")
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    environment = dict(os.environ, PDK="ihp-sg13g2")
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
