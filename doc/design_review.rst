@@ -247,7 +247,7 @@ noise, supply, offset, delay and input capacitance benches at every corner
 --schematic -j 7``, 2026-12-22, the circuit of section 6), with
 benches/tail.sp (``python3 -m miramp.scan --bench tail``) and with
 the decks of benches/review (``make review``, 2026-12-22). The figure for
-each finding is given in the table below. doc/comparator.rst gives every
+each finding is given in the table below. The column comparator datasheet gives every
 figure. The five benches, run again with ``-j 2`` on 2026-12-22 on the
 netlists of ``make views`` after the bias cell's replica pair became its own
 subcircuit, printed the same figures, and so did the tail deck, run one
@@ -263,7 +263,7 @@ corner at a time.
    * - R1
      - worst current 4.63 uA (ff_hot, output high, ramp at the far end);
        delay at 0.30 V and 0.80 V 101 ns to 265 ns against 80 ns
-     - delay rows, missed (doc/comparator.rst, section 8.2)
+     - delay rows, missed (the column comparator datasheet, section 8.2)
    * - R2
      - worst noise 138.6 uV (ff_hot, 0.80 V); 115.3 uV to 138.6 uV over
        every corner and level
@@ -298,7 +298,7 @@ corner at a time.
      - rows after extraction
    * - V2
      - no clamp is kept; a clamp with an ideal gate source conducted at
-       balance on ff_hot (doc/comparator.rst, section 8.2)
+       balance on ff_hot (the column comparator datasheet, section 8.2)
      - none beyond S4
 
 5 Review of the comparator revision
@@ -318,7 +318,7 @@ the noise and supply benches and from DC sweeps on the first schematic
 (2026-12-22), whose netlists were not kept. The figures of W1 to W6 come
 from the reviewer's own ngspice decks of the revision's netlist (tail
 3.3 uA, without the long inverter of W2), which are not in the repository.
-Figures of the comparator now in use are in doc/comparator.rst.
+Figures of the comparator now in use are in the column comparator datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -339,7 +339,7 @@ Figures of the comparator now in use are in doc/comparator.rst.
        and raise its signal share, and VBL comes from a PMOS diode fed by a
        copy of the tail reference. Noise at most 140 uV on the schematic
        before the output stage of W2 was added.
-     - noise rows at every corner (doc/comparator.rst, section 4)
+     - noise rows at every corner (the column comparator datasheet, section 4)
    * - C2
      - The decision nodes sit at two NMOS gate-source voltages, about 0.2 V
        at ff_hot. The complementary self-biased buffer could not sink its
@@ -360,7 +360,7 @@ Figures of the comparator now in use are in doc/comparator.rst.
      - Partly. The output chain of section 6 (buffer floor from VBN, PMOS
        gain stage) takes 31 ns to 55 ns, and loads of 1/1 speed the
        preamplifier. The delay is still 101 ns to 265 ns. The attempts and
-       the analysis are in doc/comparator.rst, section 8.2.
+       the analysis are in the column comparator datasheet, section 8.2.
      - delay rows, missed and pending
    * - W2
      - Near the trip point the buffer output rests between the rails and the
@@ -390,7 +390,7 @@ Figures of the comparator now in use are in doc/comparator.rst.
      - None. The input capacitance bench reports the charge of a 1 LSB
        step over 20 ns: 69 fF to 152 fF, worst with the pixel 10 mV above
        the ramp, where the ramp side is nearly idle. A narrower pair and
-       neutralizing devices were tried (doc/comparator.rst, section 8.2).
+       neutralizing devices were tried (the column comparator datasheet, section 8.2).
      - input_cap row, missed and pending; rampgen inl and dnl rows
    * - W4
      - At 0.55 V and 0.80 V on ss_cold the mirrors run in triode at balance
@@ -403,7 +403,7 @@ Figures of the comparator now in use are in doc/comparator.rst.
        2.03 mV at 0.30 V) and the spread. A VBL diode of 4/1 was tried,
        with about the same offset sigma predicted by the sizing model
        (2.67 mV, not simulated) for 0.23 uA more current
-       (doc/comparator.rst, section 8.2).
+       (the column comparator datasheet, section 8.2).
      - offset_sigma and offset_spread rows
    * - W5
      - When 64 columns of a flat image decide together, VBP dips by 23 mV
@@ -418,7 +418,9 @@ Figures of the comparator now in use are in doc/comparator.rst.
    * - W6
      - With beta B / beta A = 0.6 the decision stage latches at about
        4.1 sigma of the summed threshold mismatch at 0.30 V on ss_cold
-       (kit coefficient 3.9 mV um), short of the plan's 5 sigma, and at
+       (kit coefficient 3.9 mV um; 3.9 sigma with n VT of 28 mV in the
+       column comparator datasheet, section 5), short of the plan's
+       5 sigma, and at
        5 sigma holds 0.30 mV of hysteresis. The sizing model's latch limit
        (0.647) reads this margin high.
      - low
@@ -431,7 +433,7 @@ Figures of the comparator now in use are in doc/comparator.rst.
 ==========================================
 
 The delay, offset and input capacitance benches led to a second revision
-(doc/comparator.rst, section 8.2): the long inverter was replaced by a PMOS
+(the column comparator datasheet, section 8.2): the long inverter was replaced by a PMOS
 gain stage with an NMOS load from VBN, the buffer got a floor tail from VBN
 beside its self-biased tail, the loads went to 1/1, the decision ratio to
 0.5 with larger devices, the common-source diode to 2/2 and IREF to 3.1 uA.

@@ -43,9 +43,9 @@ The option -j 3 keeps at most three ngspice runs going at once. `-p mismatch_tt`
 
 ## Figures of 2026-12-22
 
-`make views` and the two scripts ran at 04:47 UTC, and the CACE run RUN_2026-12-22_04-47-12 started at 04:47 UTC on the netlist written then, the circuit of doc/comparator.rst (step 17 of its section 8.2). It used cace 2.13.0, ngspice-45 and XSCHEM V3.4.7 with -j 6 and took 1 min 36 s. CACE exited with 2 because every delay figure is above 80 ns. All other figures passed. An earlier run of the same datasheet (RUN_2026-12-22_03-42-42) was made on the netlist of step 16.
+`make views` and the two scripts ran at 04:47 UTC, and the CACE run RUN_2026-12-22_04-47-12 started at 04:47 UTC on the netlist written then, the circuit of the column comparator datasheet (step 17 of its section 8.2). It used cace 2.13.0, ngspice-45 and XSCHEM V3.4.7 with -j 6 and took 1 min 36 s. CACE exited with 2 because every delay figure is above 80 ns. All other figures passed. An earlier run of the same datasheet (RUN_2026-12-22_03-42-42) was made on the netlist of step 16.
 
-The noise, delay and systematic offset figures are the same, to the printed digits, as those of `signoff sim` on that netlist in doc/comparator.rst. Input-referred noise from 1 Hz to 10 MHz in uV rms:
+The noise, delay and systematic offset figures are the same, to the printed digits, as those of `signoff sim` on that netlist in the column comparator datasheet. Input-referred noise from 1 Hz to 10 MHz in uV rms:
 
 | corner  | vn_030  | vn_055  | vn_080  |
 | :------ | ------: | ------: | ------: |
