@@ -171,12 +171,16 @@ BANDS = {
 
 
 @pytest.mark.parametrize("band", BANDS)
-def test_delay_without_one_trip_prints_no_figure(tmp_path, band):
+@pytest.mark.parametrize("name, prefix, refusal", [
+    ("delay", "tpd_", "rise at 0.55 V has no trip point"),
+    ("cin", "cin_", "cin: no figures"),
+])
+def test_bench_without_one_trip_prints_no_figure(tmp_path, band, name, prefix, refusal):
     rise, fall, back, message = BANDS[band]
-    figures, log = run(tmp_path, "delay", "stub_band.spice",
+    figures, log = run(tmp_path, name, "stub_band.spice",
                        stub_rise=rise, stub_fall=fall, stub_return=back)
-    assert not any(name.startswith("tpd_") for name in figures)
-    assert message in log and "rise at 0.55 V has no trip point" in log
+    assert not any(figure.startswith(prefix) for figure in figures)
+    assert message in log and refusal in log
 
 
 # stand-in: trip at +0.4 mV in DC, OUT held at one rail in every transient
@@ -239,15 +243,6 @@ def test_cin_trip_search_reaches_32_mV(tmp_path, offset, found):
     assert ("cin_max" in figures) == found
     if not found:
         assert "no single trip within +/-32 mV" in log and "no figures" in log
-
-
-@pytest.mark.parametrize("band", BANDS)
-def test_cin_without_one_trip_prints_no_figure(tmp_path, band):
-    rise, fall, back, message = BANDS[band]
-    figures, log = run(tmp_path, "cin", "stub_band.spice",
-                       stub_rise=rise, stub_fall=fall, stub_return=back)
-    assert not any(name.startswith("cin_") for name in figures)
-    assert message in log and "cin: no figures" in log
 
 
 @pytest.mark.parametrize("rail, state", [(1, "low"), (0, "high")])

@@ -32,7 +32,10 @@ def true_hysteresis(feedback):
 # Trip point and hysteresis
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("offset", [1.2013e-3, -0.7013e-3])
+# the +/-50 mV cases stand for a half-width input device, 23 mV to
+# 43 mV, with mismatch on top
+
+@pytest.mark.parametrize("offset", [1.2013e-3, -0.7013e-3, 50.2013e-3, -50.2013e-3])
 def test_offset_of_a_cell_without_hysteresis(tmp_path, offset):
     figures, _ = run(tmp_path, offset=offset)
     for level in LEVELS:
@@ -76,14 +79,6 @@ def test_spread_keeps_its_sign(tmp_path, slope):
 # ---------------------------------------------------------------------------
 # Search windows
 # ---------------------------------------------------------------------------
-
-@pytest.mark.parametrize("offset", [50.2013e-3, -50.2013e-3])
-def test_offset_of_a_half_width_input_is_printed(tmp_path, offset):
-    figures, _ = run(tmp_path, offset=offset)
-    for level in LEVELS:
-        assert figures[f"vos_{level}"] == pytest.approx(offset * 1e3, abs=3e-3)
-        assert figures[f"hys_{level}"] == 0.0
-
 
 @pytest.mark.parametrize("offset, found", [
     (63.8013e-3, True), (64.2013e-3, False), (-63.8013e-3, True), (-64.2013e-3, False),
