@@ -79,4 +79,3 @@ class GuardRing:
             x1, y1, x2, y2 = sides["left"]
             lay.pin(cell, "Metal1", self.net, x1, y1, x2, y2)
         return cell
-
