@@ -18,9 +18,10 @@ On a fresh machine with the tools below, from the repository root:
     make test     # pytest, then `signoff run` on every signoff/NAME.toml
 
 Without PDK_ROOT the build stops with a message that names the variable.
-`make test` takes about five minutes (`bash .ci/run`, which installs what
-it needs and then runs it, took 290 s on a fresh clone on the 8-core machine
-of 2026-12-22), and `signoff run` starts eight ngspice runs at once there.
+`make test` takes five to seven minutes (`bash .ci/run`, which installs
+what it needs and then runs it, took 290 s, 336 s and 392 s in three runs on
+fresh clones on the 8-core machine of 2026-12-22), and `signoff run` starts
+eight ngspice runs at once there.
 
 `make tables` rewrites the device tables of the sizing code from ngspice
 sweeps of the kit (56 s with four ngspice runs at once on 2026-12-22, and
