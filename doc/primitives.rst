@@ -173,7 +173,7 @@ this imbalance, which matters for a dynamic offset and not for the DC rows.
 ``signoff run signoff/primitives.toml`` took 13.8 s of wall time for the
 15 cells on the 8-core machine of 2026-12-22, after ``make views`` (1.0 s).
 The whole ``bash .ci/run`` on a fresh clone with an empty HOME took 290 s
-to 392 s there in three runs, most of it pytest (149 s to 209 s) and the
+to 407 s there in four runs, most of it pytest (149 s to 214 s) and the
 comparator's sign-off. The run was
 not timed on a 2-core machine.
 

@@ -19,7 +19,7 @@ On a fresh machine with the tools below, from the repository root:
 
 Without PDK_ROOT the build stops with a message that names the variable.
 `make test` takes five to seven minutes (`bash .ci/run`, which installs
-what it needs and then runs it, took 290 s, 336 s and 392 s in three runs on
+what it needs and then runs it, took 290 s to 407 s in four runs on
 fresh clones on the 8-core machine of 2026-12-22), and `signoff run` starts
 eight ngspice runs at once there.
 
