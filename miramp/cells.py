@@ -3,7 +3,7 @@
 # ===========================================================================
 
 from miramp.mosrow import MosRow, Slot
-from miramp.primitives import current_mirror, diff_pair
+from miramp.primitives import current_mirror, diff_pair, ladder_segment
 from miramp.primitives.guard_ring import check_kind
 from miramp.sizing.comparator import Sizing
 
@@ -46,6 +46,7 @@ PRIMITIVES = {
                                           fingers=2, dummies=1)),
     "guard_ring": (guard_ring_cell, dict(kind="p", width=0.5)),
     "guard_ring_n": (guard_ring_cell, dict(kind="n", width=0.5)),
+    "ladder_segment": (ladder_segment.build, dict(units=8, width=43.0, length=2.5, dummies=1)),
 }
 
 # Generator extremes, held clean in DRC and LVS beside the cells in use,

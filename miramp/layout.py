@@ -99,6 +99,31 @@ def via1(cell, x, y):
     rect(cell, "Metal2", x - pad, y - pad, x + pad, y + pad)
 
 
+def via_stack(cell, top, x1, y1, x2, y2):
+    """Metal1 up to Metal<top> over a box, joined by via arrays.
+
+    Arrays of more than three rows and columns need the wider array
+    spacing (V1.b1 to V4.b1), which is kept in both directions.
+    """
+    size = pdk.RULES["via1_size"]
+    space = pdk.RULES["via_array_space"]
+    inset = pdk.RULES["via_endcap"]
+    columns = max(1, int((x2 - x1 - 2 * inset + space) // (size + space)))
+    rows = max(1, int((y2 - y1 - 2 * inset + space) // (size + space)))
+    left = snap(x1 + (x2 - x1 - columns * size - (columns - 1) * space) / 2)
+    bottom = snap(y1 + (y2 - y1 - rows * size - (rows - 1) * space) / 2)
+    for level in range(1, top + 1):
+        rect(cell, f"Metal{level}", x1, y1, x2, y2)
+        if level == top:
+            break
+        for column in range(columns):
+            for row in range(rows):
+                x = snap(left + column * (size + space))
+                y = snap(bottom + row * (size + space))
+                rect(cell, f"Via{level}", x, y, x + size, y + size)
+    return columns * rows
+
+
 def contacts(cell, x1, y1, x2, y2):
     """Fill a box with the largest evenly spaced array of contacts."""
     size = pdk.RULES["cont_size"]

@@ -35,7 +35,12 @@ LAYERS = {
     "Metal3":      (30, 0),
     "Metal3.pin":  (30, 2),
     "Metal3.text": (30, 25),
+    "Via3":        (49, 0),
+    "Metal4":      (50, 0),
+    "Via4":        (66, 0),
+    "Metal5":      (67, 0),
     "NWell":       (31, 0),
+    "PolyRes":     (128, 0),
     "TEXT":        (63, 0),
 }
 
@@ -60,6 +65,7 @@ RULES = {
     "metal2_space":       0.21,
     "via1_size":          0.19,
     "via1_space":         0.22,
+    "via_array_space":    0.29,
     "via_endcap":         0.05,
     "nwell_width":        0.62,
     "nwell_space":        0.62,

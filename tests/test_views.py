@@ -24,9 +24,17 @@ def drawn_gates(cell):
     return sorted(gates)
 
 
-def written_gates(spice):
+def drawn_resistors(cell):
+    """(W, L) of every rppd body: current along y."""
+    return sorted((round(x2 - x1, 3), round(y2 - y1, 3))
+                  for x1, y1, x2, y2 in lay.boxes(cell, "PolyRes"))
+
+
+def written_gates(spice, models=("sg13_lv_nmos", "sg13_lv_pmos")):
     gates = []
     for line in spice.lines:
+        if not any(f" {model} " in line for model in models):
+            continue
         width = float(re.search(r"\bw=([\d.]+)u", line).group(1))
         length = float(re.search(r"\bl=([\d.]+)u", line).group(1))
         gates.append((round(width, 3), round(length, 3)))
@@ -38,6 +46,7 @@ def test_layout_and_netlist_share_sizes(name):
     builder, params = CELLS[name]
     _, cell, spice = builder(name=name, **params)
     assert drawn_gates(cell) == written_gates(spice)
+    assert drawn_resistors(cell) == written_gates(spice, ("rppd",))
 
 
 def test_halved_device_is_seen():
