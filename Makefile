@@ -32,9 +32,11 @@ clean:
 	rm -rf $(BUILD)
 
 # Device tables of the sizing code, written into the package
+# (TABLES=triode,rppd runs only those, PARALLEL=2 limits the ngspice runs)
 .PHONY: tables sizing scan
 tables:
-	$(PYTHON) -m miramp.sizing.sweep --out miramp/sizing/tables --run $(BUILD)/sweep
+	$(PYTHON) -m miramp.sizing.sweep --out miramp/sizing/tables --run $(BUILD)/sweep \
+	    $(if $(TABLES),--tables $(TABLES)) $(if $(PARALLEL),--parallel $(PARALLEL))
 
 # Comparator sizing model: its choices, then the printout
 sizing:

@@ -7,8 +7,9 @@ import csv
 import math
 import os
 
-from miramp.sizing.sweep import (CHARGE, CORNERS, GENERATOR, MOS_COLUMNS, MOS_VDS,
-                                 OUTPUT_COLUMNS)
+from miramp.sizing.sweep import (BULKS, CHARGE, CORNERS, GENERATOR, MISMATCH_COLUMNS,
+                                 MOS_COLUMNS, MOS_VDS, OUTPUT_COLUMNS, RPPD_COLUMNS,
+                                 TRIODE_COLUMNS)
 
 TABLES = os.path.join(os.path.dirname(__file__), "tables")
 BOLTZMANN = 1.380649e-23
@@ -32,8 +33,22 @@ def thermal_voltage(corner):
 # Reading
 # ---------------------------------------------------------------------------
 
-def read(path, columns):
-    """Rows of one table as dicts; a missing, foreign or garbled file raises."""
+LABELS = {
+    "kind":   tuple(BULKS),
+    "corner": tuple(TEMPERATURE),
+    "bulk":   tuple(bulk for bulks in BULKS.values() for bulk in bulks),
+}
+
+
+def either(names):
+    return " or ".join(names) if len(names) < 3 else ", ".join(names[:-1]) + " or " + names[-1]
+
+
+def read(path, columns, labels=("kind", "corner")):
+    """Rows of one table as dicts; a missing, foreign or garbled file raises.
+
+    The label columns come first and hold words; every other column a number.
+    """
     if not os.path.isfile(path):
         raise TableError(f"{path}: device table missing; run {GENERATOR}")
     with open(path, newline="") as handle:
@@ -49,10 +64,12 @@ def read(path, columns):
             if len(fields) != len(columns):
                 raise TableError(f"{path}:{number}: {len(fields)} fields, "
                                  f"expected {len(columns)}")
-            row = {"kind": fields[0], "corner": fields[1]}
-            if row["kind"] not in ("nmos", "pmos") or row["corner"] not in TEMPERATURE:
-                raise TableError(f"{path}:{number}: unknown kind or corner {fields[:2]}")
-            for name, text in zip(columns[2:], fields[2:]):
+            count = len(labels)
+            row = dict(zip(labels, fields))
+            if any(row[name] not in LABELS[name] for name in labels):
+                raise TableError(f"{path}:{number}: unknown {either(labels)} "
+                                 f"{fields[:count]}")
+            for name, text in zip(columns[count:], fields[count:]):
                 try:
                     value = float(text)
                 except ValueError:
@@ -261,3 +278,204 @@ class DeviceTables:
         # below the first drain point the channel is linear in VDS
         scale = max(vds, 0.0) / first_drain if vds < first_drain else 1.0
         return width * scale * math.exp(log_current)
+
+
+# ---------------------------------------------------------------------------
+# Triode resistance
+# ---------------------------------------------------------------------------
+
+def bracket(grid, value, name):
+    """Neighbours of value on a grid and the log fraction between them."""
+    tolerance = 1e-9 * grid[-1]
+    if not grid[0] - tolerance <= value <= grid[-1] + tolerance:
+        raise TableError(f"{name} {value:g} um outside the table "
+                         f"({grid[0]:g} to {grid[-1]:g} um)")
+    index = min(max(bisect.bisect_left(grid, value - tolerance), 0), len(grid) - 1)
+    if abs(grid[index] - value) <= tolerance:
+        return grid[index], grid[index], 0.0
+    low, high = grid[index - 1], grid[index]
+    return low, high, math.log(value / low) / math.log(high / low)
+
+
+class TriodeTable:
+    """Channel resistance with 0.5 mV across, drain above source.
+
+    Between sizes R W / L is taken as a power law of W and of L, that is its
+    logarithm is interpolated bilinearly in log W and log L. Along the source
+    voltage R itself is interpolated linearly.
+    """
+
+    def __init__(self, directory=TABLES):
+        path = os.path.join(directory, "triode.csv")
+        self.curves = {}
+        for row in read(path, TRIODE_COLUMNS, ("kind", "corner", "bulk")):
+            kind, bulk = row["kind"], row["bulk"]
+            if bulk not in BULKS[kind]:
+                raise TableError(f"{path}: {kind} has no bulk '{bulk}'")
+            if row["r_ohm"] <= 0:
+                raise TableError(f"{path}: resistance {row['r_ohm']:g} ohm")
+            key = (kind, row["corner"], bulk, row["length_um"], row["width_um"])
+            curve = self.curves.setdefault(key, {})
+            if row["source_v"] in curve:
+                raise TableError(f"{path}: {key} repeats source {row['source_v']:g} V")
+            curve[row["source_v"]] = row["r_ohm"]
+        self.curves = {key: (sorted(curve), [curve[source] for source in sorted(curve)])
+                       for key, curve in self.curves.items()}
+
+        # every device family on a full grid of sizes
+        self.grids = {}
+        for key, (sources, _) in self.curves.items():
+            if len(sources) < 2:
+                raise TableError(f"{path}: {key} has a single source voltage")
+            lengths, widths = self.grids.setdefault(key[:3], (set(), set()))
+            lengths.add(key[3])
+            widths.add(key[4])
+        for family, (lengths, widths) in self.grids.items():
+            missing = [(length, width) for length in lengths for width in widths
+                       if family + (length, width) not in self.curves]
+            if missing:
+                raise TableError(f"{path}: {family} lacks sizes {missing}")
+        self.grids = {family: (sorted(lengths), sorted(widths))
+                      for family, (lengths, widths) in self.grids.items()}
+
+    def _at_source(self, key, source_v):
+        sources, resistances = self.curves[key]
+        if not sources[0] - 1e-9 <= source_v <= sources[-1] + 1e-9:
+            raise TableError(f"source {source_v:g} V outside the table "
+                             f"({sources[0]:g} to {sources[-1]:g} V)")
+        return interpolate(sources, resistances, source_v)
+
+    def resistance(self, kind, corner, length, width, source_v, bulk=None):
+        """Ohm at a source voltage; an NMOS may leave its bulk (ground) out."""
+        if kind not in BULKS or corner not in TEMPERATURE:
+            raise TableError(f"unknown kind or corner '{kind}', '{corner}'")
+        if bulk is None and len(BULKS[kind]) == 1:
+            bulk = BULKS[kind][0]
+        if bulk is None:
+            raise TableError(f"{kind} needs its bulk: {', '.join(BULKS[kind])}")
+        if bulk not in BULKS[kind]:
+            raise TableError(f"{kind} bulk '{bulk}' is not one of {', '.join(BULKS[kind])}")
+        family = (kind, corner, bulk)
+        if family not in self.grids:
+            raise TableError(f"no {kind} curves at {corner} with bulk at {bulk}")
+        lengths, widths = self.grids[family]
+        short, long, along = bracket(lengths, length, "length")
+        narrow, wide, across = bracket(widths, width, "width")
+
+        # log of R W / L at the four sizes around
+        def log_square(grid_length, grid_width):
+            found = self._at_source(family + (grid_length, grid_width), source_v)
+            return math.log(found * grid_width / grid_length)
+
+        at_short = ((1 - across) * log_square(short, narrow)
+                    + across * log_square(short, wide))
+        at_long = ((1 - across) * log_square(long, narrow)
+                   + across * log_square(long, wide))
+        square = math.exp((1 - along) * at_short + along * at_long)
+        return square * length / width
+
+
+# ---------------------------------------------------------------------------
+# rppd resistance and mismatch
+# ---------------------------------------------------------------------------
+
+def fit_two(first, second, target):
+    """Least squares for a and b in a * first + b * second = target."""
+    aa = sum(x * x for x in first)
+    ab = sum(x * y for x, y in zip(first, second))
+    bb = sum(y * y for y in second)
+    at = sum(x * t for x, t in zip(first, target))
+    bt = sum(y * t for y, t in zip(second, target))
+    determinant = aa * bb - ab * ab
+    if len(first) < 2 or determinant <= 1e-12 * aa * bb:
+        raise TableError("the rows do not fix both terms of the fit")
+    return (at * bb - bt * ab) / determinant, (bt * aa - at * ab) / determinant
+
+
+class ResistorTable:
+    """rppd (b=0) as R = sheet L / W + head / W, mismatch as A_R / sqrt(W L).
+
+    Both fits minimize the squared relative error over the table rows, and the
+    largest relative residual is kept in residual and mismatch_residual (%).
+    Lookups stay within the widths and lengths of rppd.csv.
+
+    On the tables of `make tables TABLES=triode,rppd PARALLEL=2` (2026-12-22)
+    the resistance fit is within 1.7 % of every row at each corner. The kit
+    draws the body as L / (W + 0.012 um) squares, which the 1 / W form leaves
+    out, so the 0.5 um wide rows are the worst ones. The mismatch fit is within
+    15 % of every row, worst at 10 x 2.5 um, where the kit's width and length
+    terms fall below the area law. 200 instances leave each sigma itself about
+    5 % uncertain.
+    """
+
+    def __init__(self, directory=TABLES):
+        path = os.path.join(directory, "rppd.csv")
+        rows = read(path, RPPD_COLUMNS, ("corner",))
+        sizes = {}
+        for row in rows:
+            if min(row["width_um"], row["length_um"], row["r_ohm"]) <= 0:
+                raise TableError(f"{path}: size or resistance not positive in {row}")
+            key = (row["corner"], row["width_um"], row["length_um"])
+            if key in sizes:
+                raise TableError(f"{path}: {key} repeats")
+            sizes[key] = row["r_ohm"]
+        self.widths = (min(key[1] for key in sizes), max(key[1] for key in sizes))
+        self.lengths = (min(key[2] for key in sizes), max(key[2] for key in sizes))
+
+        # sheet and head of each corner
+        self.fits = {}
+        self.residual = {}
+        for corner in sorted({key[0] for key in sizes}):
+            found = [(width, length, resistance) for (name, width, length), resistance
+                     in sizes.items() if name == corner]
+            sheet, head = fit_two([length / width / r for width, length, r in found],
+                                  [1 / width / r for width, length, r in found],
+                                  [1.0] * len(found))
+            if sheet <= 0 or head < 0:
+                raise TableError(f"{path}: {corner} fits sheet {sheet:g}, head {head:g}")
+            self.fits[corner] = (sheet, head)
+            self.residual[corner] = 100 * max(
+                abs((sheet * length + head) / width / r - 1) for width, length, r in found)
+
+        # A_R over the mismatch rows
+        path = os.path.join(directory, "rppd_mismatch.csv")
+        mismatch = read(path, MISMATCH_COLUMNS, ())
+        for row in mismatch:
+            if min(row.values()) <= 0 or row["instances"] < 2:
+                raise TableError(f"{path}: a value not positive or too few instances in {row}")
+        inverse = [1 / math.sqrt(row["width_um"] * row["length_um"]) for row in mismatch]
+        sigmas = [row["sigma_percent"] for row in mismatch]
+        self.area_coefficient = (sum(x / s for x, s in zip(inverse, sigmas))
+                                 / sum((x / s) ** 2 for x, s in zip(inverse, sigmas)))
+        self.mismatch_residual = 100 * max(abs(self.area_coefficient * x / s - 1)
+                                           for x, s in zip(inverse, sigmas))
+
+    def _fit(self, corner):
+        if corner not in self.fits:
+            raise TableError(f"no rppd rows at corner '{corner}'")
+        return self.fits[corner]
+
+    def sheet(self, corner):
+        """Ohm per square."""
+        return self._fit(corner)[0]
+
+    def head(self, corner):
+        """Ohm um of both ends together."""
+        return self._fit(corner)[1]
+
+    def _check_size(self, width, length):
+        for name, value, (low, high) in (("width", width, self.widths),
+                                         ("length", length, self.lengths)):
+            if not low <= value <= high:
+                raise TableError(f"{name} {value:g} um outside the table "
+                                 f"({low:g} to {high:g} um)")
+
+    def resistance(self, corner, width, length):
+        sheet, head = self._fit(corner)
+        self._check_size(width, length)
+        return (sheet * length + head) / width
+
+    def mismatch(self, width, length):
+        """Sigma of one resistor in %, at tt."""
+        self._check_size(width, length)
+        return self.area_coefficient / math.sqrt(width * length)
