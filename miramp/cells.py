@@ -4,6 +4,7 @@
 
 from miramp.mosrow import MosRow, Slot
 from miramp.primitives import current_mirror, diff_pair
+from miramp.primitives import triode_subladder
 from miramp.primitives.guard_ring import check_kind
 from miramp.sizing.comparator import Sizing
 
@@ -31,6 +32,9 @@ def guard_ring_cell(name="guard_ring", kind="p", width=0.5, device_width=1.0,
 
 SIZING = Sizing()
 
+# Sub-ladder placeholders, to be replaced by the ramp generator sizing
+SUBLADDER_PLACEHOLDER = dict(elements=16, nmos_width=4.0, nmos_length=0.5, pmos_width=8.0)
+
 PRIMITIVES = {
     "diff_pair": (diff_pair.build, dict(kind="nmos",
                                         width=SIZING.input_width / SIZING.input_fingers,
@@ -46,6 +50,7 @@ PRIMITIVES = {
                                           fingers=2, dummies=1)),
     "guard_ring": (guard_ring_cell, dict(kind="p", width=0.5)),
     "guard_ring_n": (guard_ring_cell, dict(kind="n", width=0.5)),
+    "triode_subladder": (triode_subladder.build, SUBLADDER_PLACEHOLDER),
 }
 
 # Generator extremes, held clean in DRC and LVS beside the cells in use,
@@ -61,6 +66,10 @@ EXTREMES = {
                                                  fingers=1, ratios=(4,))),
     "ring_min_n": (guard_ring_cell, dict(kind="n", width=0.3, device_width=0.15,
                                           device_length=0.13)),
+    "subladder_min_n": (triode_subladder.build, dict(elements=2, nmos_width=0.15,
+                                                     nmos_length=0.13)),
+    "subladder_min_p": (triode_subladder.build, dict(elements=2, nmos_width=0.15,
+                                                     nmos_length=0.13, pmos_width=0.15)),
 }
 
 # Lengths an odd number of grid steps long put the middle of a gate between
@@ -70,6 +79,8 @@ ODD = {
     "pair_odd_n": (diff_pair.build, dict(kind="nmos", width=0.7, length=0.185, fingers=2)),
     "mirror_odd_p": (current_mirror.build, dict(kind="pmos", width=0.16, length=7.995,
                                                 fingers=1, ratios=(4,))),
+    "subladder_odd": (triode_subladder.build, dict(elements=3, nmos_width=0.7,
+                                                   nmos_length=0.185, pmos_width=1.4)),
 }
 
 # Whole-number sizes, given as int, must reach the netlist in um and not in

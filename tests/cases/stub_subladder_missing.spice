@@ -1,0 +1,25 @@
+* stub_subladder_missing.spice: stand-in sub-ladder without its B port
+* ===========================================================================
+* stub_subladder_missing.spice  Stand-in sub-ladder, one port short
+* ===========================================================================
+* Sixteen 1 kohm elements in series, in a cell that lacks the B port, so the
+* bench's instance has one node too many.
+
+.subckt triode_subladder N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 N16 GN GP NW
+R0 N0 N1 1k
+R1 N1 N2 1k
+R2 N2 N3 1k
+R3 N3 N4 1k
+R4 N4 N5 1k
+R5 N5 N6 1k
+R6 N6 N7 1k
+R7 N7 N8 1k
+R8 N8 N9 1k
+R9 N9 N10 1k
+R10 N10 N11 1k
+R11 N11 N12 1k
+R12 N12 N13 1k
+R13 N13 N14 1k
+R14 N14 N15 1k
+R15 N15 N16 1k
+.ends triode_subladder
