@@ -4,10 +4,11 @@
 
 import argparse
 import dataclasses
+import functools
 import math
 import sys
 
-from miramp.sizing.comparator import AVT
+from miramp.sizing.comparator import AVT, DRAIN
 from miramp.sizing.tables import ResistorTable, TableError, TriodeTable
 
 
@@ -55,10 +56,10 @@ TAU = SAMPLE / math.log(1 / BUDGETS["settling"])
 SOURCE_LIMIT = TAU / BUS_LOAD
 LOADING_RATIO = STEPS_PER_UNIT / BUDGETS["loading"]
 
-# The switch at junction 8 takes this share of the source limit, and the
-# string the rest. A larger share shrinks the switches on the bus and the
-# string with them.
-TAP_SHARE = 0.25
+# The switch at junction 8 takes a share of the source limit, and the
+# string the rest. A larger share shrinks the switches on the bus, and the
+# string with them, which leaves less room over 200 Ru.
+TAP_SHARES = (0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60)
 
 # ---------------------------------------------------------------------------
 # Choices
@@ -67,10 +68,16 @@ TAP_SHARE = 0.25
 ELEMENT_LENGTHS = (0.13, 0.2, 0.3, 0.5, 1, 2)
 PMOS_RATIOS = (None, 0.25, 0.5, 1, 2, 3, 4, 6, 8)
 SWITCH_LENGTH = 0.13
+SWITCH_WIDTHS = (1.0, 200.0)
+SWITCH_RATIOS = (None, 1, 2, 4)
+SWITCH_PASSES = 20
 WIDTH_STEP = 0.01
 PLAN_UNIT = 15.0
 UNIT_LENGTHS = (1.5, 2.0, 2.5, 3.0, 4.0)
+# unit widths searched: both halves within the rppd table
+UNIT_WIDTHS = (1.0, 80.0)
 VOLTAGE_POINTS = 9
+FINGER_WIDTH = 16.0
 
 
 def grid(value, step=WIDTH_STEP):
@@ -102,11 +109,25 @@ class Element:
         return Element(self.length, self.nmos_width * factor, pmos)
 
 
+class Fingers:
+    """Triode table with devices wider than its widest finger split into
+    equal fingers in parallel, as the layout draws them."""
+
+    def __init__(self, table):
+        self.table = table
+        self.resistance = functools.lru_cache(maxsize=None)(self._resistance)
+
+    def _resistance(self, kind, corner, length, width, source, bulk):
+        fingers = max(1, math.ceil(width / FINGER_WIDTH - 1e-9))
+        return self.table.resistance(kind, corner, length, width / fingers, source,
+                                     bulk) / fingers
+
+
 class Model:
     """Element, switch and unit resistance from the device tables."""
 
     def __init__(self, triode=None, resistor=None):
-        self.triode = triode or TriodeTable()
+        self.triode = Fingers(triode or TriodeTable())
         self.resistor = resistor or ResistorTable()
 
     # triode elements of a segment, well at its top node
@@ -115,13 +136,7 @@ class Model:
                                       voltage, "ground")
         if element.pmos_width is None:
             return nmos
-        top = RANGE[0] + (segment + 1) * SEGMENT_VOLTAGE
-        share = min(max((top - voltage) / SEGMENT_VOLTAGE, 0.0), 1.0)
-        at_source = self.triode.resistance("pmos", corner, element.length,
-                                           element.pmos_width, voltage, "source")
-        at_top = self.triode.resistance("pmos", corner, element.length,
-                                        element.pmos_width, voltage, "top")
-        pmos = at_source + (at_top - at_source) * share
+        pmos = self.well("pmos", corner, element.length, element.pmos_width, voltage, segment)
         return 1 / (1 / nmos + 1 / pmos)
 
     def gradient(self, element, corner, voltage, segment):
@@ -162,12 +177,26 @@ class Model:
             total += conductance
         return math.sqrt(sum(part * part for part in parts)) / total
 
-    def switch(self, nmos_width, corner, voltage):
-        """Transmission gate: NMOS gate at VDD, PMOS gate at 0, its well at VDD."""
-        nmos = self.triode.resistance("nmos", corner, SWITCH_LENGTH, nmos_width, voltage,
-                                      "ground")
-        pmos = self.triode.resistance("pmos", corner, SWITCH_LENGTH, 2 * nmos_width, voltage,
-                                      "supply")
+    def well(self, kind, corner, length, width, voltage, segment):
+        """PMOS resistance with its n-well on the segment's top node."""
+        top = RANGE[0] + (segment + 1) * SEGMENT_VOLTAGE
+        share = min(max((top - voltage) / SEGMENT_VOLTAGE, 0.0), 1.0)
+        at_source = self.triode.resistance(kind, corner, length, width, voltage, "source")
+        at_top = self.triode.resistance(kind, corner, length, width, voltage, "top")
+        return at_source + (at_top - at_source) * share
+
+    def switch(self, switch, corner, voltage, segment):
+        """Transmission gate, NMOS gate at VDD and PMOS gate at 0.
+
+        The PMOS of a fine ramp's switches shares the n-well of its
+        sub-ladder, on the segment's top node; with the well at VDD the
+        gate would be near cut-off in mid-range at ss_cold.
+        """
+        nmos = self.triode.resistance("nmos", corner, SWITCH_LENGTH, switch.nmos_width,
+                                      voltage, "ground")
+        if switch.pmos_width is None:
+            return nmos
+        pmos = self.well("pmos", corner, SWITCH_LENGTH, switch.pmos_width, voltage, segment)
         return 1 / (1 / nmos + 1 / pmos)
 
     def unit(self, corner, width, length):
@@ -199,9 +228,9 @@ def worst_element_sigma(model, element, segment):
                for corner in CORNERS for voltage in voltages(segment))
 
 
-def string_limit():
-    """Largest string resistance that lets junction 8 settle."""
-    return 4 * SOURCE_LIMIT * (1 - TAP_SHARE)
+def string_limit(share):
+    """Largest string resistance that lets junction 8 settle on 3.0 pF."""
+    return 4 * SOURCE_LIMIT * (1 - share)
 
 
 def fit_width(model, shape, segment, limit):
@@ -214,37 +243,49 @@ def fit_width(model, shape, segment, limit):
     return element
 
 
-def size_segment(model, segment, limit=None):
-    """The element of least resistance spread that meets gradient and mismatch."""
-    limit = limit or string_limit()
-    best = None
-    refused = []
+def candidates(model, segment, limit):
+    """Every element shape that meets the gradient and mismatch budgets,
+    scaled so that its largest string just settles."""
+    found = []
     for length in ELEMENT_LENGTHS:
         for ratio in PMOS_RATIOS:
             shape = Element(length, 1.0, None if ratio is None else float(ratio))
             try:
                 element = fit_width(model, shape, segment, limit)
-                spans = string_range(model, element, segment)
-            except TableError as error:
-                refused.append((length, ratio, str(error)))
+                gradient = worst_gradient(model, element, segment)
+                sigma = worst_element_sigma(model, element, segment)
+            except TableError:
+                # narrower than the table's narrowest finger
                 continue
-            if element.nmos_width < 0.15 or (element.pmos_width or 1) < 0.15:
-                continue
-            gradient = worst_gradient(model, element, segment)
-            sigma = worst_element_sigma(model, element, segment)
             if 2 * gradient * STEPS_PER_UNIT / ELEMENTS > BUDGETS["gradient"]:
                 continue
             if 2 * SIGMAS * sigma > BUDGETS["element_mismatch"]:
                 continue
-            smallest = min(low for low, _ in spans.values())
-            largest = max(high for _, high in spans.values())
-            key = (largest / smallest, (element.pmos_width or 0) + element.nmos_width)
-            if best is None or key < best[0]:
-                best = (key, element)
-    if best is None:
+            found.append((element, string_range(model, element, segment)))
+    if not found:
         raise SizingError(f"segment {segment}: no element length and PMOS ratio meets the "
-                          f"gradient and mismatch budgets within the tables")
-    return best[1]
+                          f"gradient and mismatch budgets")
+    return found
+
+
+def gate_area(element):
+    return element.length * (element.nmos_width + (element.pmos_width or 0.0))
+
+
+def headroom(model, spans, width, length):
+    """Smallest string over 200 units at any corner; below 1 there is no window."""
+    return min(spans[corner][0] / (LOADING_RATIO * model.unit(corner, width, length))
+               for corner in CORNERS)
+
+
+def size_segment(model, segment, width, length, found):
+    """The element of least gate area that leaves a window at this unit, or
+    else the one that leaves the widest."""
+    fitting = [(gate_area(element), element) for element, spans in found
+               if headroom(model, spans, width, length) >= 1]
+    if fitting:
+        return min(fitting, key=lambda pair: pair[0])[1]
+    return max(found, key=lambda pair: headroom(model, pair[1], width, length))[0]
 
 
 # ---------------------------------------------------------------------------
@@ -270,7 +311,7 @@ def size_unit(model, resistance):
     limit = unit_sigma_limit() * 100
     best = None
     for length in UNIT_LENGTHS:
-        low, high = 1.0, 400.0
+        low, high = UNIT_WIDTHS
         for _ in range(60):
             width = (low + high) / 2
             if model.unit("tt", width, length) > resistance:
@@ -297,47 +338,79 @@ class Design:
     """Chosen sizes; the tests hold them equal to what choose() gives."""
     unit_width: float = 0.0
     unit_length: float = 0.0
+    tap_share: float = 0.0
     elements: tuple = ()
-    tap_widths: tuple = ()
-    main_tap_width: float = 0.0
+    taps: tuple = ()
+    mains: tuple = ()
 
 
-def window(model, elements, width, length):
-    """Smallest string over 200 units, per segment, at the corner where it binds."""
-    ratios = []
-    for segment, element in enumerate(elements):
-        spans = string_range(model, element, segment)
-        ratios.append(min(spans[corner][0] / (LOADING_RATIO * model.unit(corner, width, length))
-                          for corner in CORNERS))
-    return ratios
+def design_at(model, share, unit=PLAN_UNIT):
+    """Sizes at one split of the source limit, and the note on the unit."""
+    limit = string_limit(share)
+    found = [candidates(model, segment, limit) for segment in range(SEGMENTS)]
+
+    # unit: the plan's value, or the largest that leaves every segment a window
+    note = ""
+    width, length = size_unit(model, unit)
+    best = [max(headroom(model, spans, width, length) for _, spans in listed)
+            for listed in found]
+    if min(best) < 1:
+        short = [segment for segment, value in enumerate(best) if value < 1]
+        largest = math.floor(unit * min(best) * 100) / 100
+        smaller = size_unit(model, largest)
+        note = (f"No window for segment {', '.join(map(str, short))} at Ru = {unit:.2f} "
+                f"ohm: the string that settles at junction 8 is under "
+                f"{LOADING_RATIO:.0f} Ru at some corner. The least costly change is "
+                f"Ru = {largest:.2f} ohm, with a ladder current of "
+                f"{ladder_current(model, *smaller, 'tt') * 1e6:.0f} uA at tt, "
+                f"and it is taken.")
+        width, length = smaller
+    elements = tuple(size_segment(model, segment, width, length, found[segment])
+                     for segment in range(SEGMENTS))
+
+    # switches of each fine ramp, by position
+    switches = [size_switches(model, element, segment, width, length)
+                for segment, element in enumerate(elements)]
+    design = Design(width, length, share, elements, tuple(taps for taps, _ in switches),
+                    tuple(main for _, main in switches))
+    return design, note
 
 
 def choose(model=None, unit=PLAN_UNIT, out=None):
+    """The split of least ladder current among those whose switches settle."""
     model = model or Model()
-    limit = string_limit()
-    elements = tuple(size_segment(model, segment, limit) for segment in range(SEGMENTS))
+    tried = []
+    for share in TAP_SHARES:
+        try:
+            design, note = design_at(model, share, unit)
+        except SizingError as error:
+            tried.append((share, None, str(error)))
+            continue
+        tried.append((share, design, note))
+    working = [(design, note) for _, design, note in tried if design is not None]
+    if out:
+        print("Split of the source limit at junction 8", file=out)
+        for share, design, note in tried:
+            if design is None:
+                print(f"  switch {share:.2f}   {note}", file=out)
+            else:
+                current = ladder_current(model, design.unit_width, design.unit_length, "tt")
+                unit = model.unit("tt", design.unit_width, design.unit_length)
+                print(f"  switch {share:.2f}   Ru {unit:6.2f} ohm, ladder current "
+                      f"{current * 1e6:5.0f} uA", file=out)
+        print("", file=out)
+    if not working:
+        raise SizingError("no split of the source limit lets every switch settle")
+    def cost(pair):
+        design = pair[0]
+        switches = sum(bus_capacitance(taps, main)
+                       for taps, main in zip(design.taps, design.mains))
+        return (-model.unit("tt", design.unit_width, design.unit_length), switches)
 
-    # unit: the plan's value, or the largest that leaves every segment a window
-    width, length = size_unit(model, unit)
-    ratios = window(model, elements, width, length)
-    if min(ratios) < 1:
-        short = [segment for segment, ratio in enumerate(ratios) if ratio < 1]
-        largest = unit * min(ratios)
-        if out:
-            print(f"no window for segment(s) {', '.join(map(str, short))} at Ru = {unit:.2f} "
-                  f"ohm: the string that settles is under {LOADING_RATIO:.0f} Ru; the least "
-                  f"costly change is Ru = {largest:.2f} ohm, ladder current "
-                  f"{ladder_current(model, *size_unit(model, largest), 'tt') * 1e6:.0f} uA at "
-                  f"tt, which is taken", file=out)
-        unit = math.floor(largest * 100) / 100
-        width, length = size_unit(model, unit)
-
-    # tap switches by position, each level at the source limit
-    taps = []
-    for junction in range(1, ELEMENTS // 2 + 1):
-        taps.append(size_tap(model, elements, junction))
-    main = size_main_tap(model, width, length)
-    return Design(width, length, elements, tuple(taps), main)
+    design, note = min(working, key=cost)
+    if out and note:
+        print(note + "\n", file=out)
+    return design
 
 
 def ladder_current(model, width, length, corner):
@@ -350,31 +423,22 @@ def string_source(model, element, corner, voltage, segment, junction):
     return each * junction * (ELEMENTS - junction) / ELEMENTS
 
 
-def level_source(model, elements, corner, junction, width):
-    """Largest source resistance of a junction level over segments and units."""
-    worst = 0.0
-    for segment, element in enumerate(elements):
-        for voltage in voltages(segment):
-            worst = max(worst, string_source(model, element, corner, voltage, segment,
-                                             junction)
-                        + model.switch(width, corner, voltage))
-    return worst
+@dataclasses.dataclass(frozen=True)
+class Switch:
+    """Transmission gate of a fine bus; pmos_width None is an NMOS alone."""
+    nmos_width: float
+    pmos_width: float | None
+
+    @property
+    def width(self):
+        return self.nmos_width + (self.pmos_width or 0.0)
 
 
-def size_tap(model, elements, junction):
-    """Narrowest switch that brings a junction level to the source limit."""
-    low, high = 0.15, 200.0
-    worst = lambda width: max(level_source(model, elements, corner, junction, width)
-                              for corner in CORNERS)
-    if worst(high) > SOURCE_LIMIT:
-        raise SizingError(f"junction {junction}: no switch up to {high} um settles")
-    for _ in range(40):
-        middle = (low + high) / 2
-        if worst(middle) > SOURCE_LIMIT:
-            low = middle
-        else:
-            high = middle
-    return grid(high)
+def junction_sources(model, element, segment, junction):
+    """(corner, voltage, Thevenin resistance) of a junction over the segment."""
+    return [(corner, voltage,
+             string_source(model, element, corner, voltage, segment, junction))
+            for corner in CORNERS for voltage in voltages(segment)]
 
 
 def main_source(model, width, length, corner, node):
@@ -382,22 +446,79 @@ def main_source(model, width, length, corner, node):
     return each * node * (UNITS - node) / UNITS
 
 
-def size_main_tap(model, width, length):
-    """Main-node switch at the ladder's middle, where the ladder is highest."""
-    def worst(switch):
-        return max(main_source(model, width, length, corner, node)
-                   + model.switch(switch, corner, RANGE[0] + node * UNIT_VOLTAGE)
-                   for corner in CORNERS for node in range(UNITS + 1))
-    low, high = 0.15, 200.0
-    if worst(high) > SOURCE_LIMIT:
-        raise SizingError("no main-node switch up to 200 um settles")
-    for _ in range(40):
-        middle = (low + high) / 2
-        if worst(middle) > SOURCE_LIMIT:
-            low = middle
-        else:
-            high = middle
-    return grid(high)
+def main_sources(model, width, length, segment):
+    """(corner, voltage, Thevenin resistance) of the segment's main nodes."""
+    listed = []
+    for corner in CORNERS:
+        for node in range(segment * UNITS_PER_SEGMENT, (segment + 1) * UNITS_PER_SEGMENT + 1):
+            listed.append((corner, RANGE[0] + node * UNIT_VOLTAGE,
+                           main_source(model, width, length, corner, node)))
+    return listed
+
+
+def narrowest(model, sources, segment, limit):
+    """The gate of least total width that keeps every level within the limit."""
+    best = None
+    for ratio in SWITCH_RATIOS:
+        def worst(width):
+            switch = Switch(width, None if ratio is None else ratio * width)
+            return max(source + model.switch(switch, corner, voltage, segment)
+                       for corner, voltage, source in sources)
+        low, high = SWITCH_WIDTHS
+        try:
+            if worst(high) > limit:
+                continue
+        except TableError:
+            continue
+        for _ in range(40):
+            middle = (low + high) / 2
+            if worst(middle) > limit:
+                low = middle
+            else:
+                high = middle
+        switch = Switch(grid(high), None if ratio is None else grid(ratio * high))
+        if best is None or switch.width < best.width:
+            best = switch
+    return best
+
+
+def bus_switches(taps, main):
+    """Every switch on one fine bus: 15 junctions and nine main nodes."""
+    junctions = list(taps) + list(taps[-2::-1])
+    return junctions + [main] * (UNITS_PER_SEGMENT + 1)
+
+
+def bus_capacitance(taps, main):
+    return sum(switch.width for switch in bus_switches(taps, main)) * DRAIN
+
+
+def size_switches(model, element, segment, width, length):
+    """Switches of one fine ramp, sized against the bus load they add.
+
+    Each switch's drain junction sits on the bus, so the load is 3.0 pF plus
+    the switches, and the sizing repeats until the widths no longer move.
+    """
+    load = BUS_LOAD
+    for _ in range(SWITCH_PASSES):
+        limit = TAU / load
+        taps = []
+        for junction in range(1, ELEMENTS // 2 + 1):
+            switch = narrowest(model, junction_sources(model, element, segment, junction),
+                               segment, limit)
+            if switch is None:
+                raise SizingError(f"segment {segment}, junction {junction}: no switch up to "
+                                  f"{SWITCH_WIDTHS[1]} um settles on {load * 1e12:.2f} pF")
+            taps.append(switch)
+        main = narrowest(model, main_sources(model, width, length, segment), segment, limit)
+        if main is None:
+            raise SizingError(f"segment {segment}: no main-node switch settles on "
+                              f"{load * 1e12:.2f} pF")
+        settled = BUS_LOAD + bus_capacitance(taps, main)
+        if abs(settled - load) < 1e-15:
+            return tuple(taps), main
+        load = settled
+    raise SizingError(f"segment {segment}: switch widths and bus load do not settle in "
+                      f"{SWITCH_PASSES} passes")
 
 
 def tap_error(model, element, corner, bottom, segment):
@@ -429,22 +550,26 @@ def contributions(model, design):
     table = {}
     for corner in CORNERS:
         unit = model.unit(corner, width, length)
-        loading = gradient = settling = element = 0.0
+        loading = gradient = settling = mismatch = 0.0
         for segment, part in enumerate(design.elements):
             smallest, _ = string_range(model, part, segment)[corner]
             loading = max(loading, STEPS_PER_UNIT * unit / smallest)
             for voltage in voltages(segment):
                 gradient = max(gradient, 2 * model.gradient(part, corner, voltage, segment)
                                * STEPS_PER_UNIT / ELEMENTS)
-                element = max(element, 2 * SIGMAS * model.element_sigma(part, corner, voltage))
-        for junction, switch in enumerate(design.tap_widths, 1):
-            source = level_source(model, design.elements, corner, junction, switch)
-            settling = max(settling, math.exp(-SAMPLE / (source * BUS_LOAD)))
-        main = max(main_source(model, width, length, corner, node)
-                   + model.switch(design.main_tap_width, corner,
-                                  RANGE[0] + node * UNIT_VOLTAGE)
-                   for node in range(UNITS + 1))
-        settling = max(settling, math.exp(-SAMPLE / (main * BUS_LOAD)))
+                mismatch = max(mismatch, 2 * SIGMAS * model.element_sigma(part, corner, voltage))
+        for segment, element in enumerate(design.elements):
+            taps, main = design.taps[segment], design.mains[segment]
+            load = BUS_LOAD + bus_capacitance(taps, main)
+            levels = [(switch, junction_sources(model, element, segment, junction))
+                      for junction, switch in enumerate(taps, 1)]
+            levels.append((main, main_sources(model, width, length, segment)))
+            for switch, sources in levels:
+                for where, voltage, source in sources:
+                    if where != corner:
+                        continue
+                    total = source + model.switch(switch, corner, voltage, segment)
+                    settling = max(settling, math.exp(-SAMPLE / (total * load)))
         sigma = model.resistor.mismatch(width / 2, length) / 100 / math.sqrt(2)
         middle = math.sqrt((UNITS / 2) * (UNITS / 2) / UNITS)
         table[corner] = {
@@ -452,7 +577,7 @@ def contributions(model, design):
             "gradient": gradient,
             "settling": settling,
             "ladder_mismatch": SIGMAS * middle * STEPS_PER_UNIT * sigma,
-            "element_mismatch": element,
+            "element_mismatch": mismatch,
         }
     return table
 
@@ -469,7 +594,8 @@ def report(model, design):
     lines.append(f"  sigma         {model.resistor.mismatch(width / 2, length) / math.sqrt(2):.3f} %"
                  f" (limit {unit_sigma_limit() * 100:.3f} %)")
     lines.append("")
-    lines.append(f"Sub-ladders ({ELEMENTS} elements; string limit {string_limit():.0f} ohm, "
+    lines.append(f"Sub-ladders ({ELEMENTS} elements; string limit "
+                 f"{string_limit(design.tap_share):.0f} ohm, "
                  f"{LOADING_RATIO:.0f} Ru)")
     lines.append("  segment  L (um)  NMOS W  PMOS W   Rsub ss_cold (ohm)   Rsub ff_hot (ohm)"
                  "   Rsub tt (ohm)")
@@ -481,13 +607,19 @@ def report(model, design):
                      f"   {spans['ff_hot'][0]:7.0f} .. {spans['ff_hot'][1]:7.0f}"
                      f"   {spans['tt'][0]:6.0f} .. {spans['tt'][1]:6.0f}")
     lines.append("")
-    lines.append(f"Tap switches (L = {SWITCH_LENGTH} um, PMOS twice the NMOS width; source "
-                 f"limit {SOURCE_LIMIT:.0f} ohm)")
-    for junction, switch in enumerate(design.tap_widths, 1):
-        mirror = ELEMENTS - junction
-        name = f"junction {junction}" + (f" and {mirror}" if mirror != junction else "")
-        lines.append(f"  {name:<22} NMOS {switch:6.2f} um")
-    lines.append(f"  {'main node':<22} NMOS {design.main_tap_width:6.2f} um")
+    lines.append(f"Tap switches, NMOS / PMOS width in um (L = {SWITCH_LENGTH} um, PMOS well "
+                 f"on the segment top; bus load {BUS_LOAD * 1e12:.1f} pF and the switches at "
+                 f"{DRAIN * 1e15:.1f} fF/um)")
+    lines.append("  segment  " + "".join(f"{'j' + str(index):>12}" for index in range(1, 9))
+                 + f"{'main':>12}{'bus (pF)':>10}")
+    for segment in range(len(design.elements)):
+        taps, main = design.taps[segment], design.mains[segment]
+        cells = [f"{switch.nmos_width:.1f}/" + ("-" if switch.pmos_width is None
+                                                 else f"{switch.pmos_width:.1f}")
+                 for switch in list(taps) + [main]]
+        load = BUS_LOAD + bus_capacitance(taps, main)
+        lines.append(f"  {segment:<7}  " + "".join(f"{cell:>12}" for cell in cells)
+                     + f"{load * 1e12:10.2f}")
     lines.append("")
     table = contributions(model, design)
     lines.append("Budget (LSB)")
