@@ -44,6 +44,13 @@ sizing:
 	@$(PYTHON) -m miramp.sizing.comparator --choose > $(BUILD)/sizing/comparator.txt; \
 	status=$$?; cat $(BUILD)/sizing/comparator.txt; exit $$status
 
+# Ramp generator sizing: its choices, then the budget table
+.PHONY: sizing-rampgen
+sizing-rampgen:
+	@mkdir -p $(BUILD)/sizing
+	@$(PYTHON) -m miramp.sizing.rampgen --choose > $(BUILD)/sizing/rampgen.txt; \
+	status=$$?; cat $(BUILD)/sizing/rampgen.txt; exit $$status
+
 # Comparator schematic over a grid of sizes, then the choice
 scan: views
 	@mkdir -p $(BUILD)

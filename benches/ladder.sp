@@ -3,16 +3,18 @@
 * ladder.sp         Unit error of the ladder segment
 * ===========================================================================
 * The ladder current is forced from N8 to N0, with N0 at the bottom of the
-* ramp range. The figure unit_error is the largest drop across one unit
+* ramp range. It is drawn from the supply, as the reference buffers will
+* draw it; no figure depends on the supply voltage. The figure unit_error is the largest drop across one unit
 * away from the mean drop of the units, in %. A unit that drops less than a
 * quarter or more than four times the mean is open or shorted, and then no
 * figure is printed.
 
-.param iladder = 520u
+.param iladder = 895u
 .param vbottom = 0.30
 
-Vbottom n0 0 {vbottom}
-Iladder 0  n8 {iladder}
+Vdd     vdd 0 {vdd}
+Vbottom n0  0 {vbottom}
+Iladder vdd n8 {iladder}
 
 Xdut n0 n1 n2 n3 n4 n5 n6 n7 n8 0 ladder_segment
 

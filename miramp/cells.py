@@ -2,11 +2,14 @@
 # cells.py          Primitive cells at the sizes the blocks use
 # ===========================================================================
 
+import math
+
 from miramp.mosrow import MosRow, Slot
 from miramp.primitives import current_mirror, diff_pair, ladder_segment
 from miramp.primitives import triode_subladder
 from miramp.primitives.guard_ring import check_kind
 from miramp.sizing.comparator import Sizing
+from miramp.sizing.rampgen import DESIGN, ELEMENTS, FINGER_WIDTH, UNITS_PER_SEGMENT
 
 RING_DEVICE = {"p": "nmos", "n": "pmos"}
 
@@ -28,12 +31,32 @@ def guard_ring_cell(name="guard_ring", kind="p", width=0.5, device_width=1.0,
 
 # The cells in use take the comparator's sizes: its input pair, its PMOS
 # load with the mirror of ratio k, and the bias cell's NMOS tail mirror with
-# its two outputs. The PMOS pair is drawn for its checks only.
+# its two outputs. The PMOS pair is drawn for its checks only. The ladder
+# segment and the sub-ladders take the ramp generator's sizes; the
+# sub-ladder signed off by name is that of segment 4, from 0.55 V, and the
+# others follow as triode_subladder_0 to triode_subladder_7.
 
 SIZING = Sizing()
+SIGNED_SEGMENT = 4
 
-# Sub-ladder placeholders, to be replaced by the ramp generator sizing
-SUBLADDER_PLACEHOLDER = dict(elements=16, nmos_width=4.0, nmos_length=0.5, pmos_width=8.0)
+
+def split(width):
+    """Finger count and finger width of a device no finger of which is
+    wider than the sizing allows."""
+    count = math.ceil(width / FINGER_WIDTH - 1e-9)
+    return count, math.ceil(width / count / 0.005 - 1e-6) * 0.005
+
+
+def subladder(segment):
+    element = DESIGN.elements[segment]
+    nmos_fingers, nmos_width = split(element.nmos_width)
+    params = dict(elements=ELEMENTS, nmos_width=round(nmos_width, 3),
+                  nmos_length=element.length, nmos_fingers=nmos_fingers)
+    if element.pmos_width is not None:
+        pmos_fingers, pmos_width = split(element.pmos_width)
+        params.update(pmos_width=round(pmos_width, 3), pmos_fingers=pmos_fingers)
+    return params
+
 
 PRIMITIVES = {
     "diff_pair": (diff_pair.build, dict(kind="nmos",
@@ -50,9 +73,13 @@ PRIMITIVES = {
                                           fingers=2, dummies=1)),
     "guard_ring": (guard_ring_cell, dict(kind="p", width=0.5)),
     "guard_ring_n": (guard_ring_cell, dict(kind="n", width=0.5)),
-    "ladder_segment": (ladder_segment.build, dict(units=8, width=43.0, length=2.5, dummies=1)),
-    "triode_subladder": (triode_subladder.build, SUBLADDER_PLACEHOLDER),
+    "ladder_segment": (ladder_segment.build, dict(units=UNITS_PER_SEGMENT,
+                                                  width=DESIGN.unit_width,
+                                                  length=DESIGN.unit_length, dummies=1)),
+    "triode_subladder": (triode_subladder.build, subladder(SIGNED_SEGMENT)),
 }
+PRIMITIVES.update({f"triode_subladder_{segment}": (triode_subladder.build, subladder(segment))
+                   for segment in range(len(DESIGN.elements)) if segment != SIGNED_SEGMENT})
 
 # Generator extremes, held clean in DRC and LVS beside the cells in use,
 # because some rules bind only at small sizes (the pSD notch of a narrow

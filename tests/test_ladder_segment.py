@@ -207,3 +207,12 @@ def test_stand_in_missing_a_port_voids_the_run(tmp_path):
         stand_in.run(tmp_path, "ladder", "stub_ladder_missing.spice")
     log = (tmp_path / "ladder.log").read_text()
     assert not FIGURE.findall(log)
+
+
+def test_bench_current_is_the_sized_ladder_current():
+    from miramp.sizing import rampgen
+    found = re.findall(r"^\.param\s+iladder\s*=\s*(\S+)u\s*$", stand_in.bench("ladder"), re.M)
+    assert len(found) == 1, "ladder.sp needs exactly one .param iladder in uA"
+    sized = rampgen.ladder_current(rampgen.Model(), rampgen.DESIGN.unit_width,
+                                   rampgen.DESIGN.unit_length, "tt")
+    assert float(found[0]) * 1e-6 == pytest.approx(sized, rel=0.01)

@@ -247,14 +247,15 @@ def test_jobs_of_the_chosen_tables_only():
                                                    "rppd_mismatch"}
 
 
-def triode_log(job, currents, leak=2e-10, bulk=None):
+def triode_log(job, currents, leak=2e-10, bulk=None, gate_current=-3e-12):
     """Lines as the deck echoes them, with the same leakage at both ends."""
     lines = []
     for index, (source, current) in enumerate(zip(job.sources, currents), 1):
         gate = sweep.SUPPLY[job.corner] if job.kind == "nmos" else 0.0
         well = job.bulk_voltage(source) if bulk is None else bulk
         lines.append(f"triode op{index} {-(current + leak):.6e} {current - leak:.6e} "
-                     f"{source + sweep.TRIODE_ACROSS:.6g} {source:.6g} {gate:g} {well:.6g}")
+                     f"{source + sweep.TRIODE_ACROSS:.6g} {source:.6g} {gate:g} {well:.6g} "
+                     f"{gate_current:.6e}")
     return "\n".join(lines)
 
 
@@ -267,6 +268,13 @@ def test_triode_rows_cancel_shared_leakage():
                                           ("pmos", "ss_cold", "top", 1, 1, 0.325)]
     assert found[0][6] == pytest.approx(5e3)
     assert found[1][6] == pytest.approx(20e3)
+
+
+@pytest.mark.parametrize("gate_current", [-3e-12, 3e-12])
+def test_triode_rows_give_gate_current_per_um2_as_a_magnitude(gate_current):
+    job = sweep.TriodeJob("nmos", "tt", "ground", 0.5, 4, (0.3, 0.325))
+    found = sweep.triode_rows(job, triode_log(job, (1e-7, 2.5e-8), gate_current=gate_current))
+    assert [row[7] for row in found] == pytest.approx([1.5e-12, 1.5e-12])
 
 
 def test_triode_deck_sets_the_bulk_of_its_kind():
@@ -360,7 +368,7 @@ def test_sweep_writes_the_chosen_tables_only(tmp_path, monkeypatch):
 # ---------------------------------------------------------------------------
 # Mismatch seed
 # ---------------------------------------------------------------------------
-# The kit's gauss() follows `.options seed`. Tried by hand on ngspice-45, setseed
+# The kit's gauss() follows `.options seed`. In single runs of ngspice-45, setseed
 # in the control section and `set rndseed` in .spiceinit or in the control
 # section gave new values on every run, because gauss() is evaluated while the
 # deck is read.

@@ -230,7 +230,26 @@ def test_grid_point_is_the_table_entry(small_triode, kit_triode):
     row = next(line.split(",") for line in open(os.path.join(tables.TABLES, "triode.csv"))
                if line.startswith("pmos,ss_cold,top,0.3,4,0.55,"))
     found = kit_triode.resistance("pmos", "ss_cold", 0.3, 4, 0.55, "top")
-    assert found == pytest.approx(float(row[-1]))
+    assert found == pytest.approx(float(row[-2]))
+    gate = kit_triode.gate_current("pmos", "ss_cold", 0.3, 4, 0.55, "top")
+    assert gate == pytest.approx(float(row[-1]) * 4 * 0.3)
+
+
+@pytest.mark.parametrize("source, width", [(0.95, 4), (0.5, 40)])
+def test_gate_current_off_the_table_fails(kit_triode, source, width):
+    with pytest.raises(TableError):
+        kit_triode.gate_current("nmos", "tt", 0.5, width, source)
+
+
+def test_negative_gate_current_in_a_table_fails(tmp_path):
+    text = open(os.path.join(SMALL, "triode.csv")).read().splitlines()
+    text[2] = text[2].rsplit(",", 1)[0] + ",-1e-12"
+    for name in os.listdir(SMALL):
+        if name != "triode.csv":
+            (tmp_path / name).write_text(open(os.path.join(SMALL, name)).read())
+    (tmp_path / "triode.csv").write_text("\n".join(text) + "\n")
+    with pytest.raises(TableError, match="gate current"):
+        TriodeTable(str(tmp_path))
 
 
 # NMOS rises and PMOS falls with the source voltage, and the small table

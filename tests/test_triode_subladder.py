@@ -9,6 +9,7 @@ import pytest
 
 import stand_in
 from miramp import layout as lay
+from miramp import pdk
 from miramp.cells import CELLS
 from miramp.primitives import triode_subladder
 from miramp.primitives.triode_subladder import TriodeSubladder
@@ -127,7 +128,7 @@ def labels(cell):
     """Text of every pin label in the top cell, with its layer."""
     found = []
     layout = cell.layout()
-    for metal in ("Metal1", "Metal2"):
+    for metal in ("Metal1", "Metal2", "Metal3"):
         for shape in cell.shapes(lay.layer(layout, metal + ".text")).each():
             found.append(shape.text.string)
     return found
@@ -142,25 +143,51 @@ def test_layout_pins_are_the_ports(name):
     assert sorted(found) == sorted(spice.ports)
 
 
-def test_junction_straps_run_straight():
-    """Each inner junction is one vertical Metal2 bar from its NMOS strip's
-    via to its PMOS strip's via, both at the bar's own x."""
-    ladder = TriodeSubladder(elements=4, nmos_width=1.0, nmos_length=0.5, pmos_width=2.0)
+@pytest.mark.parametrize("nmos_fingers, pmos_fingers", [(1, 1), (2, 3)])
+def test_junction_straps_run_straight(nmos_fingers, pmos_fingers):
+    """Each inner junction is one vertical Metal3 bar at its strips' x, which
+    drops through a Via2 onto every row, NMOS and PMOS."""
+    ladder = TriodeSubladder(elements=4, nmos_width=1.0, nmos_length=0.5, pmos_width=2.0,
+                             nmos_fingers=nmos_fingers, pmos_fingers=pmos_fingers)
     _, cell = ladder.layout()
     layout = cell.layout()
-    vias = {shape.bbox().center() for shape in cell.shapes(lay.layer(layout, "Via1")).each()}
-    pins = {shape.bbox().center(): shape.bbox()
-            for shape in cell.shapes(lay.layer(layout, "Metal2.pin")).each()}
+    vias = {}
+    for shape in cell.shapes(lay.layer(layout, "Via2")).each():
+        centre = shape.bbox().center()
+        vias.setdefault(centre.x, set()).add(centre.y)
+    pins = [shape.bbox() for shape in cell.shapes(lay.layer(layout, "Metal3.pin")).each()]
+    pad = round((pdk.RULES["via1_size"] / 2 + pdk.RULES["via_endcap"]) / lay.DBU)
     inner = 0
-    for shape in cell.shapes(lay.layer(layout, "Metal2.text")).each():
+    for shape in cell.shapes(lay.layer(layout, "Metal3.text")).each():
         if not re.fullmatch(r"N[1-3]", shape.text.string):
             continue
-        box = pins[db.Point(shape.text.x, shape.text.y)]
+        box = [pin for pin in pins if pin.contains(db.Point(shape.text.x, shape.text.y))][0]
         x = box.center().x
         assert box.width() == round(triode_subladder.STRAP_WIDTH / lay.DBU)
-        assert db.Point(x, box.bottom) in vias and db.Point(x, box.top) in vias
+        rows = sorted(vias[x])
+        assert len(rows) == nmos_fingers + pmos_fingers
+        assert rows[0] - pad == box.bottom and rows[-1] + pad == box.top
         inner += 1
     assert inner == 3
+
+
+@pytest.mark.parametrize("count", [0, 1.5, True])
+def test_finger_count_not_whole_and_positive_fails(count):
+    with pytest.raises(ValueError, match="finger count"):
+        TriodeSubladder(nmos_fingers=count)
+
+
+def test_netlist_repeats_every_element_for_each_finger():
+    ladder = TriodeSubladder(elements=3, nmos_width=2.0, pmos_width=3.0, nmos_fingers=2,
+                             pmos_fingers=3)
+    lines = ladder.subcircuit().lines
+    assert len([line for line in lines if "sg13_lv_nmos" in line]) == 6
+    assert len([line for line in lines if "sg13_lv_pmos" in line]) == 9
+    for index in range(3):
+        parallel = [line for line in lines if line.startswith(f"XMP{index}_")]
+        assert len(parallel) == 3
+        assert all(line.split()[1:5] == [f"N{index}", "GP", f"N{index + 1}", "NW"]
+                   for line in parallel)
 
 
 def test_every_subladder_cell_builds():
@@ -199,19 +226,23 @@ def bench_elements():
     return int(found[0])
 
 
-def test_bench_elements_are_those_of_the_signed_off_cell():
-    elements = CELLS["triode_subladder"][1]["elements"]
+@pytest.mark.parametrize("string, cell", [("a", "triode_subladder_0"),
+                                          ("b", "triode_subladder"),
+                                          ("c", "triode_subladder_7")])
+def test_bench_strings_are_those_of_the_signed_off_cells(string, cell):
+    elements = CELLS[cell][1]["elements"]
     assert bench_elements() == elements
-    instance = re.search(r"^Xdut\s+(.*?)\s+triode_subladder\s*$", stand_in.bench("subladder"),
+    instance = re.search(rf"^X{string}\s+(.*?)\s+{cell}\s*$", stand_in.bench("subladder"),
                          re.M)
     nodes = instance.group(1).split()
-    assert nodes[:elements + 1] == [f"n{index}" for index in range(elements + 1)]
-    assert len(nodes) == len(TriodeSubladder(**CELLS["triode_subladder"][1]).ports)
+    assert nodes[:elements + 1] == [f"{string}{index}" for index in range(elements + 1)]
+    assert len(nodes) == len(TriodeSubladder(**CELLS[cell][1]).ports)
 
 
 def test_equal_elements_read_zero(tmp_path):
-    figures, _ = run_stub(tmp_path)
+    figures, log = run_stub(tmp_path)
     assert figures["tap_error"] == pytest.approx(0, abs=1e-9)
+    assert "not available" not in log
 
 
 @pytest.mark.parametrize("element, offset", [(7, 0.02), (0, 0.05), (15, 0.05), (12, -0.03),

@@ -10,8 +10,8 @@ MODEL = "rppd"
 
 # Stack geometry (um). The kit's rppd body runs from y = 0 to L, with its
 # poly heads 0.43 um beyond either end and its SalBlock 0.2 um beyond the
-# body's sides. A head may not come within 0.2 um of the next SalBlock
-# (Sal.d) nor 0.18 um of the next head.
+# body's sides. Facing heads keep their contact bars 0.36 um apart
+# (CntB.b1), which also holds each head 0.2 um off the next SalBlock (Sal.d).
 HEAD              = 0.43
 HEAD_GAP          = 0.25
 HEAD_METAL        = (0.13, 0.43)
@@ -19,7 +19,7 @@ SALBLOCK_OVER     = 0.20
 COLUMN_GAP        = 2.00
 PLATE_INSET       = 0.02
 TAP_WIDTH         = 1.00
-END_PLATE         = 12.00
+END_PLATE         = 20.00
 END_METAL         = 5
 RING_CLEARANCE    = 0.60
 RING_WIDTH        = 0.50
@@ -47,8 +47,7 @@ class LadderSegment:
     and the gap between them, through which the current passes straight.
     The tap of each node sits on its plate in that gap, where no current
     flows. The end dummies of each row are shorted by the end plate, which
-    gives the end node a plate as tall as a dummy for its current to spread
-    along.
+    runs on past them for the end node's current to spread along.
     """
 
     def __init__(self, units=8, width=43.0, length=2.5, dummies=1):
@@ -113,7 +112,7 @@ class LadderSegment:
         positions = self.positions()
         pitch = self.pitch
 
-        for row, (_, _, _) in enumerate(positions):
+        for row in range(len(positions)):
             for x in columns:
                 lay.place(cell, device, x, row * pitch)
 

@@ -40,7 +40,7 @@ VDD = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}
 
 BUDGETS = {
     "loading":          0.08,   # sub-ladder across a unit, 16 LSB x Ru / Rsub
-    "gradient":         0.07,   # bow of the Ron gradient along one string
+    "gradient":         0.07,   # bow of one string: Ron gradient and gate current
     "settling":         0.05,   # lag of a 1 LSB step at the sampling instant
     "ladder_mismatch":  0.30,   # 3 sigma, 64 x unit sigma
     "element_mismatch": 0.10,   # 3 sigma, 2 x element sigma
@@ -59,7 +59,7 @@ LOADING_RATIO = STEPS_PER_UNIT / BUDGETS["loading"]
 # The switch at junction 8 takes a share of the source limit, and the
 # string the rest. A larger share shrinks the switches on the bus, and the
 # string with them, which leaves less room over 200 Ru.
-TAP_SHARES = (0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60)
+TAP_SHARES = (0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70)
 
 # ---------------------------------------------------------------------------
 # Choices
@@ -77,7 +77,10 @@ UNIT_LENGTHS = (1.5, 2.0, 2.5, 3.0, 4.0)
 # unit widths searched: both halves within the rppd table
 UNIT_WIDTHS = (1.0, 80.0)
 VOLTAGE_POINTS = 9
-FINGER_WIDTH = 16.0
+# The kit's MOS models lose their width scaling on single fingers wider
+# than about 12 um (a 24 um PMOS finger in triode reads 77 % high), so no
+# finger is drawn or modelled wider than this.
+FINGER_WIDTH = 10.0
 
 
 def grid(value, step=WIDTH_STEP):
@@ -104,10 +107,6 @@ class Element:
     nmos_width: float
     pmos_width: float | None
 
-    def scaled(self, factor):
-        pmos = None if self.pmos_width is None else self.pmos_width * factor
-        return Element(self.length, self.nmos_width * factor, pmos)
-
 
 class Fingers:
     """Triode table with devices wider than its widest finger split into
@@ -116,6 +115,11 @@ class Fingers:
     def __init__(self, table):
         self.table = table
         self.resistance = functools.lru_cache(maxsize=None)(self._resistance)
+
+    def gate_current(self, kind, corner, length, width, source, bulk):
+        fingers = max(1, math.ceil(width / FINGER_WIDTH - 1e-9))
+        return self.table.gate_current(kind, corner, length, width / fingers, source,
+                                       bulk) * fingers
 
     def _resistance(self, kind, corner, length, width, source, bulk):
         fingers = max(1, math.ceil(width / FINGER_WIDTH - 1e-9))
@@ -144,6 +148,36 @@ class Model:
         low = self.element(element, corner, voltage, segment)
         high = self.element(element, corner, voltage + UNIT_VOLTAGE, segment)
         return abs(high - low) / low
+
+    def injection(self, element, corner, voltage, segment):
+        """Net gate current one element puts into the string (A).
+
+        The NMOS gate at VDD drives current into the channel and the PMOS
+        gate at 0 draws it out.
+        """
+        nmos = self.triode.gate_current("nmos", corner, element.length, element.nmos_width,
+                                        voltage, "ground")
+        if element.pmos_width is None:
+            return nmos
+        top = RANGE[0] + (segment + 1) * SEGMENT_VOLTAGE
+        bulk = "top" if top - voltage > SEGMENT_VOLTAGE / 2 else "source"
+        pmos = self.triode.gate_current("pmos", corner, element.length, element.pmos_width,
+                                        voltage, bulk)
+        return nmos - pmos
+
+    def bow(self, element, corner, voltage, segment):
+        """Middle of a string off its end-point line, in steps.
+
+        A resistance rising along the string by g puts the middle g / 8 of
+        the unit below the line, and gate current I spread along it puts the
+        middle I R / 8 above, so the two are taken with their signs.
+        """
+        low = self.element(element, corner, voltage, segment)
+        high = self.element(element, corner, voltage + UNIT_VOLTAGE, segment)
+        string = ELEMENTS * low
+        leak = ELEMENTS * self.injection(element, corner, voltage, segment)
+        gradient = (high - low) / low / 8 * STEPS_PER_UNIT
+        return abs(leak * string / 8 / LSB - gradient)
 
     def overdrive(self, kind, element, corner, voltage):
         """R / |dR/dV| of one device, the overdrive less its body factor."""
@@ -218,8 +252,8 @@ def string_range(model, element, segment):
     return spans
 
 
-def worst_gradient(model, element, segment):
-    return max(model.gradient(element, corner, voltage, segment)
+def worst_bow(model, element, segment):
+    return max(model.bow(element, corner, voltage, segment)
                for corner in CORNERS for voltage in voltages(segment))
 
 
@@ -252,12 +286,12 @@ def candidates(model, segment, limit):
             shape = Element(length, 1.0, None if ratio is None else float(ratio))
             try:
                 element = fit_width(model, shape, segment, limit)
-                gradient = worst_gradient(model, element, segment)
+                bow = worst_bow(model, element, segment)
                 sigma = worst_element_sigma(model, element, segment)
             except TableError:
                 # narrower than the table's narrowest finger
                 continue
-            if 2 * gradient * STEPS_PER_UNIT / ELEMENTS > BUDGETS["gradient"]:
+            if bow > BUDGETS["gradient"]:
                 continue
             if 2 * SIGMAS * sigma > BUDGETS["element_mismatch"]:
                 continue
@@ -319,6 +353,8 @@ def size_unit(model, resistance):
             else:
                 high = width
         width = grid(high, 0.01)
+        if model.unit("tt", width, length) > resistance:
+            continue
         if model.resistor.mismatch(width / 2, length) / math.sqrt(2) > limit:
             continue
         if best is None or width * length < best[0] * best[1]:
@@ -357,7 +393,16 @@ def design_at(model, share, unit=PLAN_UNIT):
     if min(best) < 1:
         short = [segment for segment, value in enumerate(best) if value < 1]
         largest = math.floor(unit * min(best) * 100) / 100
+
+        # the unit's corner spread moves a little with its length, so the
+        # window is checked again at the unit drawn
         smaller = size_unit(model, largest)
+        while min(max(headroom(model, spans, *smaller) for _, spans in listed)
+                  for listed in found) < 1:
+            largest = round(largest - 0.01, 2)
+            if largest <= 0:
+                raise SizingError("no unit leaves every segment a window")
+            smaller = size_unit(model, largest)
         note = (f"No window for segment {', '.join(map(str, short))} at Ru = {unit:.2f} "
                 f"ohm: the string that settles at junction 8 is under "
                 f"{LOADING_RATIO:.0f} Ru at some corner. The least costly change is "
@@ -499,6 +544,7 @@ def size_switches(model, element, segment, width, length):
     the switches, and the sizing repeats until the widths no longer move.
     """
     load = BUS_LOAD
+    previous = None
     for _ in range(SWITCH_PASSES):
         limit = TAU / load
         taps = []
@@ -513,10 +559,12 @@ def size_switches(model, element, segment, width, length):
         if main is None:
             raise SizingError(f"segment {segment}: no main-node switch settles on "
                               f"{load * 1e12:.2f} pF")
-        settled = BUS_LOAD + bus_capacitance(taps, main)
-        if abs(settled - load) < 1e-15:
+
+        # done once a pass leaves every width where it was
+        if (tuple(taps), main) == previous:
             return tuple(taps), main
-        load = settled
+        previous = (tuple(taps), main)
+        load = BUS_LOAD + bus_capacitance(taps, main)
     raise SizingError(f"segment {segment}: switch widths and bus load do not settle in "
                       f"{SWITCH_PASSES} passes")
 
@@ -525,8 +573,8 @@ def tap_error(model, element, corner, bottom, segment):
     """Largest tap of a string across one unit off its end-point line, in steps.
 
     Each element takes the table's resistance at its own source voltage,
-    found by walking up the string until the drops agree, which is what the
-    subladder bench measures on the extracted string.
+    found by walking up the string until the drops agree. Gate current is
+    left out here; bow() takes both.
     """
     drops = [UNIT_VOLTAGE / ELEMENTS] * ELEMENTS
     for _ in range(20):
@@ -555,8 +603,7 @@ def contributions(model, design):
             smallest, _ = string_range(model, part, segment)[corner]
             loading = max(loading, STEPS_PER_UNIT * unit / smallest)
             for voltage in voltages(segment):
-                gradient = max(gradient, 2 * model.gradient(part, corner, voltage, segment)
-                               * STEPS_PER_UNIT / ELEMENTS)
+                gradient = max(gradient, model.bow(part, corner, voltage, segment))
                 mismatch = max(mismatch, 2 * SIGMAS * model.element_sigma(part, corner, voltage))
         for segment, element in enumerate(design.elements):
             taps, main = design.taps[segment], design.mains[segment]
@@ -660,7 +707,42 @@ def main(argv=None):
     return 0
 
 
-DESIGN = Design()
+# Written from the output of choose(); the tests hold it equal.
+DESIGN = Design(
+    unit_width  = 67.19,
+    unit_length = 2.0,
+    tap_share   = 0.45,
+    elements = (
+        Element(length=0.5 , nmos_width= 12.64, pmos_width=None),
+        Element(length=0.5 , nmos_width= 16.52, pmos_width= 66.06),
+        Element(length=0.5 , nmos_width= 18.32, pmos_width=109.87),
+        Element(length=0.5 , nmos_width= 22.21, pmos_width= 88.83),
+        Element(length=1   , nmos_width= 38.24, pmos_width=114.72),
+        Element(length=1   , nmos_width= 40.13, pmos_width=120.38),
+        Element(length=1   , nmos_width= 14.86, pmos_width=118.84),
+        Element(length=0.5 , nmos_width=  6.66, pmos_width= 53.26),
+    ),
+    taps = (
+        (Switch(2.34, None), Switch(2.56, None), Switch(2.78, None), Switch(3.0, None), Switch(3.19, None), Switch(3.35, None), Switch(3.46, None), Switch(3.5, None)),
+        (Switch(4.04, None), Switch(4.36, None), Switch(4.69, None), Switch(5.01, None), Switch(5.3, None), Switch(5.52, None), Switch(5.67, None), Switch(5.72, None)),
+        (Switch(11.14, None), Switch(11.98, None), Switch(12.84, None), Switch(13.66, None), Switch(14.4, None), Switch(14.99, None), Switch(15.37, None), Switch(15.51, None)),
+        (Switch(27.12, 27.12), Switch(33.19, 33.19), Switch(37.96, 37.96), Switch(45.67, 45.67), Switch(53.81, 53.81), Switch(61.65, 61.65), Switch(65.87, 65.87), Switch(67.42, 67.42)),
+        (Switch(18.58, 37.15), Switch(13.4, 53.6), Switch(15.34, 61.33), Switch(17.51, 70.01), Switch(20.73, 82.9), Switch(22.73, 90.92), Switch(24.43, 97.71), Switch(25.01, 100.01)),
+        (Switch(3.39, 13.56), Switch(3.95, 15.77), Switch(4.56, 18.23), Switch(5.01, 20.01), Switch(5.51, 22.01), Switch(6.03, 24.11), Switch(6.39, 25.55), Switch(6.52, 26.07)),
+        (Switch(1.64, 6.56), Switch(1.93, 7.69), Switch(2.25, 8.98), Switch(2.51, 10.01), Switch(2.75, 10.97), Switch(3.04, 12.15), Switch(3.25, 12.97), Switch(3.32, 13.27)),
+        (Switch(1.01, 4.01), Switch(1.17, 4.68), Switch(1.37, 5.46), Switch(1.58, 6.31), Switch(1.79, 7.16), Switch(1.99, 7.93), Switch(2.12, 8.46), Switch(2.17, 8.66)),
+    ),
+    mains = (
+        Switch(2.2, None),
+        Switch(3.89, None),
+        Switch(10.91, None),
+        Switch(25.87, 25.87),
+        Switch(17.8, 35.6),
+        Switch(3.18, 12.69),
+        Switch(1.49, 5.95),
+        Switch(1.01, 4.01),
+    ),
+)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -38,7 +38,8 @@ TABLES = ("mos", "output", "triode", "rppd")
 MOS_COLUMNS = ("kind", "corner", "length_um", "width_um", "vsb", "vgs", "vds", "id_per_um",
                "gm_id", "gds_id", "cgg_per_um", "noise_1k", "noise_1m")
 OUTPUT_COLUMNS = ("kind", "corner", "length_um", "width_um", "vgs", "vds", "id_per_um")
-TRIODE_COLUMNS = ("kind", "corner", "bulk", "length_um", "width_um", "source_v", "r_ohm")
+TRIODE_COLUMNS = ("kind", "corner", "bulk", "length_um", "width_um", "source_v", "r_ohm",
+                  "gate_a_per_um2")
 RPPD_COLUMNS = ("corner", "width_um", "length_um", "r_ohm")
 MISMATCH_COLUMNS = ("width_um", "length_um", "instances", "mean_ohm", "sigma_percent")
 
@@ -235,7 +236,7 @@ def deck(job):
 
 
 TRIODE_LINES = {"triode": ("drain_current", "source_current", "drain", "source", "gate",
-                           "bulk")}
+                           "bulk", "gate_current")}
 RESISTOR_LINES = {"resistor": ("index", "voltage")}
 
 
@@ -265,7 +266,7 @@ def triode_deck(job):
             f"alter vd dc = {source + TRIODE_ACROSS:.6g}",
             f"alter vb dc = {job.bulk_voltage(source):.6g}",
             "op",
-            "echo \"triode $curplot $&i(vd) $&i(vs) $&v(d) $&v(s) $&v(g) $&v(b)\"",
+            "echo \"triode $curplot $&i(vd) $&i(vs) $&v(d) $&v(s) $&v(g) $&v(b) $&i(vg)\"",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -475,8 +476,10 @@ def triode_rows(job, text):
         channel = (values["source_current"] - values["drain_current"]) / 2
         if channel <= 0:
             raise SweepError(f"channel current {channel:g} A at source {source:g} V")
+        # gate tunnelling current per um2 of gate, as a magnitude
+        gate_current = abs(values["gate_current"]) / (job.width * job.length)
         listed.append((job.kind, job.corner, job.bulk, job.length, job.width, source,
-                       TRIODE_ACROSS / channel))
+                       TRIODE_ACROSS / channel, gate_current))
     return listed
 
 

@@ -315,11 +315,15 @@ class TriodeTable:
             if row["r_ohm"] <= 0:
                 raise TableError(f"{path}: resistance {row['r_ohm']:g} ohm")
             key = (kind, row["corner"], bulk, row["length_um"], row["width_um"])
+            if row["gate_a_per_um2"] < 0:
+                raise TableError(f"{path}: gate current {row['gate_a_per_um2']:g} A/um2")
             curve = self.curves.setdefault(key, {})
             if row["source_v"] in curve:
                 raise TableError(f"{path}: {key} repeats source {row['source_v']:g} V")
-            curve[row["source_v"]] = row["r_ohm"]
-        self.curves = {key: (sorted(curve), [curve[source] for source in sorted(curve)])
+            curve[row["source_v"]] = (row["r_ohm"], row["gate_a_per_um2"])
+        self.gates = {key: [curve[source][1] for source in sorted(curve)]
+                      for key, curve in self.curves.items()}
+        self.curves = {key: (sorted(curve), [curve[source][0] for source in sorted(curve)])
                        for key, curve in self.curves.items()}
 
         # every device family on a full grid of sizes
@@ -373,6 +377,27 @@ class TriodeTable:
                    + across * log_square(long, wide))
         square = math.exp((1 - along) * at_short + along * at_long)
         return square * length / width
+
+    def gate_current(self, kind, corner, length, width, source_v, bulk=None):
+        """Gate tunnelling current (A) of one device, from the nearest size
+        in the table scaled by gate area."""
+        if kind not in BULKS or corner not in TEMPERATURE:
+            raise TableError(f"unknown kind or corner '{kind}', '{corner}'")
+        bulk = bulk or (BULKS[kind][0] if len(BULKS[kind]) == 1 else None)
+        family = (kind, corner, bulk)
+        if family not in self.grids:
+            raise TableError(f"no {kind} curves at {corner} with bulk at {bulk}")
+        lengths, widths = self.grids[family]
+        bracket(lengths, length, "length")
+        bracket(widths, width, "width")
+        nearest = (min(lengths, key=lambda value: abs(math.log(value / length))),
+                   min(widths, key=lambda value: abs(math.log(value / width))))
+        sources, _ = self.curves[family + nearest]
+        if not sources[0] - 1e-9 <= source_v <= sources[-1] + 1e-9:
+            raise TableError(f"source {source_v:g} V outside the table "
+                             f"({sources[0]:g} to {sources[-1]:g} V)")
+        density = interpolate(sources, self.gates[family + nearest], source_v)
+        return density * width * length
 
 
 # ---------------------------------------------------------------------------

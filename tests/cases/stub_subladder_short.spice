@@ -23,3 +23,13 @@ R13 N13 N14 1k
 R14 N14 N15 1k
 R15 N15 N16 1k
 .ends triode_subladder
+
+* the strings of segments 0 and 7 are the same stand-in; that of segment 0
+* has no PMOS, so no GP or NW
+.subckt triode_subladder_0 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 N16 GN B
+Xsame N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 N16 GN B B B triode_subladder
+.ends triode_subladder_0
+
+.subckt triode_subladder_7 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 N16 GN GP NW B
+Xsame N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 N16 GN GP NW B triode_subladder
+.ends triode_subladder_7

@@ -24,13 +24,16 @@ fresh clones on the 8-core machine of 2026-12-22), and `signoff run` starts
 eight ngspice runs at once there.
 
 `make tables` rewrites the device tables of the sizing code from ngspice
-sweeps of the kit (56 s with four ngspice runs at once on 2026-12-22, and
-the tables came out equal to the committed ones), and `make sizing`
-recomputes the comparator's decision ratio from them and prints the model's
-predictions for every row. `make scan` runs the comparator's noise and
+sweeps of the kit (`make tables TABLES=triode,rppd PARALLEL=2` rewrites only
+the named ones: the MOS and output tables took 56 s with four ngspice runs at
+once on 2026-12-22, the triode and rppd tables 20 s with two), and `make
+sizing` recomputes the comparator's decision ratio from them and prints the
+model's predictions for every row. `make sizing-rampgen` recomputes the ramp
+generator's unit, sub-ladder elements and tap switches and prints their
+budget table (about five minutes on one core). `make scan` runs the comparator's noise and
 supply benches on the schematic at every corner over a grid of tail current,
 buffer floor and gain-stage load, and picks the least noise within the
-current budget (about 6 minutes on six cores). All three run outside CI.
+current budget (about 6 minutes on six cores). All four run outside CI.
 The tables are committed, and pytest compares a table entry, the tail solve
 and the model's noise, current, delay and offset with separate ngspice runs.
 
@@ -71,12 +74,12 @@ is its schematic.
 | miramp/pdk.py | kit loader, layers and the design rules the drawers use |
 | miramp/layout.py, miramp/mosrow.py | drawing helpers, one row of MOS fingers in a guard ring |
 | miramp/netlist.py | SPICE writer |
-| miramp/primitives | diff_pair, current_mirror, guard_ring |
+| miramp/primitives | diff_pair, current_mirror, guard_ring, ladder_segment, triode_subladder |
 | miramp/blocks | comparator and its bias cell, as schematics written from the sizing |
 | miramp/cells.py, miramp/build.py | the signed-off cells at their sizes (with the guard ring's test cell), and the build |
-| miramp/sizing | device tables (sweep.py writes tables/*.csv), their lookup and the comparator sizing model; it imports only the kit and its tables |
+| miramp/sizing | device tables (sweep.py writes tables/*.csv), their lookup, the comparator sizing model and the ramp generator sizing (rampgen.py); it imports only the kit and its tables |
 | miramp/scan.py | the comparator schematic over a grid of sizes (`make scan`) |
-| benches/ | ngspice decks that signoff runs (pair, mirror, noise, supply, offset, delay, cin), tail.sp for the datasheet, and benches/review with the design review cases |
+| benches/ | ngspice decks that signoff runs (pair, mirror, ladder, subladder, noise, supply, offset, delay, cin), tail.sp for the datasheet, and benches/review with the design review cases |
 | signoff/ | NAME.toml, the locked NAME.limits.toml copies, pending |
 | tests/ | pytest; own test inputs in tests/cases (stand-in cells for the benches), planted faults in tests/faults (applied by signoff's fault check); files taken from elsewhere will go in tests/fixtures, which does not exist yet |
 | cace/ | CACE datasheet of the comparator, its template writer and its README |
