@@ -125,15 +125,8 @@ class TriodeSubladder:
                  strip_x[-1] - pad + END_STRAP + RAIL_CLEARANCE + TRACK_WIDTH / 2)
         reach = {"nmos": outer[0], "pmos": outer[1]} if max(
             self.nmos_fingers, self.pmos_fingers) > 1 else {"nmos": None, "pmos": None}
-        rows = []
-        y = 0.0
-        for index in range(self.nmos_fingers):
-            row = place_string(cell, "nmos", self.nmos_width, self.nmos_length,
-                               self.elements, y, heads_up=False, gate_net="GN",
-                               label=index == 0, reach=reach["nmos"])
-            rows.append(row)
-            y = row["content"][3] + ROW_GAP + (y - row["content"][1])
-        join_rails(cell, rows, reach["nmos"])
+        rows = place_rows(cell, "nmos", self.nmos_width, self.nmos_length, self.elements,
+                          0.0, self.nmos_fingers, reach["nmos"])
         left = min(min(row["content"][0] for row in rows), strip_x[0] + pad - END_STRAP)
         right = max(max(row["content"][2] for row in rows), strip_x[-1] - pad + END_STRAP)
         p_box = (left - RING_CLEARANCE, rows[0]["content"][1] - RING_CLEARANCE,
@@ -144,15 +137,8 @@ class TriodeSubladder:
         if self.pmos_width is not None:
             n_outer = p_box[3] + RING_WIDTH + RING_GAP
             start = n_outer + RING_WIDTH + RING_CLEARANCE + pad + STRIP_VIA
-            pmos_rows = []
-            y = start
-            for index in range(self.pmos_fingers):
-                row = place_string(cell, "pmos", self.pmos_width, self.nmos_length,
-                                   self.elements, y, heads_up=True, gate_net="GP",
-                                   label=index == 0, reach=reach["pmos"])
-                pmos_rows.append(row)
-                y = row["content"][3] + ROW_GAP + (y - row["content"][1])
-            join_rails(cell, pmos_rows, reach["pmos"])
+            pmos_rows = place_rows(cell, "pmos", self.pmos_width, self.nmos_length,
+                                   self.elements, start, self.pmos_fingers, reach["pmos"])
             for row in pmos_rows:
                 if any(abs(a - b) > 1e-6 for a, b in zip(strip_x, row["strips"])):
                     raise pdk.KitError("the kit's nmos and pmos PCells placed their strips "
@@ -206,6 +192,20 @@ def strip_centres(layout, kind, finger_width, length, elements):
     total = round(finger_width * elements, 4)
     device = lay.pcell(layout, kind, w=f"{total}u", l=f"{length}u", ng=str(elements))
     return [lay.grid_centre(x1, x2) for x1, _, x2, _ in sorted(set(lay.boxes(device, "Metal1")))]
+
+
+def place_rows(cell, kind, finger_width, length, elements, y, count, reach):
+    """Equal strings stacked up from y, NMOS heads down and PMOS heads up,
+    their gate rails joined at x = reach and labelled once."""
+    rows = []
+    for index in range(count):
+        row = place_string(cell, kind, finger_width, length, elements, y,
+                           heads_up=kind == "pmos", gate_net="GN" if kind == "nmos" else "GP",
+                           label=index == 0, reach=reach)
+        rows.append(row)
+        y = row["content"][3] + ROW_GAP + (y - row["content"][1])
+    join_rails(cell, rows, reach)
+    return rows
 
 
 def join_rails(cell, rows, x):
