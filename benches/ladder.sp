@@ -2,12 +2,12 @@
 * ===========================================================================
 * ladder.sp         Unit error of the ladder segment
 * ===========================================================================
-* The ladder current is forced from N8 to N0, with N0 at the bottom of the
-* ramp range. It is drawn from the supply, as the reference buffers will
-* draw it; no figure depends on the supply voltage. The figure unit_error is the largest drop across one unit
-* away from the mean drop of the units, in %. A unit that drops less than a
-* quarter or more than four times the mean is open or shorted, and then no
-* figure is printed.
+* The sized ladder current is forced from N8 to N0, with N0 at the bottom
+* of the ramp range. It is drawn from the supply, as the reference buffers
+* will draw it, and no figure depends on the supply voltage. The figure
+* unit_error is the largest drop across one unit away from the mean drop of
+* the units, in %. A unit that drops less than a quarter or more than four
+* times the mean is open or shorted, and then no figure is printed.
 
 .param iladder = 895u
 .param vbottom = 0.30
