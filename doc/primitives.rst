@@ -383,10 +383,10 @@ followed further. The row stands in signoff/pending with its figures.
 the 27 cells on the 8-core machine of 2026-12-22 (DRC 35 s, LVS 42 s,
 extraction and the benches the rest), after ``make views`` (5 s). Before
 the ladder cells it took 13.8 s for 15 cells.
-The whole ``bash .ci/run`` on a fresh clone with an empty HOME took 290 s
-to 407 s there in four runs, most of it pytest (149 s to 214 s) and the
-comparator's sign-off. The run was
-not timed on a 2-core machine.
+
+The whole ``bash .ci/run`` on a fresh clone with an empty HOME took 526 s
+there on 2026-12-22 (pytest 253 s). Before the ladder cells it took 290 s
+to 407 s in four runs. The run was not timed on a 2-core machine.
 
 9 Open
 ======

@@ -18,10 +18,11 @@ On a fresh machine with the tools below, from the repository root:
     make test     # pytest, then `signoff run` on every signoff/NAME.toml
 
 Without PDK_ROOT the build stops with a message that names the variable.
-`make test` takes five to seven minutes (`bash .ci/run`, which installs
-what it needs and then runs it, took 290 s to 407 s in four runs on
-fresh clones on the 8-core machine of 2026-12-22), and `signoff run` starts
-eight ngspice runs at once there.
+`make test` takes about nine minutes (`bash .ci/run`, which installs what it
+needs and then runs it, took 526 s on a fresh clone with an empty HOME on the
+8-core machine of 2026-12-22, of which pytest took 253 s and the primitives'
+sign-off about 140 s), and `signoff run` starts eight ngspice runs at once
+there.
 
 `make tables` rewrites the device tables of the sizing code from ngspice
 sweeps of the kit (`make tables TABLES=triode,rppd PARALLEL=2` rewrites only
