@@ -85,7 +85,12 @@ have no configuration or bench yet, so their rows stand in signoff/pending
        sized by position for equal source resistance within 10 % and tau of
        at most 20 ns on 3.0 pF.
      - rampgen rows inl and dnl; frontend mrss inputs 0.5 LSB below a
-       junction-8 level and a main-node level of one segment
+       junction-8 level and a main-node level of one segment. Until then
+       the sizing holds every level at or under 2225 ohm at its worst corner
+       (``make sizing-rampgen`` of 2026-12-22, settling 0.050 LSB on
+       ss_cold; tests/test_rampgen_sizing.py,
+       test_sizes_in_use_meet_every_budget). The equality within 10 % is not
+       checked.
    * - R7
      - A column deciding in the last coarse cycle moved to RF(7) inside fine
        cycle 0, and 64 inputs kick RF(7) by 52.8 mV in a flat image, so
@@ -148,7 +153,11 @@ The cases are given in the table below.
      - Ramp rows with 3.0 pF on one fine bus and wiring load on the others,
        and a source resistance for a lag below 0.05 LSB at 20 ns (tau about
        6.7 ns, about 2.2 kohm).
-     - pending row rampgen:spec:inl until the ramp generator exists
+     - pending row rampgen:spec:inl until the ramp generator exists; the
+       sizing's settling of every level within 0.05 LSB at 20 ns, on 3.0 pF
+       plus the switches' own drain junctions (up to 4.5 pF), is held by
+       tests/test_rampgen_sizing.py, test_sizes_in_use_meet_every_budget
+       (``make sizing-rampgen`` of 2026-12-22). No bench has simulated it.
    * - S3
      - At 0.30 V on ss_cold the tail keeps 1.36 uA of 2.6 uA, 0.68 uA a
        side, while each bleed source from the shared VBP is set for

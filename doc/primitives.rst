@@ -327,7 +327,9 @@ times the model. The string currents agree within 2 % (2.62 uA measured and
 bow is gate current: the gradient alone gives 0.019 step.
 
 The unit error was compared with a calculation from the extracted wiring
-of the segment. Reducing the resistor network that Magic extracted for N0,
+of the segment (``signoff extract signoff/primitives.toml ladder_segment`` on
+2026-12-22, reduced with numpy outside the repository). Reducing the
+resistor network that Magic extracted for N0,
 with 1 A into the tap and the two unit-0 terminals held equal, gives
 0.1011 ohm. The same for an inner plate (N4) gives 0.1536 ohm from one
 unit's terminals to the next, with the tap at half of it. The end unit
@@ -356,7 +358,9 @@ units lie 0.069 % below the mean at tt and within 0.001 % of one another. The en
 the spread of the end plate from the one tap through which the bench
 feeds the current. In the ramp generator the segments abut and the current
 passes the end plates straight through, but no bench of the primitive can
-feed it so. The attempts are given in the table below, at tt.
+feed it so. The attempts are given in the table below, each from ``signoff
+sim signoff/primitives.toml ladder --corner tt`` on 2026-12-22 after the
+layout change named.
 
 ======================================================== ============= ===========
 Attempt                                                  Unit          unit_error

@@ -9,7 +9,7 @@ from miramp.primitives import current_mirror, diff_pair, ladder_segment
 from miramp.primitives import triode_subladder
 from miramp.primitives.guard_ring import check_kind
 from miramp.sizing.comparator import Sizing
-from miramp.sizing.rampgen import DESIGN, ELEMENTS, FINGER_WIDTH, UNITS_PER_SEGMENT
+from miramp.sizing.rampgen import DESIGN, ELEMENTS, UNITS_PER_SEGMENT, finger_count
 
 RING_DEVICE = {"p": "nmos", "n": "pmos"}
 
@@ -43,7 +43,7 @@ SIGNED_SEGMENT = 4
 def split(width):
     """Finger count and finger width of a device no finger of which is
     wider than the sizing allows."""
-    count = math.ceil(width / FINGER_WIDTH - 1e-9)
+    count = finger_count(width)
     return count, math.ceil(width / count / 0.005 - 1e-6) * 0.005
 
 

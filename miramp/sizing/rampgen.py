@@ -108,6 +108,12 @@ class Element:
     pmos_width: float | None
 
 
+def finger_count(width):
+    """Fingers of a device, none wider than FINGER_WIDTH; the sizing and the
+    drawn cells both split by this."""
+    return max(1, math.ceil(width / FINGER_WIDTH - 1e-9))
+
+
 class Fingers:
     """Triode table with devices wider than its widest finger split into
     equal fingers in parallel, as the layout draws them."""
@@ -117,12 +123,12 @@ class Fingers:
         self.resistance = functools.lru_cache(maxsize=None)(self._resistance)
 
     def gate_current(self, kind, corner, length, width, source, bulk):
-        fingers = max(1, math.ceil(width / FINGER_WIDTH - 1e-9))
+        fingers = finger_count(width)
         return self.table.gate_current(kind, corner, length, width / fingers, source,
                                        bulk) * fingers
 
     def _resistance(self, kind, corner, length, width, source, bulk):
-        fingers = max(1, math.ceil(width / FINGER_WIDTH - 1e-9))
+        fingers = finger_count(width)
         return self.table.resistance(kind, corner, length, width / fingers, source,
                                      bulk) / fingers
 
