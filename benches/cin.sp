@@ -18,7 +18,7 @@
 * below and above half the supply at 5 ns. Without every trip point, or
 * with OUT never low or never high before the step, no figure is printed.
 
-.param iref  = 3.1u
+.param iref  = 3.2u
 .param ramp  = 0.55
 .param state = 0
 
@@ -26,11 +26,12 @@ Vdd    vdd    0 {vdd}
 Vbias  vddb   0 {vdd}
 Iref   vddb   iref {iref}
 Vrb    vrb    0 0.30
+Vrt    vrt    0 0.80
 Vp     inp    0 {ramp + state}
 Vm     inm    0 dc {ramp} pwl(0 {ramp} 5n {ramp} 6n {ramp + 488.28125u})
 
-Xbias  iref vrb vbn vbp vbl vddb 0 comparator_bias
-Xdut   inp inm out vbn vbp vbl vdd 0 comparator
+Xbias  iref vrb vrt vbn vbp vbl vbc vbh vddb 0 comparator_bias
+Xdut   inp inm out vbn vbp vbl vbc vbh vdd 0 comparator
 Cload  out    0 20f
 
 .control

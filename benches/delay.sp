@@ -19,7 +19,7 @@
 * the trip point and at the end of the run in mV. Crossings are found from
 * the vectors rather than by meas, so a case without one fails no measure.
 
-.param iref  = 3.1u
+.param iref  = 3.2u
 .param pixel = 0.55
 .param trip  = 0
 .param begin = 0
@@ -29,13 +29,14 @@ Vdd    vdd    0 {vdd}
 Vbias  vddb   0 {vdd}
 Iref   vddb   iref {iref}
 Vrb    vrb    0 0.30
+Vrt    vrt    0 0.80
 Vp     inp    0 {pixel}
 Vm     inm    0 dc {pixel - trip + begin}
 +                 pwl(0 {pixel - trip + begin} 20n {pixel - trip + begin}
 +                     21n {pixel - trip + past})
 
-Xbias  iref vrb vbn vbp vbl vddb 0 comparator_bias
-Xdut   inp inm out vbn vbp vbl vdd 0 comparator
+Xbias  iref vrb vrt vbn vbp vbl vbc vbh vddb 0 comparator_bias
+Xdut   inp inm out vbn vbp vbl vbc vbh vdd 0 comparator
 Cload  out    0 20f
 
 .control

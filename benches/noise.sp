@@ -10,13 +10,14 @@
 * over 250 uV gets no figure.
 
 .param level = 0.30
-.param iref  = 3.1u
+.param iref  = 3.2u
 .param gain  = 1
 
 Vdd    vdd    0 {vdd}
 Vbias  vddb   0 {vdd}
 Iref   vddb   iref {iref}
 Vrb    vrb    0 0.30
+Vrt    vrt    0 0.80
 Vp     inp    0 dc {level} ac 1
 Vset   set    0 {level}
 
@@ -25,8 +26,8 @@ Bservo servo  0 v = v(set) + {gain} * (v(out) - {vdd} / 2)
 Lservo servo  inm 1e9
 Cservo inm    0 1
 
-Xbias  iref vrb vbn vbp vbl vddb 0 comparator_bias
-Xdut   inp inm out vbn vbp vbl vdd 0 comparator
+Xbias  iref vrb vrt vbn vbp vbl vbc vbh vddb 0 comparator_bias
+Xdut   inp inm out vbn vbp vbl vbc vbh vdd 0 comparator
 Cload  out    0 20f
 
 .control

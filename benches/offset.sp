@@ -13,18 +13,19 @@
 * cross in the same interval and is resolved to 5 uV otherwise. Every sweep
 * must cross half the supply exactly once, or no figure is printed.
 
-.param iref  = 3.1u
+.param iref  = 3.2u
 .param pixel = 0.55
 
 Vdd    vdd    0 {vdd}
 Vbias  vddb   0 {vdd}
 Iref   vddb   iref {iref}
 Vrb    vrb    0 0.30
+Vrt    vrt    0 0.80
 Vp     inp    0 {pixel}
 Vm     inm    0 {pixel}
 
-Xbias  iref vrb vbn vbp vbl vddb 0 comparator_bias
-Xdut   inp inm out vbn vbp vbl vdd 0 comparator
+Xbias  iref vrb vrt vbn vbp vbl vbc vbh vddb 0 comparator_bias
+Xdut   inp inm out vbn vbp vbl vbc vbh vdd 0 comparator
 Cload  out    0 20f
 
 .control

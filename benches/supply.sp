@@ -12,7 +12,7 @@
 * The bias cell has its own supply; its current and its share of 64
 * columns are printed for the datasheet.
 
-.param iref  = 3.1u
+.param iref  = 3.2u
 .param pixel = 0.55
 .param ramp  = 0.55
 .param difference = 0
@@ -21,14 +21,15 @@ Vdd    vdd    0 {vdd}
 Vbias  vddb   0 {vdd}
 Iref   vddb   iref {iref}
 Vrb    vrb    0 0.30
+Vrt    vrt    0 0.80
 Vp     inp    diff {pixel}
 Vd     diff   0 {difference}
 Vm     inm    stair {ramp - 0.30}
 Bstair stair  0 v = 0.30 + 7.8125m * min(64, floor(time / 100n)
 +                 + min(1, (time - 100n * floor(time / 100n)) / 2n))
 
-Xbias  iref vrb vbn vbp vbl vddb 0 comparator_bias
-Xdut   inp inm out vbn vbp vbl vdd 0 comparator
+Xbias  iref vrb vrt vbn vbp vbl vbc vbh vddb 0 comparator_bias
+Xdut   inp inm out vbn vbp vbl vbc vbh vdd 0 comparator
 Cload  out    0 20f
 
 .control

@@ -8,18 +8,19 @@
 * only. A current that is not read, or a side without current, leaves every
 * figure out.
 
-.param iref  = 3.1u
+.param iref  = 3.2u
 .param level = 0.30
 
 Vdd    vdd    0 {vdd}
 Vbias  vddb   0 {vdd}
 Iref   vddb   iref {iref}
 Vrb    vrb    0 0.30
+Vrt    vrt    0 0.80
 Vp     inp    0 {level}
 Vm     inm    0 {level}
 
-Xbias  iref vrb vbn vbp vbl vddb 0 comparator_bias
-Xdut   inp inm out vbn vbp vbl vdd 0 comparator
+Xbias  iref vrb vrt vbn vbp vbl vbc vbh vddb 0 comparator_bias
+Xdut   inp inm out vbn vbp vbl vbc vbh vdd 0 comparator
 
 .control
 * scratch vectors made before the first analysis stay in the const plot, and

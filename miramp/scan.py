@@ -24,7 +24,7 @@ PARALLEL = 6
 
 # The neighbourhood of the chosen point; every combination is run.
 GRID = {
-    "tail_current":       (3.0e-6, 3.1e-6, 3.2e-6),
+    "tail_current":       (3.1e-6, 3.2e-6, 3.3e-6),
     "buffer_floor_width": (0.6, 0.9),
     "stage_load_width":   (0.3, 0.6),
 }

@@ -26,11 +26,12 @@ def devices(cell):
 
 def test_comparator_ports():
     assert comparator.subcircuit().ports == ["INP", "INM", "OUT", "VBN", "VBP", "VBL",
-                                             "VDD", "VSS"]
+                                             "VBC", "VBH", "VDD", "VSS"]
 
 
 def test_bias_cell_ports():
-    assert bias.subcircuit().ports == ["IREF", "VRB", "VBN", "VBP", "VBL", "VDD", "VSS"]
+    assert bias.subcircuit().ports == ["IREF", "VRB", "VRT", "VBN", "VBP", "VBL", "VBC",
+                                       "VBH", "VDD", "VSS"]
 
 
 def test_sizes_come_from_the_sizing():
@@ -64,7 +65,8 @@ def test_output_sense_follows_the_pair():
     # inverter gives OUT high
     found = devices(comparator.subcircuit())
     pair = comparator.pair_cell(Sizing())
-    assert found["XPAIR"][0][:4] == ["preamp_p", "preamp_m", "INP", "INM"]
+    assert found["XPAIR"][0][:4] == ["drain_p", "drain_m", "INP", "INM"]
+    assert found["XPREAMP_CASCODE_P"][0] == ["preamp_p", "VBC", "drain_p", "VSS"]
     assert found["XBUFFER_P"][0][:2] == ["buffer_mirror", "decide_p"]
     assert found["XBUFFER_M"][0][:2] == ["buffer_out", "decide_m"]
     assert found["XSTAGE_P"][0][:2] == ["stage_out", "buffer_out"]
@@ -88,8 +90,31 @@ def test_bleed_fraction_without_whole_replica_fails():
 
 def test_limit_diode_fed_by_a_tail_copy():
     found = devices(bias.subcircuit())
-    assert found["XTAILS"][0] == ["IREF", "tail_bleed", "VBL", "VSS", "VSS"]
+    assert found["XTAILS"][0] == ["IREF", "tail_bleed", "VBL", "steer_tail", "VSS", "VSS"]
     assert found["XDIODE_LIMIT"][0] == ["VBL", "VBL", "VDD", "VDD"]
+
+
+def test_hold_devices_cross_to_the_other_pair_drain():
+    found = devices(comparator.subcircuit())
+    assert found["XHOLD_P"][0] == ["drain_m", "VBH", "preamp_p", "VDD"]
+    assert found["XHOLD_M"][0] == ["drain_p", "VBH", "preamp_m", "VDD"]
+
+
+def test_cascode_replica_sits_on_a_pair_finger_at_vrt():
+    found = devices(bias.subcircuit())
+    assert found["XPAIR_STEER"][0] == ["steer_drain", "VRT", "steer_tail", "VSS"]
+    assert found["XDIODE_SHIFT"][0] == ["VBC", "VBC", "shift", "VSS"]
+    assert found["XSHIFT"][0] == ["shift", "steer_tail", "VSS"]
+    assert found["XFEED_SHIFT"][0] == ["VBC", "VBL", "VDD", "VDD"]
+
+
+def test_hold_replica_at_vrb_sinks_through_a_pair_finger():
+    sizing = Sizing()
+    found = devices(bias.subcircuit(sizing))
+    assert found["XSPLIT_HOLD"][0] == ["VBH", "VRB", "hold_tail", "VSS"]
+    assert found["XPAIR_HOLD"][0] == ["hold_drain", "VRB", "hold_tail", "VSS"]
+    assert found["XDIODE_HOLD"][0] == ["VBH", "VBH", "hold_out", "VDD"]
+    assert found["XDIODE_HOLD"][2]["ng"] == str(sizing.hold_copy_fingers)
 
 
 def test_mirror_ratio_sets_output_fingers():

@@ -15,13 +15,14 @@
 
 Vdd    vdd    0 {vdd}
 Vbias  vddb   0 {vdd}
-Iref   vddb   iref 3.1u
+Iref   vddb   iref 3.2u
 Vrb    vrb    0 0.30
+Vrt    vrt    0 0.80
 Vp     inp    0 0.30
 Vm     inm    0 0.30
 
-Xbias  iref vrb vbn vbp vbl vddb 0 comparator_bias
-Xdut   inp inm out vbn vbp vbl vdd 0 comparator
+Xbias  iref vrb vrt vbn vbp vbl vbc vbh vddb 0 comparator_bias
+Xdut   inp inm out vbn vbp vbl vbc vbh vdd 0 comparator
 
 .control
 op

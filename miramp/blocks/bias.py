@@ -2,17 +2,18 @@
 # bias.py           Comparator bias cell shared by 64 columns
 # ===========================================================================
 
-from miramp.blocks.comparator import PMOS, pair_cell, whole
+from miramp.blocks.comparator import NMOS, PMOS, pair_cell, whole
 from miramp.netlist import Subcircuit
 from miramp.primitives.current_mirror import CurrentMirror
 from miramp.sizing.comparator import Sizing
 
-PORTS = ("IREF", "VRB", "VBN", "VBP", "VBL", "VDD", "VSS")
+PORTS = ("IREF", "VRB", "VRT", "VBN", "VBP", "VBL", "VBC", "VBH", "VDD", "VSS")
 
 # VBN reaches the columns through a series rppd, which with the tail gates
 # filters the reference and keeps IREF and VBN apart as nets.
 FILTER_WIDTH  = 0.5
 FILTER_LENGTH = 10.0
+SHIFT_WIDTH   = 0.5
 
 
 def replica_fingers(sizing):
@@ -25,11 +26,12 @@ def subcircuit(sizing=None, name="comparator_bias"):
     s.check()
     cell = Subcircuit(name, PORTS)
     pair = pair_cell(s, f"{name}_pair")
-    tails = CurrentMirror("nmos", s.tail_width, s.tail_length, fingers=1, ratios=(1, 1),
+    tails = CurrentMirror("nmos", s.tail_width, s.tail_length, fingers=1, ratios=(1, 1, 1),
                           dummies=1).subcircuit(f"{name}_tail")
+    finger = s.input_width / s.input_fingers
 
     # reference and its filter
-    cell.instance("TAILS", tails, ("IREF", "tail_bleed", "VBL", "VSS", "VSS"))
+    cell.instance("TAILS", tails, ("IREF", "tail_bleed", "VBL", "steer_tail", "VSS", "VSS"))
     cell.device("FILTER", "rppd", ("IREF", "VBN", "VSS"),
                 w=FILTER_WIDTH, l=FILTER_LENGTH)
 
@@ -42,4 +44,41 @@ def subcircuit(sizing=None, name="comparator_bias"):
     # VBL diode, fed by a tail copy
     cell.device("DIODE_LIMIT", PMOS, ("VBL", "VBL", "VDD", "VDD"),
                 w=s.limit_width, l=s.limit_length, ng=1)
+
+    # VBC replica: one pair finger at VRT carries half the tail, as the
+    # steered column does, and the other half runs up the shift rppd to a
+    # cascode diode, so that the column's pair drains sit one shift above
+    # the steered tail node
+    cell.device("PAIR_STEER", NMOS, ("steer_drain", "VRT", "steer_tail", "VSS"),
+                w=finger, l=s.input_length, ng=1)
+    cell.device("CASCODE_STEER", NMOS, ("VDD", "VBC", "steer_drain", "VSS"),
+                w=s.preamp_cascode_width / 2, l=s.preamp_cascode_length, ng=1)
+    cell.device("FEED_SHIFT", PMOS, ("VBC", "VBL", "VDD", "VDD"),
+                w=s.limit_width / 2, l=s.limit_length, ng=1)
+    cell.device("DIODE_SHIFT", NMOS, ("VBC", "VBC", "shift", "VSS"),
+                w=s.shift_width, l=s.preamp_cascode_length, ng=1)
+    cell.device("SHIFT", "rppd", ("shift", "steer_tail", "VSS"),
+                w=SHIFT_WIDTH, l=s.shift_length)
+
+    # VBH replica: one column half at VRB on half the tail; a narrow pair
+    # finger beside it pulls a share of the side current through the hold
+    # copy, whose gate and drain are VBH
+    cell.device("TAIL_HOLD", NMOS, ("hold_tail", "IREF", "VSS", "VSS"),
+                w=s.tail_width / 2, l=s.tail_length, ng=1)
+    cell.device("PAIR_HOLD", NMOS, ("hold_drain", "VRB", "hold_tail", "VSS"),
+                w=s.input_width, l=s.input_length, ng=s.input_fingers)
+    cell.device("SPLIT_HOLD", NMOS, ("VBH", "VRB", "hold_tail", "VSS"),
+                w=s.split_width, l=s.input_length, ng=1)
+    cell.device("CASCODE_HOLD", NMOS, ("hold_out", "VBC", "hold_drain", "VSS"),
+                w=s.preamp_cascode_width, l=s.preamp_cascode_length,
+                ng=s.preamp_cascode_fingers)
+    cell.device("LOAD_HOLD", PMOS, ("hold_out", "hold_out", "VDD", "VDD"),
+                w=s.load_width * s.load_fingers, l=s.load_length, ng=s.load_fingers)
+    cell.device("CROSS_HOLD", PMOS, ("hold_out", "hold_out", "VDD", "VDD"),
+                w=s.load_width * s.load_fingers * s.cross_ratio, l=s.load_length,
+                ng=s.load_fingers)
+    cell.device("BLEED_HOLD", PMOS, ("hold_out", "VBP", "VDD", "VDD"),
+                w=s.bleed_width, l=s.bleed_length, ng=s.bleed_fingers)
+    cell.device("DIODE_HOLD", PMOS, ("VBH", "VBH", "hold_out", "VDD"),
+                w=s.hold_width * s.hold_copy_fingers, l=s.hold_length, ng=s.hold_copy_fingers)
     return cell

@@ -7,7 +7,7 @@ from miramp.primitives.current_mirror import CurrentMirror
 from miramp.primitives.diff_pair import DiffPair
 from miramp.sizing.comparator import Sizing
 
-PORTS = ("INP", "INM", "OUT", "VBN", "VBP", "VBL", "VDD", "VSS")
+PORTS = ("INP", "INM", "OUT", "VBN", "VBP", "VBL", "VBC", "VBH", "VDD", "VSS")
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
 
@@ -26,7 +26,8 @@ def pair_cell(sizing, name="comparator_pair"):
 def load_cell(sizing, name="comparator_load"):
     """Diode load and its mirror of ratio k, one side."""
     ratio = whole(sizing.mirror_ratio, "mirror ratio")
-    return CurrentMirror("pmos", sizing.load_width, sizing.load_length, fingers=1,
+    return CurrentMirror("pmos", sizing.load_width, sizing.load_length,
+                         fingers=sizing.load_fingers,
                          ratios=(ratio,), dummies=1).subcircuit(name)
 
 
@@ -49,8 +50,12 @@ def subcircuit(sizing=None, name="comparator"):
     # preamplifier
     cell.device("TAIL", NMOS, ("tail", "VBN", "VSS", "VSS"),
                 w=s.tail_width, l=s.tail_length, ng=1)
-    cell.instance("PAIR", pair, ("preamp_p", "preamp_m", "INP", "INM", "tail", "VSS"))
+    cell.instance("PAIR", pair, ("drain_p", "drain_m", "INP", "INM", "tail", "VSS"))
     for side in ("p", "m"):
+        cell.device(f"PREAMP_CASCODE_{side.upper()}", NMOS,
+                    (f"preamp_{side}", "VBC", f"drain_{side}", "VSS"),
+                    w=s.preamp_cascode_width, l=s.preamp_cascode_length,
+                    ng=s.preamp_cascode_fingers)
         cell.device(f"BLEED_{side.upper()}", PMOS, (f"preamp_{side}", "VBP", "VDD", "VDD"),
                     w=s.bleed_width, l=s.bleed_length, ng=s.bleed_fingers)
 
@@ -59,7 +64,13 @@ def subcircuit(sizing=None, name="comparator"):
         for side, other in (("p", "m"), ("m", "p")):
             cell.device(f"CROSSLOAD_{side.upper()}", PMOS,
                         (f"preamp_{side}", f"preamp_{other}", "VDD", "VDD"),
-                        w=s.load_width * s.cross_ratio, l=s.load_length, ng=1)
+                        w=s.load_width * s.load_fingers * s.cross_ratio, l=s.load_length,
+                        ng=s.load_fingers)
+
+    # hold devices, each into the other side's pair drain
+    for side, other in (("p", "m"), ("m", "p")):
+        cell.device(f"HOLD_{side.upper()}", PMOS, (f"drain_{other}", "VBH", f"preamp_{side}", "VDD"),
+                    w=s.hold_width, l=s.hold_length, ng=1)
 
     # mirrors and cascodes
     for side in ("p", "m"):

@@ -118,7 +118,7 @@ PAIR_HEADROOM = 0.4
 class Sizing:
     """Every device of the comparator in um, the tail current in A."""
 
-    tail_current:   float = 3.10e-6    # tail at its own diode reference
+    tail_current:   float = 3.20e-6    # tail at its own diode reference
     tail_width:     float = 10.0
     tail_length:    float = 8.0
     input_width:    float = 10.0
@@ -128,14 +128,24 @@ class Sizing:
     bleed_width:    float = 2.0
     bleed_length:   float = 6.0
     bleed_fingers:  int = 2
-    load_width:     float = 1.0        # diode load, one mirror finger
-    load_length:    float = 1.0
+    preamp_cascode_width:   float = 4.0    # NMOS on each pair drain, gate at VBC
+    preamp_cascode_length:  float = 0.5
+    preamp_cascode_fingers: int = 1
+    hold_width:     float = 1.0        # output to the other pair drain, gate at VBH
+    hold_length:    float = 0.5
+    load_width:     float = 2.0        # diode load, one mirror finger
+    load_fingers:   int = 1
+    load_length:    float = 0.5
     mirror_ratio:   int = 1
     cross_ratio:    float = 0.75       # cross-coupled PMOS beside each diode load
     cascode_width:  float = 2.0
     cascode_length: float = 1.0
     limit_width:    float = 6.0        # VBL diode of the bias cell
     limit_length:   float = 1.0
+    shift_length:   float = 55.0       # VBC replica rppd, 0.5 um wide
+    shift_width:    float = 0.5        # VBC replica cascode diode
+    split_width:    float = 1.0        # VBH replica pair finger into the hold diode
+    hold_copy_fingers: int = 4         # VBH replica hold diode, fingers of the hold
     diode_width:    float = 1.8        # decision diode, beta A
     decision_fingers: tuple = (6, 3)   # A and B fingers of one unit
     decision_length: float = 1.0

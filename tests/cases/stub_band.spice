@@ -8,7 +8,7 @@
 * a stuck one. The stage nets and 30 fF at INM let the delay and input
 * capacitance benches run on it. The parameters come from the test.
 
-.subckt comparator INP INM OUT VBN VBP VBL VDD VSS
+.subckt comparator INP INM OUT VBN VBP VBL VBC VBH VDD VSS
 Bhigh     high VSS v = (0.5 + 0.5 * tanh((v(INP) - v(INM) - {stub_rise}) / 4u))
 +                    * (0.5 - 0.5 * tanh((v(INP) - v(INM) - {stub_fall}) / 4u)
 +                       + 0.5 + 0.5 * tanh((v(INP) - v(INM) - {stub_return}) / 4u))
@@ -20,6 +20,6 @@ Bout      OUT VSS v = v(decide_p)
 Cinput    INM VSS 30f
 .ends comparator
 
-.subckt comparator_bias IREF VRB VBN VBP VBL VDD VSS
+.subckt comparator_bias IREF VRB VRT VBN VBP VBL VBC VBH VDD VSS
 Rref IREF VSS 100k
 .ends comparator_bias

@@ -7,12 +7,12 @@
 * trips, centred on zero. INM draws 20 fF with OUT low and 40 fF with OUT
 * high. stub_hysteresis comes from the test.
 
-.subckt comparator INP INM OUT VBN VBP VBL VDD VSS
+.subckt comparator INP INM OUT VBN VBP VBL VBC VBH VDD VSS
 Bout   OUT VSS v = v(VDD) / (1 + exp(-(v(INP) - v(INM)
 +                  + {stub_hysteresis} * (v(OUT) / v(VDD) - 0.5)) / 2u))
 Binput INM VSS i = (20f + 20f * v(OUT) / v(VDD)) * ddt(v(INM))
 .ends comparator
 
-.subckt comparator_bias IREF VRB VBN VBP VBL VDD VSS
+.subckt comparator_bias IREF VRB VRT VBN VBP VBL VBC VBH VDD VSS
 Rref IREF VSS 100k
 .ends comparator_bias

@@ -7,12 +7,12 @@
 * output switches at +0.3 mV of input difference. stub_pulse comes from
 * the test.
 
-.subckt comparator INP INM OUT VBN VBP VBL VDD VSS
+.subckt comparator INP INM OUT VBN VBP VBL VBC VBH VDD VSS
 Cinput INM VSS 30f
 Ipulse INM VSS pulse(0 24.4140625n {stub_pulse} 10p 10p 190p 1)
 Bout   OUT VSS v = v(VDD) / (1 + exp(-(v(INP) - v(INM) - 0.3m) / 10u))
 .ends comparator
 
-.subckt comparator_bias IREF VRB VBN VBP VBL VDD VSS
+.subckt comparator_bias IREF VRB VRT VBN VBP VBL VBC VBH VDD VSS
 Rref IREF VSS 100k
 .ends comparator_bias

@@ -7,12 +7,12 @@
 * +0.3 mV of input difference, within a few uV, so a step across the trip
 * point sees half of each. The parameters come from the test.
 
-.subckt comparator INP INM OUT VBN VBP VBL VDD VSS
+.subckt comparator INP INM OUT VBN VBP VBL VBC VBH VDD VSS
 Bout   OUT VSS v = v(VDD) / (1 + exp(-(v(INP) - v(INM) - 0.3m) / 2u))
 Binput INM VSS i = ({stub_low} + ({stub_high} - {stub_low}) * v(OUT) / v(VDD)
 +                  + {stub_slope} * (v(INM) - 0.55)) * ddt(v(INM))
 .ends comparator
 
-.subckt comparator_bias IREF VRB VBN VBP VBL VDD VSS
+.subckt comparator_bias IREF VRB VRT VBN VBP VBL VBC VBH VDD VSS
 Rref IREF VSS 100k
 .ends comparator_bias

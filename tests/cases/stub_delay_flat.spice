@@ -6,7 +6,7 @@
 * but the preamplifier and decision stage outputs hold still, so OUT
 * switches with no stage crossing that the bench can split at.
 
-.subckt comparator INP INM OUT VBN VBP VBL VDD VSS
+.subckt comparator INP INM OUT VBN VBP VBL VBC VBH VDD VSS
 Vpreamp_p preamp_p VSS 0.6
 Vpreamp_m preamp_m VSS 0.6
 Vdecide_p decide_p VSS 0.6
@@ -17,6 +17,6 @@ Clag      lag VSS      1p
 Eout      OUT VSS      lag VSS 1
 .ends comparator
 
-.subckt comparator_bias IREF VRB VBN VBP VBL VDD VSS
+.subckt comparator_bias IREF VRB VRT VBN VBP VBL VBC VBH VDD VSS
 Rref IREF VSS 100k
 .ends comparator_bias

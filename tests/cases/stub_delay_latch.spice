@@ -7,7 +7,7 @@
 * at +stub_hysteresis / 2 and its downward trip at -stub_hysteresis / 2.
 * stub_hysteresis comes from the test.
 
-.subckt comparator INP INM OUT VBN VBP VBL VDD VSS
+.subckt comparator INP INM OUT VBN VBP VBL VBC VBH VDD VSS
 Bpreamp_p preamp_p VSS v = 0.6 + 0.3 * tanh((v(INP) - v(INM)) / 1m)
 Bpreamp_m preamp_m VSS v = 0.6 - 0.3 * tanh((v(INP) - v(INM)) / 1m)
 Bdecide_p decide_p VSS v = v(VDD) / (1 + exp(-(v(INP) - v(INM)
@@ -18,6 +18,6 @@ Clag      lag VSS  1p
 Eout      OUT VSS  lag VSS 1
 .ends comparator
 
-.subckt comparator_bias IREF VRB VBN VBP VBL VDD VSS
+.subckt comparator_bias IREF VRB VRT VBN VBP VBL VBC VBH VDD VSS
 Rref IREF VSS 100k
 .ends comparator_bias

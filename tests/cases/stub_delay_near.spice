@@ -8,7 +8,7 @@
 * the operating point at the trip point has a path to the lag node.
 * stub_offset comes from the test.
 
-.subckt comparator INP INM OUT VBN VBP VBL VDD VSS
+.subckt comparator INP INM OUT VBN VBP VBL VBC VBH VDD VSS
 Bpreamp_p preamp_p VSS v = 0.6 + 0.3 * tanh((v(INP) - v(INM) - {stub_offset}) / 1m)
 Bpreamp_m preamp_m VSS v = 0.6 - 0.3 * tanh((v(INP) - v(INM) - {stub_offset}) / 1m)
 Bdecide_p decide_p VSS v = v(VDD) / (1 + exp(-(v(INP) - v(INM) - {stub_offset}) / 2u))
@@ -21,6 +21,6 @@ Clag      lag VSS  1p
 Eout      OUT VSS  lag VSS 1
 .ends comparator
 
-.subckt comparator_bias IREF VRB VBN VBP VBL VDD VSS
+.subckt comparator_bias IREF VRB VRT VBN VBP VBL VBC VBH VDD VSS
 Rref IREF VSS 100k
 .ends comparator_bias

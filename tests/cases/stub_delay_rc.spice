@@ -8,7 +8,7 @@
 * swings between stub_floor and 1 - stub_floor of the supply. The
 * parameters come from the test.
 
-.subckt comparator INP INM OUT VBN VBP VBL VDD VSS
+.subckt comparator INP INM OUT VBN VBP VBL VBC VBH VDD VSS
 Bpreamp_p preamp_p VSS v = 0.6 + 0.3 * tanh((v(INP) - v(INM) - {stub_offset}) / 1m)
 Bpreamp_m preamp_m VSS v = 0.6 - 0.3 * tanh((v(INP) - v(INM) - {stub_offset}) / 1m)
 Bdecide_p decide_p VSS v = v(VDD) / (1 + exp(-(v(INP) - v(INM) - {stub_offset}) / 2u))
@@ -18,6 +18,6 @@ Clag      lag VSS  1p
 Bout      OUT VSS  v = {stub_floor} * v(VDD) + (1 - 2 * {stub_floor}) * v(lag)
 .ends comparator
 
-.subckt comparator_bias IREF VRB VBN VBP VBL VDD VSS
+.subckt comparator_bias IREF VRB VRT VBN VBP VBL VBC VBH VDD VSS
 Rref IREF VSS 100k
 .ends comparator_bias

@@ -6,7 +6,7 @@
 * but with INP above 0.7 V the RC is 50 us, so OUT stays near its rail
 * through the run and only the rows at 0.80 V fail.
 
-.subckt comparator INP INM OUT VBN VBP VBL VDD VSS
+.subckt comparator INP INM OUT VBN VBP VBL VBC VBH VDD VSS
 Bpreamp_p preamp_p VSS v = 0.6 + 0.3 * tanh((v(INP) - v(INM) - 0.4m) / 1m)
 Bpreamp_m preamp_m VSS v = 0.6 - 0.3 * tanh((v(INP) - v(INM) - 0.4m) / 1m)
 Bdecide_p decide_p VSS v = v(VDD) / (1 + exp(-(v(INP) - v(INM) - 0.4m) / 2u))
@@ -16,6 +16,6 @@ Clag      lag VSS  1p
 Eout      OUT VSS  lag VSS 1
 .ends comparator
 
-.subckt comparator_bias IREF VRB VBN VBP VBL VDD VSS
+.subckt comparator_bias IREF VRB VRT VBN VBP VBL VBC VBH VDD VSS
 Rref IREF VSS 100k
 .ends comparator_bias

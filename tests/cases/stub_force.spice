@@ -8,7 +8,7 @@
 * the steps never see OUT leave its rail. 30 fF sit at INM. stub_rail comes
 * from the test.
 
-.subckt comparator INP INM OUT VBN VBP VBL VDD VSS
+.subckt comparator INP INM OUT VBN VBP VBL VBC VBH VDD VSS
 Bpreamp_p preamp_p VSS v = 0.6 + 0.3 * tanh((v(INP) - v(INM) - 0.4m) / 1m)
 Bpreamp_m preamp_m VSS v = 0.6 - 0.3 * tanh((v(INP) - v(INM) - 0.4m) / 1m)
 Bdecide_p decide_p VSS v = v(VDD) / (1 + exp(-(v(INP) - v(INM) - 0.4m) / 2u))
@@ -18,6 +18,6 @@ Bout      OUT VSS      v = v(decide_p) + v(force) * ({stub_rail} * v(VDD) - v(de
 Cinput    INM VSS      30f
 .ends comparator
 
-.subckt comparator_bias IREF VRB VBN VBP VBL VDD VSS
+.subckt comparator_bias IREF VRB VRT VBN VBP VBL VBC VBH VDD VSS
 Rref IREF VSS 100k
 .ends comparator_bias

@@ -9,7 +9,7 @@
 * follows through a 1 Mohm and 10 fF stage, which gives it a delay.
 * The parameters come from the test.
 
-.subckt comparator INP INM OUT VBN VBP VBL VDD VSS
+.subckt comparator INP INM OUT VBN VBP VBL VBC VBH VDD VSS
 Bdecide decide VSS v = v(VDD) / (1 + exp(-(v(INP) - v(INM) - {stub_offset}
 +                  - {stub_slope} * (v(INP) - 0.55)
 +                  + {stub_hysteresis} * (v(decide) / v(VDD) - 0.5)) / 2u))
@@ -17,6 +17,6 @@ Rdelay decide OUT 1meg
 Cdelay OUT VSS 10f
 .ends comparator
 
-.subckt comparator_bias IREF VRB VBN VBP VBL VDD VSS
+.subckt comparator_bias IREF VRB VRT VBN VBP VBL VBC VBH VDD VSS
 Rref IREF VSS 100k
 .ends comparator_bias

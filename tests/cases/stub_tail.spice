@@ -26,7 +26,7 @@ XMIN_1 d d VDD VDD sg13_lv_pmos w=1u l=1u ng=1
 B1 d VSS i = 0.2u + 0.1u * v(G1)
 .ends stub_load
 
-.subckt comparator INP INM OUT VBN VBP VBL VDD VSS
+.subckt comparator INP INM OUT VBN VBP VBL VBC VBH VDD VSS
 XPAIR INP VDD VSS stub_pair
 XLOAD_P INP VDD VSS stub_load
 XBLEED_P bleed bleed VDD VDD sg13_lv_pmos w=2u l=6u ng=2
@@ -34,6 +34,6 @@ Bbleed bleed VSS i = 0.9u + 0.2u * v(INP)
 Rout OUT VSS 1meg
 .ends comparator
 
-.subckt comparator_bias IREF VRB VBN VBP VBL VDD VSS
+.subckt comparator_bias IREF VRB VRT VBN VBP VBL VBC VBH VDD VSS
 Rref IREF VSS 100k
 .ends comparator_bias
