@@ -96,8 +96,10 @@ def test_limit_diode_fed_by_a_tail_copy():
 
 def test_hold_devices_cross_to_the_other_pair_drain():
     found = devices(comparator.subcircuit())
-    assert found["XHOLD_P"][0] == ["drain_m", "VBH", "preamp_p", "VDD"]
-    assert found["XHOLD_M"][0] == ["drain_p", "VBH", "preamp_m", "VDD"]
+    assert found["XHOLD_P"][0] == ["held_p", "VBH", "preamp_p", "VDD"]
+    assert found["XHOLD_CASCODE_P"][0] == ["held_p", "VBC", "drain_m", "VSS"]
+    assert found["XHOLD_M"][0] == ["held_m", "VBH", "preamp_m", "VDD"]
+    assert found["XHOLD_CASCODE_M"][0] == ["held_m", "VBC", "drain_p", "VSS"]
 
 
 def test_cascode_replica_sits_on_a_pair_finger_at_vrt():

@@ -67,10 +67,15 @@ def subcircuit(sizing=None, name="comparator"):
                         w=s.load_width * s.load_fingers * s.cross_ratio, l=s.load_length,
                         ng=s.load_fingers)
 
-    # hold devices, each into the other side's pair drain
+    # hold devices, each into the other side's pair drain through a cascode
+    # beside that side's own, so that it takes at most a fixed share of the
+    # conducting side's current
     for side, other in (("p", "m"), ("m", "p")):
-        cell.device(f"HOLD_{side.upper()}", PMOS, (f"drain_{other}", "VBH", f"preamp_{side}", "VDD"),
+        cell.device(f"HOLD_{side.upper()}", PMOS, (f"held_{side}", "VBH", f"preamp_{side}", "VDD"),
                     w=s.hold_width, l=s.hold_length, ng=1)
+        cell.device(f"HOLD_CASCODE_{side.upper()}", NMOS,
+                    (f"held_{side}", "VBC", f"drain_{other}", "VSS"),
+                    w=s.hold_cascode_width, l=s.preamp_cascode_length, ng=1)
 
     # mirrors and cascodes
     for side in ("p", "m"):

@@ -133,6 +133,7 @@ class Sizing:
     preamp_cascode_fingers: int = 1
     hold_width:     float = 1.0        # output to the other pair drain, gate at VBH
     hold_length:    float = 0.5
+    hold_cascode_width: float = 2.0    # limits the hold to a share of the other side
     load_width:     float = 2.0        # diode load, one mirror finger
     load_fingers:   int = 1
     load_length:    float = 0.5
