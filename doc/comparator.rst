@@ -10,7 +10,9 @@ Column comparator
 ========
 
 The comparator has three stages. The preamplifier is one NMOS pair with a
-long NMOS tail from VBN. Each pair output carries a diode-connected PMOS
+long NMOS tail from VBN. Each pair drain reaches its preamplifier output
+through an NMOS cascode whose gate is VBC, so the output's swing no longer
+moves the input device's drain. Each output carries a diode-connected PMOS
 load, a cross-coupled PMOS of alpha = 0.75 of the load (gate on the other
 output) and a PMOS bleed source from VBP. The bleed carries b = 0.8 of the
 side current at 0.3 V, set by a replica of the pair and tail in the bias
@@ -20,6 +22,17 @@ signal current reaches it amplified by up to 1 / (1 - alpha). PMOS mirrors
 (k = 1) copy the diode currents through PMOS cascodes at VBL into the
 decision stage, a diode NMOS (beta A) and a cross-coupled NMOS (beta B) on
 each node over a common-source diode that lifts the nodes.
+
+A hold PMOS runs from each preamplifier output, gate at VBH, through an
+NMOS hold cascode at VBC into the other side's pair drain. When the ramp is
+far from the pixel, the idle output rises until its hold carries its bleed
+into the conducting input device, about 190 mV to 220 mV above balance
+instead of to VDD. The hold cascode shares its gate and source with that
+side's own cascode, so the hold can take at most a third (2 um of 6 um) of
+the conducting side's current. Without that limit, at 0.30 V on ss_cold
+with the ramp 60 mV below the pixel, the starved tail (0.83 uA) could not
+carry both bleeds (2 x 0.47 uA), the conducting output rose above the idle
+one and OUT took the wrong state (section 8.3).
 
 The output buffer is an NMOS pair on the decision nodes into a PMOS mirror.
 Its tail is a floor device from VBN in parallel with a self-biased device
@@ -39,7 +52,19 @@ The bias cell is shared by 64 columns. IREF flows into a copy of the column
 tail, and VBN reaches the columns through a series rppd. The bleed replica
 is a copy of the tail and pair with both gates at VRB, whose drains feed a
 PMOS diode of five fingers of the bleed's finger, so that each bleed of two
-fingers carries 0.8 of the replica's side current.
+fingers carries 0.8 of the replica's side current. VBC comes from a replica
+at VRT. A tail copy carries one pair finger with its gate at VRT, which
+passes half the tail as each finger of a fully steered column does, and a
+PMOS copy of the VBL diode feeds the other half of that tail copy up an rppd
+(0.5 um x 55 um) and a cascode diode. The column's pair drains then sit one
+rppd drop and one cascode VGS difference above the steered tail node at
+0.8 V. VBH comes from a replica of one column half at VRB (half a tail copy,
+pair half, cascode, diode load, cross load and bleed). A narrow pair finger
+beside it (1/1, gate at VRB) sinks a share of the replica's side current
+through a hold copy of four hold fingers whose gate and drain are VBH and
+whose source is the replica's output. VBH is therefore one hold VSG below
+the balanced output at VRB, and the column's hold carries a fixed small
+share of the diode current at balance (section 6.3).
 
 The netlists are written by ``make views`` (``python3 -m miramp.build``)
 into build/spice/comparator.spice and build/spice/comparator_bias.spice from
@@ -62,7 +87,9 @@ INM  input     ramp voltage, 0.3 V to 0.8 V
 OUT  output    high while INP is above INM, drives 20 fF
 VBN  input     tail, buffer floor and gain-stage load gates, from the bias cell
 VBP  input     bleed gate, from the bias cell
-VBL  input     cascode gate, from the bias cell
+VBL  input     mirror cascode gate, from the bias cell
+VBC  input     preamplifier and hold cascode gate, from the bias cell
+VBH  input     hold gate, from the bias cell
 VDD  supply    1.2 V (1.08 V to 1.32 V)
 VSS  supply    ground
 ==== ========= ==============================================================
@@ -72,11 +99,14 @@ The ports of the bias cell are given in the table below.
 ==== ========= ==============================================================
 Port Direction Function
 ==== ========= ==============================================================
-IREF input     reference current, 3.1 uA into the cell
-VRB  input     ramp bottom, 0.3 V, gate of the bleed replica
+IREF input     reference current, 3.2 uA into the cell
+VRB  input     ramp bottom, 0.3 V, gate of the bleed and hold replicas
+VRT  input     ramp top, 0.8 V, gate of the cascode replica
 VBN  output    tail gate of 64 columns, through a 0.5 um x 10 um rppd
 VBP  output    bleed gate of 64 columns
-VBL  output    cascode gate of 64 columns
+VBL  output    mirror cascode gate of 64 columns
+VBC  output    preamplifier cascode gate of 64 columns
+VBH  output    hold gate of 64 columns
 VDD  supply    1.2 V
 VSS  supply    ground
 ==== ========= ==============================================================
@@ -91,11 +121,14 @@ in miramp/sizing/comparator.py.
 Device                    Type  W (um) L (um) Condition
 ========================= ===== ====== ====== ===============================
 input pair, each side     nmos  10     1      two 5 um fingers (diff_pair)
-tail                      nmos  10     8      3.1 uA at its reference
-diode load, each side     pmos  1      1      current_mirror input
-cross-coupled load        pmos  0.75   1      alpha = 0.75
+tail                      nmos  10     8      3.2 uA at its reference
+preamplifier cascode      nmos  4      0.5    gate at VBC
+hold                      pmos  1      0.5    gate at VBH
+hold cascode              nmos  2      0.5    gate at VBC
+diode load, each side     pmos  2      0.5    current_mirror input
+cross-coupled load        pmos  1.5    0.5    alpha = 0.75
 bleed, each side          pmos  2      6      two 1 um fingers, b = 0.8
-mirror, each side         pmos  1      1      k = 1, current_mirror output
+mirror, each side         pmos  2      0.5    k = 1, current_mirror output
 cascode, each side        pmos  2      1      gate at VBL
 decision diode (A)        nmos  1.8    1      six 0.3 um fingers
 cross-coupled (B)         nmos  0.9    1      three 0.3 um fingers, B/A = 0.5
@@ -111,33 +144,41 @@ reference and tail copies nmos  10     8      bias cell, current_mirror
 VBP diode                 pmos  5      6      bias cell, five 1 um fingers
 VBL diode                 pmos  6      1      bias cell, fed by a tail copy
 VBN filter                rppd  0.5    10     bias cell, about 5.2 kohm
+VBC pair finger           nmos  5      1      bias cell, gate at VRT
+VBC feed                  pmos  3      1      bias cell, gate at VBL
+VBC shift                 rppd  0.5    55     bias cell, about 31 kohm
+VBC cascode diode         nmos  0.5    0.5    bias cell
+VBH tail copy             nmos  5      8      bias cell, gate at IREF
+VBH pair finger           nmos  1      1      bias cell, gate at VRB
+VBH hold copy             pmos  4      0.5    bias cell, four 1 um fingers
 ========================= ===== ====== ====== ===============================
 
-The decision ratio and areas were set from the latch margin of section 5,
-and the other sizes of this revision by the attempts of section 8.
+The VBC and VBH replicas also hold one copy each of the preamplifier
+cascode, and the VBH replica one copy of the pair half, diode load, cross
+load and bleed. The decision ratio and areas were set from the latch margin
+of section 5, and the other sizes by the attempts of section 8.
 
 4 Noise and current
 ===================
 
 The figures of sections 4 to 6 were printed by
 ``signoff sim signoff/comparator.toml noise supply offset delay cin
---schematic -j 7``, run on 2026-12-22 on the netlists of ``make views``
-(the run of this revision). The noise bench holds the trip point with a
+--schematic -j 2``, run on 2026-12-22 at 19:12 UTC on the netlists of
+``make views`` at commit 0134033 (the circuit of this datasheet). The noise bench holds the trip point with a
 DC-only servo and integrates the input noise from 1 Hz to 10 MHz. It first
 takes the gain from INP to OUT at 1 Hz, and prints no noise figure at a
 level whose gain is below half the supply over 250 uV (2160 to 2640 from
 1.08 V to 1.32 V), because a cell with less gain cannot take its output to
 a rail with the delay rows' overdrive and a stuck one reads no noise. The
-schematic's least gain is 2.6e5 (0.80 V on ss_cold), from the same bench on
-2026-12-22. The input noise is given in the table below, in uV rms, against
+schematic's least gain is 5.1e5 (0.80 V on ss_cold), from the same run. The input noise is given in the table below, in uV rms, against
 the limit of 150 uV.
 
 ======== ====== ====== ====== ==================
 Corner   0.30 V 0.55 V 0.80 V Margin at worst
 ======== ====== ====== ====== ==================
-tt       118.3  117.1  121.2  28.8 uV (19 %)
-ss_cold  134.0  115.3  122.8  16.0 uV (11 %)
-ff_hot   136.8  135.7  138.6  11.4 uV (7.6 %)
+tt       120.2  118.0  118.6  29.8 uV (20 %)
+ss_cold  136.6  111.6  112.6  13.4 uV (8.9 %)
+ff_hot   144.4  141.0  140.7  5.6 uV (3.7 %)
 ======== ====== ====== ====== ==================
 
 The supply bench finds the trip point at each level (pixel at the level,
@@ -152,41 +193,42 @@ figures are given in the table below, in uA, against the limit of 5 uA.
 Corner   0.30 V       0.55 V       0.80 V       Ramp
          low / high   low / high   low / high
 ======== ============ ============ ============ =========
-tt       4.34 / 4.49  4.34 / 4.28  4.56 / 4.49  4.22
-ss_cold  4.06 / 4.11  4.12 / 4.04  4.40 / 4.33  3.90
-ff_hot   4.59 / 4.63  4.59 / 4.45  4.59 / 4.63  4.41
+tt       4.39 / 4.54  4.44 / 4.31  4.72 / 4.58  4.26
+ss_cold  4.16 / 4.22  4.33 / 4.23  4.63 / 4.53  4.00
+ff_hot   4.68 / 4.72  4.68 / 4.51  4.73 / 4.72  4.51
 ======== ============ ============ ============ =========
 
-The worst current is 4.63 uA at ff_hot, 0.37 uA (7.4 %) inside the limit,
-with the output high and the ramp at the far end, where the gain-stage load
-conducts. The ramp column is the mean over a staircase ramp from 0.3 V to
+The worst current is 4.73 uA at 0.80 V on ff_hot with the output low,
+0.27 uA (5.4 %) inside the limit. The ramp column is the mean over a staircase ramp from 0.3 V to
 0.8 V in 64 steps at 10 MHz with the pixel at 0.55 V (current_ramp).
 
 The bias cell current, printed by the same supply runs, is given in the
-table below. It includes IREF and is shared by 64 columns.
+table below. It includes IREF and is shared by 64 columns. It lies above
+the plan's 13 uA at tt and ff_hot, because the VBC replica runs on a whole
+tail copy (3.2 uA).
 
 ======== ========= ===============
 Corner   Bias cell Share of column
 ======== ========= ===============
-tt       9.18 uA   0.143 uA
-ss_cold  7.59 uA   0.119 uA
-ff_hot   9.71 uA   0.152 uA
+tt       13.96 uA  0.218 uA
+ss_cold  11.63 uA  0.182 uA
+ff_hot   14.81 uA  0.231 uA
 ======== ========= ===============
 
 The preamplifier currents at balance were printed by
 ``python3 -m miramp.scan --bench tail`` (benches/tail.sp) on the same
 netlists on 2026-12-22. They are given in the table below, in uA. The tail
 ratio is I(0.3 V) / I(0.8 V), held at 0.85 or more at ff_hot for finding
-V1. The diode at 0.30 V on ss_cold carries 0.086 uA, 0.14 of the side
+V1. The diode at 0.30 V on ss_cold carries 0.078 uA, 0.13 of the side
 current (finding S3).
 
 ======== ======== ======== ========== ========= =========
 Corner   Side at  Side at  Tail ratio Bleed at  Diode at
          0.30 V   0.80 V              0.30 V    0.30 V
 ======== ======== ======== ========== ========= =========
-tt       1.327    1.658    0.801      1.035     0.165
-ss_cold  0.619    1.601    0.387      0.469     0.086
-ff_hot   1.519    1.701    0.893      1.187     0.186
+tt       1.343    1.707    0.787      1.058     0.161
+ss_cold  0.612    1.651    0.371      0.474     0.078
+ff_hot   1.558    1.749    0.891      1.189     0.207
 ======== ======== ======== ========== ========= =========
 
 5 Offset and hysteresis
@@ -216,9 +258,9 @@ in mV, against the limit of +/-0.5 mV.
 ======== ======= ======= =======
 Corner   0.30 V  0.55 V  0.80 V
 ======== ======= ======= =======
-tt       0.027   0.060   0.088
-ss_cold  0.012   0.068   0.087
-ff_hot   -0.007  0.003   0.013
+tt       0.017   0.032   0.038
+ss_cold  0.007   0.037   0.042
+ff_hot   -0.002  0.007   0.013
 ======== ======= ======= =======
 
 The offset sigma of 40 samples is given in the table below, in mV, against
@@ -228,15 +270,16 @@ the limit of 3 mV, with the sigma of vos_080 - vos_030 in each sample
 ======== ====== ====== ====== ======
 Corner   0.30 V 0.55 V 0.80 V Spread
 ======== ====== ====== ====== ======
-tt       2.03   2.13   2.22   0.45
-ss_cold  2.03   2.48   2.65   1.16
-ff_hot   2.05   2.09   2.16   0.26
+tt       1.56   1.72   1.79   0.40
+ss_cold  1.59   2.21   2.28   1.06
+ff_hot   1.64   1.69   1.74   0.20
 ======== ====== ====== ====== ======
 
-The worst offset sigma is 2.65 mV at 0.80 V on ss_cold, 0.35 mV (12 %)
+The worst offset sigma is 2.28 mV at 0.80 V on ss_cold, 0.72 mV (24 %)
 inside the limit. The hysteresis was 0 in every one of the 120 samples at
 every level, so each upward and downward sweep crossed in the same 5 uV
-interval. The spread misses its stretch target on every corner. It is
+interval. The spread misses its stretch target on tt and ss_cold and meets
+it on ff_hot. It is
 largest on ss_cold, where the mirrors run near triode at 0.55 V and 0.80 V
 (case W4), so the decision stage and buffer refer more of their mismatch to
 the input there than at 0.30 V.
@@ -249,7 +292,10 @@ threshold at 0.30 V on ss_cold (n VT about 28 mV) is 2 n VT ln 2 = 39 mV,
 or 5.5 sigma. With the earlier B/A = 0.6 and A of 1.5 um2 it was 3.9 sigma
 (case W6).
 
-The same netlist was run by CACE with seeds 1 to 40 (CACE datasheet of the
+The comparison of sign-off's samples with CACE and the scan deck in the
+rest of this section was made on the circuit before this revision
+(section 8.2, step 17) and was not rerun on the cascoded preamplifier.
+That netlist was run by CACE with seeds 1 to 40 (CACE datasheet of the
 comparator, figures of 2026-12-22, run of 04:47 UTC). Its noise, delay and
 systematic offset equal those of ``signoff sim``, but its offset sigma was
 1.57 mV to 2.20 mV against 2.03 mV to 2.65 mV, 17 % to 23 % lower at every
@@ -312,8 +358,11 @@ over the root of 2, which is the N - 1 form. The CACE script
 sizing test of section 7 divides by N, which reads 1.3 % lower with 40
 samples. The sign-off figures are the ones held to the row.
 
-6 Delay and input capacitance
-=============================
+6 Delay, input capacitance and cascode bias
+===========================================
+
+6.1 Delay
+---------
 
 The delay bench finds the trip point at each level with the offset bench's
 earlier search (200 uV steps over +/-32 mV, then 5 uV steps over +/-1 mV),
@@ -325,43 +374,55 @@ of INM is clipped to the range, but to no less than 10 mV, so at 0.80 V the
 rise and at 0.30 V the fall have only the 10 mV start (from 0.81 V and
 0.29 V), and at 0.55 V the 0.5 V start ends at the range's end. The delay
 runs from 20 ns to the last crossing of half the supply by OUT, and each
-figure is the longest of its starts. The delay is given in the table below,
-in ns, with the start that gave it, against the limit of 80 ns.
+figure is the longest of its starts. The bench splits that case at the last
+crossing of the preamplifier outputs' difference through its value at the
+trip point (recovery) and at the last crossing of the decision nodes'
+difference through theirs (decision), and the rest is the output chain
+(buffer, gain stage and inverter). The delay and its split are given in the
+table below, in ns, with the start that gave the longest, against the limit
+of 80 ns and the budget of 30 ns, 25 ns and 20 ns for the three parts.
 
-======== ======== ======== ======== ======== ======== ========
-Corner   Rise     Rise     Rise     Fall     Fall     Fall
-         0.30 V   0.55 V   0.80 V   0.30 V   0.55 V   0.80 V
-======== ======== ======== ======== ======== ======== ========
-tt       163.6    132.0    104.0    124.6    118.3    111.8
-ss_cold  264.7    121.2    101.3    209.5    116.2    115.3
-ff_hot   165.9    152.9    125.4    120.2    124.6    117.3
-Start    500 mV   250 mV   10 mV    10 mV    250 mV   500 mV
-======== ======== ======== ======== ======== ======== ========
+======== ========= ======= ======== ========= ========= =======
+Corner   Row       Delay   Start    Recovery  Decision  Output
+======== ========= ======= ======== ========= ========= =======
+tt       rise 0.30 122.9   10 mV    55.5      32.7      34.7
+tt       rise 0.55 100.9   10 mV    47.1      20.2      33.5
+tt       rise 0.80 96.5    10 mV    44.1      18.6      33.8
+tt       fall 0.30 107.2   10 mV    55.0      23.5      28.7
+tt       fall 0.55 90.0    10 mV    47.1      13.9      29.0
+tt       fall 0.80 86.8    0.5 V    43.4      14.1      29.2
+ss_cold  rise 0.30 222.5   0.5 V    85.3      98.6      38.6
+ss_cold  rise 0.55 91.9    250 mV   35.8      17.4      38.7
+ss_cold  rise 0.80 86.7    10 mV    31.5      15.6      39.6
+ss_cold  fall 0.30 161.1   10 mV    65.4      65.4      30.3
+ss_cold  fall 0.55 87.9    250 mV   36.0      12.7      39.2
+ss_cold  fall 0.80 88.2    0.5 V    35.0      12.3      40.9
+ff_hot   rise 0.30 136.2   62.5 mV  51.1      31.2      53.9
+ff_hot   rise 0.55 126.8   62.5 mV  52.7      25.0      49.1
+ff_hot   rise 0.80 115.5   10 mV    46.4      22.3      46.8
+ff_hot   fall 0.30 105.4   10 mV    47.2      16.0      42.1
+ff_hot   fall 0.55 104.5   62.5 mV  52.7      13.8      38.0
+ff_hot   fall 0.80 102.1   62.5 mV  52.5      12.6      37.0
+======== ========= ======= ======== ========= ========= =======
 
-Every delay row misses. The worst case is the rise at 0.30 V on ss_cold
-from the 0.5 V start. The bench splits it at the last crossing of the
-preamplifier outputs' difference through its value at the trip point, and
-at the last crossing of the decision nodes' difference through theirs. The
-split is given in the table below.
+Every delay row still misses, by 6.8 ns (fall at 0.80 V on tt) to 142.5 ns
+(rise at 0.30 V on ss_cold). Against the circuit before this revision (101
+ns to 265 ns, section 8.2) the worst case fell by 42 ns. The output chain
+takes 28.7 ns to 53.9 ns in every row and never meets its 20 ns budget, and
+it is the largest part at ff_hot. The worst case is the rise at 0.30 V on
+ss_cold from the 0.5 V start. There the idle output, held by its hold
+device about 200 mV above balance rather than at VDD, comes back in
+85.3 ns, and the decision nodes then swing on the diode's share of a side
+current of 0.61 uA (0.078 uA). The hold may take only a third of the
+conducting side's current (section 1), so at 0.30 V on ss_cold it cannot
+carry the whole idle bleed, and the idle output rises further than at the
+other levels. Without that limit the same case recovered in 31.8 ns
+(203.1 ns in all), but the comparator took the wrong state far from
+balance (section 8.3). The decision stage and output chain are the subject
+of the next revision.
 
-=================================== ========
-Part                                Time
-=================================== ========
-recovery of the preamplifier        137.4 ns
-decision stage                      85.5 ns
-buffer, gain stage and inverter     41.8 ns
-total                               264.7 ns
-=================================== ========
-
-Before the step INM is at 0.8 V and carries the whole tail (3.4 uA), and
-the idle output has risen to VDD, because its bleed has nowhere to go. After
-the step the tail node falls to about 25 mV and the side current to
-0.62 uA. The idle output comes down on the diode's share of it, about
-0.09 uA, and then settles with the preamplifier's time constant, whose
-conductance is the diode's gm less the cross-coupled gm. The decision nodes
-then swing about 0.35 V on the mirror current of the same 0.09 uA. On tt and
-ff_hot at 0.55 V and 0.80 V the recovery is 27 ns to 68 ns, the decision
-stage 16 ns to 31 ns, and the output chain 33 ns to 55 ns.
+6.2 Input capacitance
+---------------------
 
 The input capacitance bench steps INM by 1 LSB (488.3 uV) in a 1 ns edge
 from ramp levels of 0.30 V to 0.80 V in 0.1 V steps, with the pixel 62.5 mV,
@@ -376,15 +437,83 @@ limit of 40 fF.
 Corner   Largest Output    Output     At trip  Where the largest occurs
                  low       high       point
 ======== ======= ========= ========== ======== =========================
-tt       120.7   58.6      120.7      71.6     ramp 0.6 V, pixel +10 mV
-ss_cold  151.8   56.6      151.8      66.4     ramp 0.4 V, pixel +10 mV
-ff_hot   68.5    54.8      68.5       61.7     ramp 0.8 V, pixel +10 mV
+tt       36.3    30.8      36.3       33.5     ramp 0.8 V, pixel +2 mV
+ss_cold  36.4    35.6      36.0       36.4     ramp 0.8 V, at the trip
+ff_hot   33.9    31.7      33.9       33.1     ramp 0.8 V, pixel +2 mV
 ======== ======= ========= ========== ======== =========================
 
-With the pixel 10 mV above the ramp the ramp-side output is nearly idle.
-Its diode is almost off, so the node has only current sources on it, and a
-step of the ramp moves it by many times the step through the input device's
-gate-drain capacitance. The row misses in every state.
+The row is met in every state, with 3.6 fF (9 %) of margin at ss_cold. The
+cascodes hold the pair drains still, so the idle output no longer multiplies
+the input device's gate-drain capacitance (finding P1), and the largest
+figures now come at the top of the range, where the input device carries
+the most current and its drain has the least room (section 6.3).
+
+6.3 Cascode bias and hold
+-------------------------
+
+``python3 -m miramp.cascode`` runs benches/cascode.sp at the three corners.
+At each level and state it reads the bias cell's VBC, then sweeps the
+column's VBC as an ideal source from 0.5 V to VDD in 5 mV steps with the
+other biases from the bias cell. The pair and the cascodes count as
+saturated where the kit model's saturation voltage (vdss) is not above
+their drain-source voltage, for the devices of every side that carries at
+least a quarter of the larger side current. The window's low end is the
+lowest VBC at which every counted pair device is saturated, its high end
+the highest at which every counted cascode is. The states are balanced
+(INM at the level) and steered (INM at 0.30 V or 0.80 V). The windows from
+the run of 2026-12-22 at 19:26 UTC (commit bdb72e7, 5 s) are given in the
+table below, in V, with the margins of the bias cell's VBC in mV. A star
+marks an end on the limit of the sweep.
+
+======== ===== ============ ======= ======= ====== ======= ======= =======
+Corner   Level State        Low     High    Width  VBC     To low  To high
+======== ===== ============ ======= ======= ====== ======= ======= =======
+tt       0.30  balanced     0.500*  1.095   595    0.991   491     104
+tt       0.30  steered 0.80 0.960   1.020   60     0.991   31      29
+tt       0.55  balanced     0.710   1.075   365    0.991   281     84
+tt       0.55  steered 0.30 0.700   1.025   325    0.991   291     34
+tt       0.80  balanced     0.970   1.070   100    0.991   21      79
+tt       0.80  steered 0.30 0.960   1.020   60     0.991   31      29
+ss_cold  0.30  balanced     0.500*  0.990   490    0.978   478     12
+ss_cold  0.30  steered 0.80 0.945   0.900   -45    0.978   33      -78
+ss_cold  0.55  balanced     0.690   0.940   250    0.978   288     -38
+ss_cold  0.55  steered 0.30 0.685   0.905   220    0.978   293     -73
+ss_cold  0.80  balanced     0.955   0.940   -15    0.978   23      -38
+ss_cold  0.80  steered 0.30 0.945   0.900   -45    0.978   33      -78
+ff_hot   0.30  balanced     0.500*  1.215   715    0.997   497     218
+ff_hot   0.30  steered 0.80 0.975   1.130   155    0.997   22      133
+ff_hot   0.55  balanced     0.720   1.205   485    0.997   277     208
+ff_hot   0.55  steered 0.30 0.715   1.135   420    0.997   282     138
+ff_hot   0.80  balanced     0.980   1.200   220    0.997   17      203
+ff_hot   0.80  steered 0.30 0.975   1.130   155    0.997   22      133
+======== ===== ============ ======= ======= ====== ======= ======= =======
+
+The states 0.55 V steered to 0.80 V repeat 0.30 V steered to 0.80 V to the
+printed digits and are left out. At tt and ff_hot every window is open and
+VBC lies inside with at least 17 mV to each end. At ss_cold the windows of
+every steered state and of balance at 0.80 V are closed, and VBC sits
+23 mV to 33 mV above the pair's low end and up to 78 mV above the cascodes'
+high end, so there the cascodes run out of saturation while the pair stays
+saturated. This is finding T5, and the loads that would open the window
+cost the noise row at ff_hot (section 8.3). The replica keeps the pair side
+because the input capacitance at 0.80 V on ss_cold grew as VBC fell: in a
+working sweep of the cin bench with VBC as an ideal source (section 8.3)
+it was 44.7 fF at 0.90 V, 36.6 fF at 0.94 V and 35.8 fF from the replica.
+
+The hold's current at balance, as a share of the diode load's current,
+from the same run, is given in the table below in %, against the plan's
+bound of 10 %, with VBC and VBH.
+
+======== ======= ======= ====== ====== ======
+Corner   VBC (V) VBH (V) 0.30 V 0.55 V 0.80 V
+======== ======= ======= ====== ====== ======
+tt       0.991   0.601   1.45   0.29   0.20
+ss_cold  0.978   0.289   1.88   0.01   0.01
+ff_hot   0.997   0.896   4.42   2.46   1.74
+======== ======= ======= ====== ====== ======
+
+The share is largest at 0.30 V, where the replica sits, and falls at higher
+levels as the balanced output moves down (finding T4).
 
 7 Sizing model
 ==============
@@ -667,9 +796,113 @@ row, and a wider pair or a lower VGS costs the input capacitance row, which
 itself needs the idle output held at low impedance. Within the 5 uA row no
 sizing tried here brought the delay below 101 ns at any level or corner.
 
-The grid of ``make scan`` now holds the tail current (3.0 uA to 3.2 uA),
+The grid of ``make scan`` now holds the tail current (3.1 uA to 3.3 uA),
 the buffer floor width (0.6 um, 0.9 um) and the gain-stage load width
-(0.3 um, 0.6 um). It was not rerun for this revision.
+(0.3 um, 0.6 um). It was not rerun for the revision of section 8.3.
+
+8.3 Cascoded, held preamplifier
+-------------------------------
+
+The revision of section 4.7 of the plan added the NMOS cascodes, the hold
+devices and the VBC and VBH replicas. Unless a line says otherwise, the
+runs of this section were made on 2026-12-22 by a working script, not
+kept, that assembled the benches of this datasheet (or a DC sweep of VBC
+with the saturation test of section 6.3) with the corner header and the
+netlists of the sizes of the step. The first cut took the plan's 8/0.5
+loads as two 8/0.5 fingers, with tail 3.1 uA, the cascodes at 4/0.5 and the
+holds straight into the other pair drain. Its input capacitance was 32 fF
+to 34 fF, but its noise reached 173.9 uV at 0.30 V on ff_hot and its delay
+175 ns to 362 ns. Its first VBH replica fed the hold copy through a narrow
+cascode into the replica's pair drain, and at ss_cold VBH settled on that
+drain, one hold VSG was not available above it, and the hold carried
+nothing. The replica now sinks the hold copy's current through a narrow
+pair finger (section 1).
+
+The loads were then varied with the rest of the first cut (holds straight
+into the other pair drain, tail 3.1 uA). The results are given in the table
+below: the width of the VBC window at 0.80 V on ss_cold, steered and
+balanced, in mV (closed where no VBC saturates both devices), and the
+worst noise at ff_hot and at ss_cold, in uV.
+
+================================ ======== ======== ========= =========
+Loads                            Steered  Balanced Noise     Noise
+                                 window   window   ff_hot    ss_cold
+================================ ======== ======== ========= =========
+1/1 (the earlier circuit's)      closed   closed   139.2     136.2
+1.5/0.5                          closed   closed   144.3     136.9
+2/0.5                            closed   closed   146.1     137.5
+2/1                              closed   closed   144.3     139.2
+4/0.5                            0        15       152.3     140.2
+6/0.35                           20       30       158.9     141.9
+8/0.5                            25       40       162.1     146.8
+8/0.5, tail 3.3 uA               25       35       157.5     144.4
+8/0.5, alpha = 0.5               25       35       166.7     145.5
+two 8/0.25 fingers, alpha = 0.5  45       50       185.8     152.4
+================================ ======== ======== ========= =========
+
+Every load that opens the window at 0.80 V on ss_cold breaks the noise row
+at ff_hot. A noise run at 0.30 V on ff_hot showed why: from 100 kHz to
+5 MHz the input noise density was flat at 38.9 nV/rtHz with 1/1 loads and
+44.2 nV/rtHz with 8/0.5 loads, and the per-device summary put the rise in
+the loads, cross-coupled loads and mirrors. The load's VSG falls only as
+the load goes deeper into weak inversion, where the kit's PMOS has more
+drain noise for its current, so headroom and noise trade one for the other
+in the load itself. The 2/0.5 loads were kept, and finding T5 stays open.
+
+The input capacitance then decided VBC at ss_cold. A cin run at ss_cold with
+VBC as an ideal source gave the largest figures in the table below, in fF.
+
+======== ======= ======= ======= ===============
+Loads    0.86 V  0.90 V  0.94 V  replica, 0.976 V
+======== ======= ======= ======= ===============
+1/1      55.9    43.0    45.3    50.3
+1.5/0.5  56.1    45.6    36.9    37.9
+2/0.5    55.4    44.7    36.6    35.8
+======== ======= ======= ======= ===============
+
+With 1/1 loads no VBC meets the row. With 2/0.5 loads the replica's VBC,
+which keeps the pair saturated and lets the cascodes leave saturation at
+ss_cold, meets it, and a VBC low enough to saturate the cascodes does not.
+
+The VBC replica's shift was set in three runs of the bias cell with the
+two-finger 8/0.5 loads. An rppd of 120 um with a cascode diode of 2/0.5 gave
+VBC of 0.969 V, 0.960 V and 0.971 V at tt, ss_cold and ff_hot, 4 mV, 5 mV
+and -9 mV above the pair's low end at 0.80 V steered. The resistor's part
+falls from ss_cold to ff_hot while the pair's saturation voltage rises, so a
+narrower cascode diode (0.5/0.5) was taken for a part that grows with
+temperature. With 90 um VBC was 1.022 V, 0.999 V and 1.028 V, and with the
+55 um in use it is 0.989 V, 0.976 V and 0.994 V (section 6.3 gives the
+margins of the circuit in use).
+
+The steps to the circuit of this datasheet are given in the table below,
+each the worst over the three corners and levels of the benches of
+sections 4 to 6. Steps 19 and 20 are runs of the working script. Step 21
+is the ``signoff sim`` run of 19:00 UTC on the netlists of commit 0c86349,
+and step 22 the run of section 4 on commit 0134033.
+
+==== ============================================= ===== ======= ====== =====
+Step Circuit                                       Noise Current Delay  Cin
+                                                   (uV)  (uA)    (ns)   (fF)
+==== ============================================= ===== ======= ====== =====
+18   first cut, two 8/0.5 load fingers             173.9 4.86    362    33.5
+19   1/1 loads, VBH from the pair-finger replica   139.2 4.55    198    50.3
+20   2/0.5 loads, tail 3.1 uA                      146.1 4.59    206    36.2
+21   2/0.5 loads, tail 3.2 uA                      144.4 4.73    203    36.5
+22   hold cascode of 2/0.5 (this datasheet)        144.4 4.73    222    36.4
+==== ============================================= ===== ======= ====== =====
+
+Step 21 printed no offset at 0.30 V on ss_cold, nominal or in 34 of 40
+samples. Its coarse sweep crossed twice: with the ramp more than about
+53 mV below the pixel, the starved tail carried 0.83 uA, the idle side's
+hold took its whole bleed (0.47 uA) out of the conducting input device,
+and the conducting side's cascode was left with less than its own bleed.
+Its output then rose above the idle one and OUT went low with the pixel
+above the ramp. The hold cascode of step 22 caps the hold at a share of
+the conducting side. With a 1 um hold cascode (a fifth) the worst delay was
+257.1 ns, with its recovery at 0.30 V on ss_cold 128.8 ns, and with 2 um (a
+third) 222.5 ns and 85.3 ns, against 203.1 ns and 31.8 ns with no cap. Both
+found one clean trip in the nominal run and in 12 mismatch samples at
+ss_cold, and 2 um was kept.
 
 9 Open items
 ============
