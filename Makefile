@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 BUILD   ?= build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views test pytest signoff review clean
+.PHONY: all views test pytest signoff review cascode clean
 
 all: views
 
@@ -56,6 +56,12 @@ scan: views
 	@mkdir -p $(BUILD)
 	@$(PYTHON) -m miramp.scan --run $(BUILD)/scan > $(BUILD)/scan.txt; \
 	status=$$?; cat $(BUILD)/scan.txt; exit $$status
+
+# Comparator cascode window and hold share at the three corners
+cascode: views
+	@mkdir -p $(BUILD)
+	@$(PYTHON) -m miramp.cascode --run $(BUILD)/cascode > $(BUILD)/cascode.txt; \
+	status=$$?; cat $(BUILD)/cascode.txt; exit $$status
 
 # Plan cases of the design review, run outside CI, one ngspice thread each
 REVIEW_DECKS := $(wildcard benches/review/*.sp)

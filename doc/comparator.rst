@@ -877,7 +877,7 @@ margins of the circuit in use).
 The steps to the circuit of this datasheet are given in the table below,
 each the worst over the three corners and levels of the benches of
 sections 4 to 6. Steps 19 and 20 are runs of the working script. Step 21
-is the ``signoff sim`` run of 19:00 UTC on the netlists of commit 0c86349,
+is the ``signoff sim`` run of 18:50 UTC on the netlists of commit 0c86349,
 and step 22 the run of section 4 on commit 0134033.
 
 ==== ============================================= ===== ======= ====== =====

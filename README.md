@@ -34,7 +34,11 @@ generator's unit, sub-ladder elements and tap switches and prints their
 budget table (about five minutes on one core). `make scan` runs the comparator's noise and
 supply benches on the schematic at every corner over a grid of tail current,
 buffer floor and gain-stage load, and picks the least noise within the
-current budget (about 6 minutes on six cores). All four run outside CI.
+current budget (about 6 minutes on six cores). `make cascode` sweeps the
+comparator's VBC at every corner, level and steered state, prints the window
+in which pair and cascodes are both saturated and the bias cell's margins to
+its ends, and the hold's share of the diode current at balance (about 5 s).
+All five run outside CI.
 The tables are committed, and pytest compares a table entry, the tail solve
 and the model's noise, current, delay and offset with separate ngspice runs.
 
@@ -80,7 +84,8 @@ is its schematic.
 | miramp/cells.py, miramp/build.py | the signed-off cells at their sizes (with the guard ring's test cell), and the build |
 | miramp/sizing | device tables (sweep.py writes tables/*.csv), their lookup, the comparator sizing model and the ramp generator sizing (rampgen.py); it imports only the kit and its tables |
 | miramp/scan.py | the comparator schematic over a grid of sizes (`make scan`) |
-| benches/ | ngspice decks that signoff runs (pair, mirror, ladder, subladder, noise, supply, offset, delay, cin), tail.sp for the datasheet, and benches/review with the design review cases |
+| miramp/cascode.py | the comparator's cascode window and hold share (`make cascode`) |
+| benches/ | ngspice decks that signoff runs (pair, mirror, ladder, subladder, noise, supply, offset, delay, cin), tail.sp and cascode.sp for the datasheet, and benches/review with the design review cases |
 | signoff/ | NAME.toml, the locked NAME.limits.toml copies, pending |
 | tests/ | pytest; own test inputs in tests/cases (stand-in cells for the benches), planted faults in tests/faults (applied by signoff's fault check); files taken from elsewhere will go in tests/fixtures, which does not exist yet |
 | cace/ | CACE datasheet of the comparator, its template writer and its README |
