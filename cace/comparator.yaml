@@ -26,7 +26,9 @@ pins:
   OUT: {description: high while INP is above INM,           type: signal, direction: output}
   VBN: {description: tail gate from the bias cell,          type: signal, direction: input}
   VBP: {description: bleed gate from the bias cell,         type: signal, direction: input}
-  VBL: {description: cascode gate from the bias cell,       type: signal, direction: input}
+  VBL: {description: mirror cascode gate from the bias cell, type: signal, direction: input}
+  VBC: {description: preamplifier cascode gate from the bias cell, type: signal, direction: input}
+  VBH: {description: hold gate from the bias cell,          type: signal, direction: input}
   VDD: {description: supply 1.2 V,                          type: power,  direction: inout}
   VSS: {description: ground,                                type: ground, direction: inout}
 
