@@ -17,7 +17,7 @@ The DUT is the netlist that netlist.py writes from build/spice/comparator.spice 
 
 CACE 2.13.0 has no Monte Carlo engine of its own, but it runs a condition over a range and can collate the runs of one condition for a user script. The mismatch parameters set process to tt_mismatch, ss_mismatch or ff_mismatch, which selects that section of cornerMOSlv.lib, and run the seed condition from 1 to 40 into `.option seed`. CACE collates the 40 runs of a corner on the seed. Its spec calculations are only minimum, maximum, median and average, so scripts/sigma.py returns the sample standard deviation of each offset, divided by N - 1 for N seeds as sign-off's sigma is, as sigma_030, sigma_055, sigma_080 and sigma_spread. The hysteresis limit takes the maximum over the 40 seeds.
 
-The templates load no other mismatch section. Sign-off's header also loads the mismatch sections of cornerMOShv.lib, cornerRES.lib, cornerCAP.lib and cornerHBT.lib, so the same seed gives other draws for the comparator's devices there, although the comparator holds no device of those libraries except the VBN filter, which carries no DC current. The Column comparator datasheet, section 5, gives the check and its figures.
+The templates load no other mismatch section. Sign-off's header also loads the mismatch sections of cornerMOShv.lib, cornerRES.lib, cornerCAP.lib and cornerHBT.lib, so the same seed gives other draws for the comparator's devices there, although the comparator and bias cell hold only two devices of those libraries: the VBN filter, which carries no DC current, and the VBC shift rppd of the bias cell, which carries half the tail current, so that its mismatch moves VBC in sign-off's samples and not in CACE's. The Column comparator datasheet, section 5, gives the check and its figures.
 
 CACE passes the seeds as 1.0 to 40.0. A small deck with mos_tt_mismatch gave the same device voltages for seed=3 and seed=3.0, for two runs with the same seed, and before and after `alterparam` and `reset` within one run. The three levels of one offset run therefore see the same mismatch sample. The scan's offset deck, which loads the same two libraries as the template, was run on 2026-12-22 with the integer seeds 1 to 40 by a working script, not kept, and gave the offset sigma of the table below to the printed digits at every corner, so the seeds 1.0 to 40.0 draw as 1 to 40 do.
 
