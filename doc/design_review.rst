@@ -498,3 +498,140 @@ samples at ff_hot 0.80 V and ss_cold 0.30 V, the far-end states on six
 corners (3.8 uA to 4.9 uA, no stuck state), start-up with 64 columns on the
 bias lines, the kick of 64 outputs switching on VBN (at most 3 mV and
 1.6 ns), and a flat image in coarse segment 6.
+
+7 Third review: the comparator after its schematic benches
+==========================================================
+
+The schematic of the second revision missed every delay row and the input
+capacitance row. Probes of its netlist with the project's benches (P1 to
+P5) and a review of the plan's revision by one reviewer with no part in it,
+who ran first-cut decks of their own (T1 to T5), led to section 4.7 of the
+plan: NMOS cascodes on the pair drains with VBC from a replica at VRT, hold
+PMOS devices with VBH from a replica at VRB, and the delay budgeted by part.
+The figures of the failing cases are those of the probes and of the
+reviewer's decks, which are not in the repository. The cases, what was
+built and what covers each are given in the table below. Figures of the
+circuit now in use are in the column comparator datasheet, sections 4 to 6,
+from the ``signoff sim`` run of 2026-12-22 at 19:12 UTC and
+``python3 -m miramp.cascode``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - With the pixel 10 mV above the ramp, the ramp-side output is nearly
+       idle and a 1 LSB ramp step moves it many times through the input
+       device's gate-drain capacitance: 120.7 fF at tt and 151.8 fF at
+       ss_cold against 40 fF.
+     - high
+     - NMOS cascodes (4/0.5) on the pair drains, gate at VBC. The input
+       capacitance is now 33.9 fF to 36.4 fF in every state and corner.
+     - comparator row input_cap (cin bench) at tt, ss_cold and ff_hot
+   * - P2
+     - From the 0.5 V start at 0.30 V on ss_cold the idle output had risen to
+       VDD and came back on the diode's 0.09 uA, 137 ns of 265 ns.
+     - high
+     - Hold PMOS from each output into the other pair drain, gate at VBH
+       from the replica of T4. The idle output stops about 190 mV to 220 mV
+       above balance. The worst recovery is now 85.3 ns, at 0.30 V on
+       ss_cold, where the hold cascode of H1 lets the hold take only a third
+       of the conducting side's current, and 31.5 ns to 65.4 ns elsewhere.
+     - recovery figures of the delay bench for every row; delay rows in
+       signoff/pending
+   * - P3
+     - A tail that keeps its whole current at 0.30 V still left every delay
+       row at 99 ns to 154 ns. The output chain alone took 33 ns to 62 ns,
+       and more decision current broke the 5 uA row.
+     - high
+     - None yet. The decision stage and output chain are the next revision
+       of the comparator. The output chain now takes 28.7 ns to 53.9 ns
+       against its 20 ns budget.
+     - decision and output-chain figures of the delay bench; delay rows in
+       signoff/pending
+   * - P4
+     - A complementary input reached 150.9 uV and 6.49 uA, wide pairs 366 fF
+       to 448 fF of input capacitance, a local loop 184.5 ns at 4.91 uA, and
+       weak-inversion tails 6.2 uA to 7.0 uA on ff_hot.
+     - medium
+     - Not taken. The single NMOS pair stays, and its starvation at 0.30 V
+       on ss_cold (0.37 of its current) stands as the reason for the
+       likeliest out-of-reach rows.
+     - delay rows at 0.30 V on ss_cold in signoff/pending
+   * - P5
+     - An AC-coupled, auto-zeroed input needs at least 2.8 pF a side at
+       ff_hot for 150 uV (268,000 um2 of MIM for 64 columns), and at 1.61 pF
+       left the noise at 142 uV to 164 uV and the delay at 115 ns to 152 ns.
+     - medium
+     - Not taken, so no test covers it.
+     - none, not built
+   * - T1
+     - Fold sources set for the balanced current starve when the input
+       steers more than about 20 mV: the fold node falls to 0.05 V to
+       0.43 V and the input capacitance is 77 fF to 124 fF.
+     - high
+     - The folded load is dropped.
+     - the folded load's figures in section 4.7 of the plan (a probe of the
+       plan, not rerun): 79 fF to 131 fF, 85 ns to 520 ns
+   * - T2
+     - With the fold sources drawing 3.38 uA to 4.16 uA, a decision node
+       carries 0.09 uA to 0.18 uA, no more than the bled PMOS load gives.
+     - medium
+     - Dropped with T1.
+     - the folded load's figures in section 4.7 of the plan (a probe of the
+       plan, not rerun): noise 136 uV to 170 uV at 4.55 uA to 4.98 uA
+   * - T3
+     - With hold devices the recovery was 55 ns to 72 ns against a 30 ns
+       budget and the output chain 33 ns to 62 ns against 20 ns.
+     - high
+     - The delay bench prints its split (recovery, decision, output chain)
+       for every row, and the budget is the next revision's.
+     - recovery, decision and buffer figures of the delay bench for every
+       row at every corner; the column comparator datasheet, section 6.1
+   * - T4
+     - With VBH at the balanced output level, the hold never turns on, and
+       a replica at VRT would make the hold carry 0.38 of the diode's share
+       at 0.30 V on ff_hot and up to 12 times it on ss_cold.
+     - medium
+     - VBH one hold VSG below the balanced output of a replica at VRB. The
+       hold carries 0.01 % to 4.42 % of the diode current at balance, most
+       at 0.30 V on ff_hot. The first replica, which fed its hold copy
+       through a cascode copy, gave no hold at ss_cold and was replaced by
+       a narrow pair finger.
+     - ``python3 -m miramp.cascode`` (hold share at every corner and level,
+       against 10 %); tests/test_cascode.py
+   * - T5
+     - At 0.80 V on ss_cold the output less the tail voltage leaves less
+       than the pair and cascode need together, and no fixed VBC serves
+       every corner.
+     - medium
+     - VBC from a replica at VRT: windows open at tt and ff_hot with at
+       least 17 mV of margin to each end. The loads are 2/0.5, not the
+       plan's 8/0.5, because every load that opened the window at 0.80 V on
+       ss_cold raised the noise at 0.30 V on ff_hot above 150 uV (8/0.5:
+       25 mV of window, 162.1 uV). At ss_cold the windows of every steered
+       state and of balance at 0.80 V stay closed, and the cascodes leave
+       saturation by up to 78 mV while the pair stays saturated.
+     - ``python3 -m miramp.cascode`` (window and margins at every corner,
+       level and state); input_cap row at ss_cold; the column comparator
+       datasheet, section 8.3
+   * - H1
+     - Found by the offset bench on this revision: at 0.30 V on ss_cold with
+       the ramp more than 53 mV below the pixel, the starved tail (0.83 uA)
+       cannot carry both bleeds (2 x 0.47 uA). A hold straight into the other
+       pair drain took the idle bleed out of the conducting input device,
+       whose output then rose above the idle one, and OUT went low with the
+       pixel above the ramp. The nominal run and 34 of 40 samples printed no
+       offset.
+     - high
+     - The hold reaches the other pair drain through a hold cascode (2/0.5)
+       at VBC beside that side's own (4/0.5), so it takes at most a third of
+       the conducting side's current. The worst recovery rose from 31.8 ns to
+       85.3 ns.
+     - comparator rows offset_030, offset_sigma_030 and hysteresis_030 at
+       ss_cold (the coarse sweep covers +/-64 mV)
