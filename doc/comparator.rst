@@ -240,8 +240,9 @@ finds the trip point, and two sweeps of 5 uV steps over +/-1 mV around it
 find the upward trip (difference rising) and the downward trip. The coarse
 trip lies within 200 uV of the upward one, so a hysteresis of up to 0.8 mV
 is resolved, and a cell with more prints no figure. The planted
-half-width input device reads 23.1 mV to 43.2 mV in this search
-(``signoff run signoff/comparator.toml --only faults`` on 2026-12-22). Each DC
+half-width input device reads 14.1 mV to 43.7 mV in this search
+(``signoff run signoff/comparator.toml`` on 2026-12-22 at 19:30 UTC, commit
+97b8639). Each DC
 point starts from the one before, so a latching decision stage keeps its
 state through a sweep. The offset is the mean of the two interpolated trips,
 and the hysteresis is the distance between the 5 uV intervals in which the
