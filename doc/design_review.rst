@@ -635,3 +635,104 @@ from the ``signoff sim`` run of 2026-12-22 at 19:12 UTC and
        85.3 ns.
      - comparator rows offset_030, offset_sigma_030 and hysteresis_030 at
        ss_cold (the coarse sweep covers +/-64 mV)
+
+8 Review of the preamplifier revision
+=====================================
+
+The revision of section 7 departs from the plan in two ways: the loads are
+2/0.5 rather than 8/0.5 (case T5), and the hold reaches the other pair drain
+through a hold cascode (case H1). It had a design review by one reviewer
+with no part in it, given the specification, the plan, the locked limits, a
+description of the revision and its two netlists. The reviewer ran ngspice
+decks of their own at the signoff corners and at crossings, including 64
+columns on one bias cell, and found F1 to F7. Those decks are not in the
+repository. The cases and what was done are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - Case D1 of the second review on the new bias lines: with 64 columns
+       on one bias cell at 0.30 V on ss_cold and the ramp stepping from
+       0.80 V to 250 uV past the trip, OUT rose 529 ns after the step
+       against 222 ns for one column. VBH moved by -97.5 mV, VBC by +55 mV,
+       VBL by -42 mV and VBN by -21 mV. At 0.80 V on ss_cold, falling from
+       0.30 V, VBH moved by -223 mV and VBC by -131 mV.
+     - high
+     - FLAT_FIX
+     - FLAT_COVER
+   * - F2
+     - The hold does not keep the idle output near balance. With the ramp
+       at 0.80 V and the pixel at 0.30 V the idle output sat at 1.125 V
+       (tt), 0.958 V (ss_cold) and 1.271 V (ff_hot) against 0.870 V, 0.677 V
+       and 1.078 V at balance, because the idle side's cross-coupled load,
+       whose gate sits on the low conducting output, adds 0.85 uA to its
+       bleed (0.43 uA) while the hold cascode passes at most 1.27 uA. The
+       preamplifier recovered 84.3 ns after the 0.5 V start at 0.30 V on
+       ss_cold, against the plan's 30 ns budget and its probe's 55 ns to
+       72 ns (227 ns with the hold off).
+     - medium
+     - None in this revision. A larger hold share brings back case H1 at
+       0.30 V on ss_cold, where the starved tail cannot carry both bleeds.
+       The recovery belongs to the delay work that follows (limiting the
+       cross-coupled load in the steered state, or the equalizing switch
+       of finding U1).
+     - recovery figures of the delay bench (85.3 ns at 0.30 V on ss_cold);
+       delay rows in signoff/pending
+   * - F3
+     - At crossings on 1.08 V the input capacitance passes 40 fF: 43.3 fF
+       at fs, 85 C (ramp 0.80 V, 0.25 mV on the output-high side), 40.1 fF
+       at fs, -40 C and 40.3 fF at ss, 85 C. There the conducting pair is
+       41 mV and the cascode 114 mV below their saturation voltages. It
+       follows from the 2/0.5 loads of case T5.
+     - medium
+     - None in this revision. The wider loads that would help break the
+       noise row at ff_hot (case T5). The crossings are listed in
+       signoff/pending for the crossing runs.
+     - crossings row in signoff/pending
+   * - F4
+     - At ss_cold the conducting cascode is 55 mV to 57 mV below its
+       saturation voltage in every steered state at every level, and 29 mV
+       to 31 mV below at balance at 0.55 V and 0.80 V, more states than the
+       revision's description named. No row fails at ss_cold.
+     - low
+     - The column comparator datasheet, section 6.3, gives every state.
+     - ``python3 -m miramp.cascode``
+   * - F5
+     - The mirror output device is 14 mV to 56 mV below its saturation
+       voltage at balance at every corner. At 0.55 V on ss_cold the mirror
+       carries 421 nA against the diode's 600 nA (0.70). VBL comes from a
+       diode on IREF, not from a replica of the balanced mirror branch.
+     - low
+     - None in this revision, as in case W4. No row failed in the
+       reviewer's runs (offset sigma at most 2.25 mV).
+     - offset_sigma and noise rows at every corner
+   * - F6
+     - At ff, -40 C, 1.32 V, within the specification's ranges, the column
+       drew 5.05 uA at 0.80 V 0.2 mV past the trip point (case D2 drew
+       4.90 uA on the earlier circuit).
+     - low
+     - None in this revision. The crossing is listed for the crossing runs.
+     - crossings row in signoff/pending
+   * - F7
+     - The bias cell draws 11.61 uA from its supply at ff_hot, and 14.81 uA
+       with the 3.2 uA of IREF against the plan's 13 uA (13.96 uA at tt).
+     - low
+     - FLAT_F7
+     - bias cell current of the supply bench (idd_bias)
+
+The cases that held in the reviewer's runs were the hold's share at balance
+(at most 4.4 %, at most 3.7 % at every crossing), VBC between 0.957 V and
+1.002 V over 13 corners, bias-cell start-up in 16 runs, no wrong output
+sign in DC sweeps of each input from 0.2 V to 0.9 V at three levels and 13
+corners and beyond 20 mV from balance in 40 mismatch samples at each signoff
+corner, offset sigma at most 2.25 mV, input capacitance at most 36.4 fF on
+the signoff corners in settled states, current at most 4.73 uA, noise at
+most 136 uV measured across the decision nodes, and the delay figures of
+the revision.
