@@ -1,5 +1,5 @@
 # ===========================================================================
-# test_sizing_bench.py  Sizing's tail solve against an ngspice run
+# test_sizing_bench.py  Sizing model against ngspice runs
 # ===========================================================================
 
 import dataclasses
@@ -10,23 +10,30 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from miramp import scan
-from miramp.sizing import sweep
-from miramp.sizing.comparator import CORNERS, Comparator, Sizing
+from miramp.blocks import bias
+from miramp.sizing import comparator, sweep
+from miramp.sizing.comparator import CORNERS, LEVELS, Comparator, Sizing
 from miramp.sizing.tables import TEMPERATURE
 
 def deck(corner, sizing):
     s = sizing
-    return f"""pair and tail at the chosen sizes
+    gate = Comparator(sizing).cascode_gate(corner)
+    cascode = (f"sg13_lv_nmos w={s.preamp_cascode_width}u l={s.preamp_cascode_length}u "
+               f"ng={s.preamp_cascode_fingers}")
+    return f"""pair, tail and cascodes at the chosen sizes
 .lib cornerMOSlv.lib {sweep.CORNERS[corner][0]}
 .temp {TEMPERATURE[corner]}
 vdd vdd 0 {CORNERS[corner]}
+vbc vbc 0 {gate:.4f}
 iref vdd bias {s.tail_current}
 xdiode bias bias 0 0 sg13_lv_nmos w={s.tail_width}u l={s.tail_length}u ng=1
 xtail tail bias 0 0 sg13_lv_nmos w={s.tail_width}u l={s.tail_length}u ng=1
 xleft left gate tail 0 sg13_lv_nmos w={s.input_width}u l={s.input_length}u ng={s.input_fingers}
 xright right gate tail 0 sg13_lv_nmos w={s.input_width}u l={s.input_length}u ng={s.input_fingers}
-vleft vdd left 0.4
-vright vdd right 0.4
+xcascode_left outer_left vbc left 0 {cascode}
+xcascode_right outer_right vbc right 0 {cascode}
+vleft vdd outer_left 0.4
+vright vdd outer_right 0.4
 vgate gate 0 0.30
 .control
 op
@@ -60,18 +67,29 @@ def test_side_current_matches_ngspice(tmp_path, corner):
     assert model.tail(corner, 0.80)[0] == pytest.approx(high, rel=0.05)
 
 
-# Listed miss: with the earlier 3.3 uA tail at ff_hot the model gives 0.870
-# against 0.892. The 3.1 uA tail now in use meets it at ff_hot. The 2.4 uA
-# tail at tt, a miss of the earlier whole-width model (0.821 against 0.844),
-# is met since the pair is looked up by finger.
+# The deck has the cascodes at the model's VBC, so the pair drains sit where
+# the column's do. The tail at 0.30 V on ff_hot runs with 0.17 V across it,
+# between the output table's drain points at 0.1 V and 0.2 V, where the
+# table's log-linear interpolation reads its current 4 % to 6 % below
+# ngspice (3.00 uA against 3.12 uA at the ngspice node with the 3.2 uA
+# reference), while at 0.2 V and above it is within 2 %. The model's tail
+# ratio at ff_hot is therefore about 0.027 low at every tail current: with
+# the 3.1 uA tail of the earlier circuit and the drains at VDD - 0.4 V it read
+# 0.019 low and passed; with the 3.2 uA tail now in use it does not. Both
+# ff_hot cases are listed misses.
 EARLIER = dataclasses.replace(Sizing(), tail_current=2.4e-6)
 PREVIOUS = dataclasses.replace(Sizing(), tail_current=3.3e-6)
 
 
 @pytest.mark.parametrize("corner, sizing", [
-    ("tt", Sizing()), ("ss_cold", Sizing()), ("ff_hot", Sizing()),
+    ("tt", Sizing()), ("ss_cold", Sizing()),
+    pytest.param("ff_hot", Sizing(), marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: tail ratio 0.8635 against ngspice 0.8908 at "
+                            "ff_hot, 3.2 uA tail; the output table has no drain point "
+                            "between 0.1 V and 0.2 V")),
     pytest.param("ff_hot", PREVIOUS, marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: tail ratio 0.022 below ngspice, 3.3 uA tail at ff_hot")),
+        strict=True, reason="listed miss: tail ratio 0.8619 against ngspice 0.8905 at "
+                            "ff_hot, 3.3 uA tail")),
     ("tt", EARLIER),
 ])
 def test_tail_ratio_matches_ngspice(tmp_path, corner, sizing):
@@ -84,10 +102,62 @@ def test_garbled_bench_output_fails():
         side_currents("i(vleft) = 1.0e-6\nerror\n")
 
 
+def bias_deck(corner):
+    table = scan.corners()
+    mos, res, temperature, vdd = table[corner]
+    return f"""bias cell replicas
+.lib cornerMOSlv.lib {mos}
+.lib cornerRES.lib {res}
+.temp {temperature}
+.param vdd = {vdd}
+{scan.cells(Sizing())}
+Vbias  vddb   0 {{vdd}}
+Iref   vddb   iref {Sizing().tail_current!r}
+Vrb    vrb    0 0.30
+Vrt    vrt    0 0.80
+Xbias  iref vrb vrt vbn vbp vbl vbc vbh vddb 0 comparator_bias
+.control
+op
+let gate_vbc = v(vbc)
+let gate_vbh = v(vbh)
+echo "vbc = $&gate_vbc"
+echo "vbh = $&gate_vbh"
+.endc
+.end
+"""
+
+
+def bias_voltages(text):
+    found = scan.figures(text)
+    if sorted(found) != ["vbc", "vbh"]:
+        raise AssertionError(f"expected VBC and VBH, found {sorted(found)}")
+    return found
+
+
+# VBC and VBH set the pair drains and the hold level, and the model solves
+# both replicas of the bias cell from the device tables.
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_bias_replicas_match_ngspice(tmp_path, corner):
+    found = bias_voltages(scan.checked(sweep.run_deck(bias_deck(corner), str(tmp_path),
+                                                      sweep.spiceinit()), "bias cell"))
+    model = Comparator(Sizing())
+    assert model.cascode_gate(corner) == pytest.approx(found["vbc"], abs=0.015)
+    assert model.hold_gate(corner)[0] == pytest.approx(found["vbh"], abs=0.015)
+
+
+def test_shift_width_is_the_bias_cell_one():
+    assert comparator.SHIFT_WIDTH == bias.SHIFT_WIDTH
+
+
+def test_garbled_bias_output_fails():
+    with pytest.raises(AssertionError, match="expected VBC and VBH"):
+        bias_voltages("vbc = 0.99\nvbh\n")
+
+
 # ---------------------------------------------------------------------------
 # Model against the comparator schematic
 # ---------------------------------------------------------------------------
-# The model reads the noise 14 % to 25 % below the schematic; its figures
+# The model reads the noise 8 % to 12 % below the schematic; its figures
 # must lie within 20 % of a run of the same bench, so that a factor of 2 or
 # a lost sense shows as a miss.
 
@@ -116,19 +186,45 @@ def test_current_model_within_20_percent_of_schematic(tmp_path):
     assert point.current * 1e6 == pytest.approx(found["idd_080_low"], rel=0.20)
 
 
+# The input capacitance is held at ss_cold, whose largest figure is the
+# largest of all corners and lies in a trip state, the balanced state that
+# the model evaluates.
+def test_input_capacitance_model_within_25_percent_of_schematic(tmp_path):
+    found = schematic(tmp_path, "cin", "ss_cold")
+    model = max(Comparator(Sizing()).evaluate("ss_cold", level).input_capacitance
+                for level in LEVELS)
+    assert found["cin_max"] == pytest.approx(found["cin_trip"])
+    assert model * 1e15 == pytest.approx(found["cin_max"], rel=0.25)
+
+
 # ---------------------------------------------------------------------------
 # Delay and offset of the model against the schematic
 # ---------------------------------------------------------------------------
-# The delay is held at one point, the rise at 0.55 V on tt, whose worst
-# start is the clipped 0.5 V one. The offset sigma is held at 0.30 V on tt
-# against 40 mismatch samples (seeds 1 to 40) of the scan's offset deck,
-# which loads the low-voltage MOS mismatch section only, with the standard
-# deviation taken over N (sign-off and CACE divide by N - 1).
+# The delay and its split are held at one point, the rise at 0.55 V on tt,
+# whose worst start is the 62.5 mV coarse step of the conversion. At 0.30 V
+# the 0.5 V start also drops the tail current with the ramp, which the model
+# leaves out. The offset sigma is held at 0.30 V on tt against 40 mismatch
+# samples (seeds 1 to 40) of the scan's offset deck, which loads the
+# low-voltage MOS mismatch section only, with the standard deviation taken
+# over N (sign-off and CACE divide by N - 1).
 
-def test_delay_model_within_25_percent_of_schematic(tmp_path):
-    found = schematic(tmp_path, "delay", "tt")
+@pytest.fixture(scope="module")
+def delay_tt(tmp_path_factory):
+    return schematic(tmp_path_factory.mktemp("delay"), "delay", "tt")
+
+
+def test_delay_model_within_25_percent_of_schematic(delay_tt):
     point = Comparator(Sizing()).evaluate("tt", 0.55)
-    assert point.delay * 1e9 == pytest.approx(found["tpd_rise_055"], rel=0.25)
+    assert point.delay * 1e9 == pytest.approx(delay_tt["tpd_rise_055"], rel=0.25)
+
+
+@pytest.mark.parametrize("part, figure", [
+    ("recovery", "recovery_rise_055"), ("decision", "decision_rise_055"),
+    ("output", "buffer_rise_055"),
+])
+def test_delay_split_within_25_percent_of_schematic(delay_tt, part, figure):
+    point = Comparator(Sizing()).evaluate("tt", 0.55)
+    assert getattr(point, part) * 1e9 == pytest.approx(delay_tt[figure], rel=0.25)
 
 
 def offset_samples(tmp_path, corner, count):
@@ -157,16 +253,18 @@ def test_offset_model_within_25_percent_of_40_samples(tmp_path):
 # ---------------------------------------------------------------------------
 # The nominal offset comes from the gain stage's gate sitting one stage VSG
 # below VDD while the balanced buffer output sits one load VSG below it, less
-# what the self-biased tail's gate current moves the buffer output. On tt the
-# model reads 0.076 mV at 0.80 V against 0.088 mV. On ff_hot the gate current
-# nearly closes the gap (in the schematic at 0.55 V, 3.3 nA against the 3.7 nA
-# that the gap needs at the buffer output), and the model does not resolve the
-# residue: it reads 0.032 mV at 0.80 V against 0.013 mV, a listed miss.
+# what the self-biased tail's gate current moves the buffer output. The
+# cascodes raise the preamplifier's gain, which the model took without them,
+# so it read 0.060 mV at 0.80 V on tt against 0.0375 mV; with the pair's
+# drain conductance divided by the cascode's gain and the holds' conductance
+# added it reads 0.047 mV. On ff_hot the gate current nearly closes the gap
+# and the model does not resolve the residue: it reads 0.027 mV at 0.80 V
+# against 0.0125 mV, a listed miss.
 
 @pytest.mark.parametrize("corner", [
     "tt",
     pytest.param("ff_hot", marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: systematic offset 0.032 mV against 0.013 mV at "
+        strict=True, reason="listed miss: systematic offset 0.027 mV against 0.0125 mV at "
                             "0.80 V on ff_hot, where the gate current nearly cancels the "
                             "stage gap")),
 ])

@@ -9,15 +9,11 @@ import os
 import sys
 import tomllib
 
-from miramp.sizing.tables import (CHARGE, TEMPERATURE, DeviceTables, TableError,
-                                  thermal_voltage)
+from miramp.sizing.tables import (CHARGE, TEMPERATURE, DeviceTables, ResistorTable,
+                                  TableError, thermal_voltage)
 
 LEVELS = (0.30, 0.55, 0.80)
 RANGE = (0.30, 0.80)
-
-# Of the 10 mV, 62.5 mV and 0.5 V starts, the largest is the longest in this
-# model, because recovery and decision both grow with the start.
-LONGEST_START = 0.5
 
 
 class SizingError(ValueError):
@@ -105,9 +101,26 @@ AVT = {"nmos": 3.9e-3, "pmos": 3.0e-3}
 GATE_CURRENT = {"tt": 2.49e-10, "ss_cold": 3.5e-11, "ff_hot": 1.39e-9}
 GATE_EFOLD = 0.18
 
+# PMOS VSG rise per volt of source below the bulk, from op runs of one
+# sg13_lv_pmos 1/0.5 at 15 nA and 1 uA with the source 0 to 0.3 V below the
+# bulk (2026-12-22). The device tables hold the PMOS at VSB = 0 only, and the
+# hold devices and their copy in the bias cell sit 0.1 V to 0.35 V below VDD.
+PMOS_BODY = {"tt": 0.18, "ss_cold": 0.17, "ff_hot": 0.19}
+
+# Gate-drain overlap of the input device (F per um of width), from op runs
+# of the pair at balance on the three corners (cgdol 2.90 fF to 3.09 fF for
+# a 5 um finger, 2026-12-22). The device tables hold the intrinsic cgg only.
+# The gate-source overlap is left out, because the source follows the step
+# by about 0.4 and takes about as much off the intrinsic gate-source part.
+OVERLAP = 0.6e-15
+CIN_WINDOW = 20e-9
+
+# Width of the VBC replica's rppd in um, as the bias cell draws it; the
+# sizing imports no block, so the figure is kept here too.
+SHIFT_WIDTH = 0.5
+
 WIRE = 3e-15
-DRAIN = 0.8e-15     # F per um of pair width, drain junction and overlap
-PAIR_HEADROOM = 0.4
+DRAIN = 0.8e-15     # F per um of device width, drain junction and overlap
 
 
 # ---------------------------------------------------------------------------
@@ -232,6 +245,11 @@ class Point:
     diode: float = 0.0
     mirror: float = 0.0
     steered_diode: float = 0.0
+    drain: float = 0.0
+    preamp: float = 0.0
+    hold: float = 0.0
+    idle: float = 0.0
+    steered_hold: float = 0.0
     steered_mirror: float = 0.0
     steered_tail: float = 0.0
     gain: float = 0.0
@@ -249,9 +267,14 @@ class Point:
     systematic: float = math.nan
     node: float = 0.0
     input_capacitance: float = 0.0
+    drain_gain: float = 0.0
+    preamp_gain: float = 0.0
+    preamp_tau: float = 0.0
+    output_capacitance: float = 0.0
     node_capacitance: float = 0.0
     ratio_limit: float = 0.0
     bleed_headroom: float = 0.0
+    final: float = 0.0
     recovery: float = 0.0
     decision: float = 0.0
     output: float = 0.0
@@ -300,22 +323,163 @@ class Comparator:
             return self.tables.drain_current("nmos", corner, s.tail_length, s.tail_width,
                                              gate, node)
 
-        # the pair's drains sit near one load VSG below VDD
-        drain = CORNERS[corner] - PAIR_HEADROOM
-
         def balance(node):
             side = current(node) / 2
+            drain = self.pair_drain(corner, side)
             vgs = self.tables.vgs("nmos", corner, s.input_length,
                                   s.input_width / s.input_fingers, side / s.input_fingers,
                                   node, drain - node)
             return node + vgs - level
 
-        node = bisect(balance, 1e-3, level)
+        node = bisect(balance, 1e-3, level, steps=40)
         self._cache[key] = (current(node) / 2, node)
         return self._cache[key]
 
+    def pair_drain(self, corner, current, gate=None, width=None):
+        """Source of an NMOS cascode at VBC carrying a current: the pair drain."""
+        s = self.sizing
+        gate = self.cascode_gate(corner) if gate is None else gate
+        width = s.preamp_cascode_width if width is None else width
+        drain = gate - 0.5
+        for _ in range(5):
+            drain = gate - self.tables.vgs("nmos", corner, s.preamp_cascode_length, width,
+                                           current, max(drain, 0.0))
+        return drain
+
     def tail_ratio(self, corner):
         return self.tail(corner, 0.30)[0] / self.tail(corner, 0.80)[0]
+
+    # bias cell replicas
+
+    def diode_vsg(self, corner, current, widths, length):
+        """VSG of diode-connected PMOS of the given widths sharing one gate."""
+        def excess(vsg):
+            return sum(self.tables.drain_current("pmos", corner, length, width, vsg, vsg)
+                       for width in widths) - current
+        return bisect(excess, 0.02, CORNERS[corner], steps=30)
+
+    def nmos_current(self, corner, length, width, gate, source, drain):
+        """Drain current of an NMOS whose source sits above the bulk, by Newton
+        steps on the log of the current."""
+        target = gate - source
+        low = math.log(1e-11 * width)
+        if self.tables.vgs("nmos", corner, length, width, math.exp(low), source,
+                           drain - source) >= target:
+            return 0.0
+        log_current = math.log(1e-7 * width)
+        for _ in range(30):
+            point = self.tables.point("nmos", corner, length, width, math.exp(log_current),
+                                      source, drain - source)
+            step = (target - point.vgs) * point.gm_id
+            log_current = min(max(log_current + max(min(step, 2.0), -2.0), low),
+                              math.log(5e-5 * width))
+            if abs(step) < 1e-6:
+                return math.exp(log_current)
+        raise SizingError(f"{corner}: no NMOS current at VGS {target:.3f} V")
+
+    def shift_resistance(self, corner):
+        """The VBC replica's rppd, from the fit of the resistor table. The
+        strip is longer than the table's, which the fit's length term covers."""
+        if "resistors" not in self._cache:
+            self._cache["resistors"] = ResistorTable(self.tables.directory)
+        resistors = self._cache["resistors"]
+        return (resistors.sheet(corner) * self.sizing.shift_length
+                + resistors.head(corner)) / SHIFT_WIDTH
+
+    def cascode_gate(self, corner):
+        """VBC: one pair finger at VRT on half the tail, as in the steered
+        column, under the shift rppd and a cascode diode fed from VBL."""
+        key = ("vbc", corner)
+        if key in self._cache:
+            return self._cache[key]
+        s = self.sizing
+        vdd = CORNERS[corner]
+        tables = self.tables
+        gate = self.bias_gate(corner)
+        limit = vdd - self.limit_voltage(corner)
+        finger = s.input_width / s.input_fingers
+        resistance = self.shift_resistance(corner)
+        reference = tables.drain_current("pmos", corner, s.limit_length, s.limit_width,
+                                         limit, limit)
+        vbc, drain = 1.0, 0.6
+        for _ in range(12):
+            feed = s.tail_current * tables.drain_current(
+                "pmos", corner, s.limit_length, s.limit_width / 2, limit, vdd - vbc) / reference
+
+            def balance(node):
+                steer = tables.drain_current("nmos", corner, s.tail_length, s.tail_width,
+                                             gate, node) - feed
+                if steer <= 1e-9:
+                    return node - RANGE[1]
+                return node + tables.vgs("nmos", corner, s.input_length, finger,
+                                         steer, node, drain - node) - RANGE[1]
+
+            node = bisect(balance, 1e-3, RANGE[1], steps=30)
+            steer = tables.drain_current("nmos", corner, s.tail_length, s.tail_width,
+                                         gate, node) - feed
+            drain = self.pair_drain(corner, steer, vbc, s.preamp_cascode_width / 2)
+            shift = node + resistance * feed
+            vbc = shift + tables.vgs("nmos", corner, s.preamp_cascode_length, s.shift_width,
+                                     feed, shift, vbc - shift)
+        self._cache[key] = vbc
+        return vbc
+
+    def hold_gate(self, corner):
+        """VBH: a column half at VRB, whose narrow pair finger draws its share
+        through the hold copy, one hold VSG below the replica's output."""
+        key = ("vbh", corner)
+        if key in self._cache:
+            return self._cache[key]
+        s = self.sizing
+        vdd = CORNERS[corner]
+        finger = s.input_width / s.input_fingers
+        gate = self.bias_gate(corner)
+        vbh, drain = vdd / 2, self.pair_drain(corner, self.tail(corner, RANGE[0])[0])
+        output = vdd - 0.3
+
+        def currents(node):
+            pair = s.input_fingers * self.nmos_current(corner, s.input_length, finger,
+                                                       RANGE[0], node, drain)
+            split = self.nmos_current(corner, s.input_length, s.split_width, RANGE[0], node,
+                                      max(vbh, node + 0.05))
+            return pair, split
+
+        for _ in range(3):
+            node = bisect(lambda node: self.tables.drain_current(
+                "nmos", corner, s.tail_length, s.tail_width / 2, gate, node)
+                - sum(currents(node)), 1e-3, RANGE[0], steps=30)
+            pair, split = currents(node)
+            drain = self.pair_drain(corner, pair)
+            loads = pair + split - self.bleed_current(corner, vdd - output)
+            output = vdd - self.diode_vsg(corner, loads, self.load_widths(), s.load_length)
+            vbh = output - self.diode_vsg(corner, split / s.hold_copy_fingers,
+                                          (s.hold_width,), s.hold_length) \
+                - PMOS_BODY[corner] * (vdd - output)
+        self._cache[key] = (vbh, output, split)
+        return self._cache[key]
+
+    def bleed_current(self, corner, drop):
+        """Bleed current with a given drop from VDD to its drain. Its gate comes
+        from the VBP diode, which carries the whole replica at VRB with its drain
+        on its gate, so a bleed at a smaller drop carries a little less than b
+        of the side current."""
+        s = self.sizing
+        finger = s.bleed_width / s.bleed_fingers
+        key = ("vbp", corner)
+        if key not in self._cache:
+            fingers = 2 * s.bleed_fingers / s.bleed_fraction
+            replica = 2 * self.tail(corner, RANGE[0])[0]
+            self._cache[key] = self.diode_vsg(corner, replica / fingers, (finger,),
+                                              s.bleed_length)
+        vsg = self._cache[key]
+        return s.bleed_fingers * self.tables.drain_current("pmos", corner, s.bleed_length,
+                                                           finger, vsg, drop)
+
+    def load_widths(self):
+        """Diode load and cross-coupled load of one side; at balance both
+        carry the diode's VSG."""
+        s = self.sizing
+        return (s.load_width * s.load_fingers, s.load_width * s.load_fingers * s.cross_ratio)
 
     # loads and mirrors
 
@@ -348,11 +512,14 @@ class Comparator:
         return CORNERS[corner] - self.tables.vgs("pmos", corner, s.limit_length, s.limit_width,
                                                  s.tail_current)
 
-    def boost(self, corner, level, point, load, cross, bleed):
+    def boost(self, corner, level, point, load, cross, bleed, preamp_cascode, hold):
         """Differential gain of the cross-coupled loads: diode gm over the net
-        conductance of the preamplifier output, pair near triode included."""
+        conductance of the preamplifier output. The pair's drain conductance
+        reaches the output divided by the cascode's gain, and each hold draws
+        its source current from one output and returns it into the other
+        side's pair drain, which counts twice in the difference."""
         s = self.sizing
-        vds = max(CORNERS[corner] - load.vgs - point.tail_node, 5e-3)
+        vds = max(point.drain - point.tail_node, 5e-3)
         finger = s.input_width / s.input_fingers
         gate = level - point.tail_node
 
@@ -362,8 +529,69 @@ class Comparator:
         step = min(5e-3, vds / 2)
         pair = (current(vds + step) - current(vds - step)) / (2 * step) \
             * point.side / current(vds)
-        outputs = pair + bleed.gds + load.gds + (cross.gds if cross else 0.0)
+        device, body = preamp_cascode
+        pair *= device.gds / (device.gm + body + device.gds + pair)
+        holds = 2 * (hold.gm * (1 + PMOS_BODY[corner]) + hold.gds) if hold else 0.0
+        outputs = pair + bleed.gds + load.gds + (cross.gds if cross else 0.0) + holds
         return load.gm / (load.gm - (cross.gm if cross else 0.0) + outputs)
+
+    def preamp_cascode(self, corner, current, drain, output):
+        """Operating point of one preamplifier cascode and its body gm."""
+        s = self.sizing
+        device = self.tables.point("nmos", corner, s.preamp_cascode_length,
+                                   s.preamp_cascode_width, current, drain, output - drain)
+        step = 0.02
+        slope = (self.tables.vgs("nmos", corner, s.preamp_cascode_length,
+                                 s.preamp_cascode_width, current, drain + step, output - drain)
+                 - self.tables.vgs("nmos", corner, s.preamp_cascode_length,
+                                   s.preamp_cascode_width, current, drain - step,
+                                   output - drain)) / (2 * step)
+        return device, device.gm * slope
+
+    def steered(self, corner, tail):
+        """Idle output, its hold current and the conducting diode with one side
+        carrying the whole tail. The idle output rises until its hold takes
+        its bleed and its cross-coupled load into the other pair drain."""
+        key = ("steered", corner, tail)
+        if key in self._cache:
+            return self._cache[key]
+        s = self.sizing
+        vdd = CORNERS[corner]
+        tables = self.tables
+        vbh = self.hold_gate(corner)[0]
+        drain = self.pair_drain(corner, tail)
+        load_width, cross_width = self.load_widths()
+
+        def hold(idle):
+            return tables.drain_current("pmos", corner, s.hold_length, s.hold_width,
+                                        idle - vbh - PMOS_BODY[corner] * (vdd - idle),
+                                        idle - drain)
+
+        def conducting(idle):
+            # the conducting output's own cross-coupled load has its gate on the idle one
+            wanted = tail - hold(idle)
+
+            def excess(vsg):
+                return (tables.drain_current("pmos", corner, s.load_length, load_width, vsg, vsg)
+                        + tables.drain_current("pmos", corner, s.load_length, cross_width,
+                                               vdd - idle, vsg)
+                        + self.bleed_current(corner, vsg) - wanted)
+
+            return 0.02 if excess(0.02) > 0 else bisect(excess, 0.02, vdd, steps=30)
+
+        def excess(idle):
+            drop = vdd - idle
+            return (hold(idle) - self.bleed_current(corner, drop)
+                    - tables.drain_current("pmos", corner, s.load_length, cross_width,
+                                           conducting(idle), drop)
+                    - tables.drain_current("pmos", corner, s.load_length, load_width,
+                                           drop, drop))
+
+        idle = bisect(excess, vbh, vdd - 1e-3, steps=30)
+        vsg = conducting(idle)
+        self._cache[key] = (idle, hold(idle), tables.drain_current(
+            "pmos", corner, s.load_length, load_width, vsg, vsg))
+        return self._cache[key]
 
     def mirror_gain(self, corner, diode, mirror, vbl):
         """Small-signal current gain from diode to cascode output, and the share of
@@ -489,6 +717,40 @@ class Comparator:
                                              / s.inverter_length, vdd, vdd / 2)
                    for kind in ("nmos", "pmos"))
 
+    def output_chain(self, corner, point, device):
+        """Buffer output from the decision crossing to the gain stage's trip,
+        then the stage and the inverter, for a rising output.
+
+        The buffer output heads for its balanced level plus its gain times the
+        decision nodes' final difference, and the gain stage trips one stage
+        VSG below VDD, which lies above the balanced level (the same gap as in
+        the systematic offset). At the decision crossing the buffer output is
+        taken two thirds of the way up from its rail to its balanced level, as
+        in transient runs of the delay bench's cases at 0.30 V and 0.55 V on
+        every corner (0.61 to 0.77 of it, 2026-12-22). The stage load then
+        pulls the inverter input down by half the supply.
+        """
+        s = self.sizing
+        vdd = CORNERS[corner]
+        tables = self.tables
+        half = point.buffer / 2
+        load = tables.point("pmos", corner, s.buffer_load_length, s.buffer_load_width, half)
+        stage_vsg = tables.vgs("pmos", corner, s.stage_length, s.stage_width, point.stage,
+                               vds=vdd / 2)
+        conductance = device.gds + load.gds
+        stage_gate = s.stage_width * s.stage_length * tables.oxide(
+            "pmos", corner, s.stage_length) + WIRE
+        balanced = vdd - load.vgs
+        rise = min(device.gm * point.final, half) / conductance
+        gap = load.vgs - stage_vsg
+        if rise <= gap:
+            return math.inf
+        buffer = stage_gate / conductance * math.log((balanced / 3 + rise) / (rise - gap))
+        inverter = s.inverter_width * s.inverter_length * (
+            tables.oxide("nmos", corner, 0.5) + tables.oxide("pmos", corner, 0.5)) + WIRE
+        return (buffer + inverter * vdd / 2 / max(point.stage, 1e-12)
+                + LOAD * vdd / 2 / self.inverter_drive(corner))
+
     # one corner and level
 
     def evaluate(self, corner, level, with_buffer=True):
@@ -499,11 +761,16 @@ class Comparator:
 
         # preamplifier at balance
         point.side, point.tail_node = self.tail(corner, level)
-        point.bleed = s.bleed_fraction * self.tail(corner, 0.30)[0]
+        point.bleed = s.bleed_fraction * self.tail(corner, RANGE[0])[0]
+        for _ in range(3):
+            point.preamp = vdd - self.diode_vsg(corner, point.side - point.bleed,
+                                                self.load_widths(), s.load_length)
+            point.bleed = self.bleed_current(corner, vdd - point.preamp)
         point.bled = point.bleed / point.side
         point.diode = (point.side - point.bleed) / (1 + s.cross_ratio)
         if point.diode <= 0:
             raise SizingError(f"{corner} {level:.2f} V: the bleed takes the whole side current")
+        point.drain = self.pair_drain(corner, point.side)
         pair = fingered(tables, "nmos", corner, s.input_length, s.input_width,
                         s.input_fingers, point.side, point.tail_node)
         load = tables.point("pmos", corner, s.load_length, s.load_width, point.diode)
@@ -514,7 +781,15 @@ class Comparator:
         bleed = fingered(tables, "pmos", corner, s.bleed_length, s.bleed_width,
                          s.bleed_fingers, point.bleed)
         point.bleed_headroom = load.vgs - 2.0 / bleed.gm_id
-        point.input_capacitance = pair.cgg
+        preamp_cascode = self.preamp_cascode(corner, point.side, point.drain, point.preamp)
+
+        # hold devices at balance
+        vbh = self.hold_gate(corner)[0]
+        point.hold = tables.drain_current(
+            "pmos", corner, s.hold_length, s.hold_width,
+            point.preamp - vbh - PMOS_BODY[corner] * (vdd - point.preamp),
+            point.preamp - point.drain)
+        hold = tables.point("pmos", corner, s.hold_length, s.hold_width, point.hold)
 
         # mirrors through the cascodes
         vbl = self.limit_voltage(corner)
@@ -529,7 +804,8 @@ class Comparator:
         far = max(level, RANGE[1] if level <= 0.55 else RANGE[0])
         steered_side = self.tail(corner, far)[0]
         point.steered_tail = 2 * steered_side
-        point.steered_diode = 2 * steered_side - point.bleed
+        point.idle, point.steered_hold, point.steered_diode = self.steered(
+            corner, point.steered_tail)
         point.steered_mirror = self.mirror_current(corner, point.steered_diode, vbl)
 
         # decision stage
@@ -553,9 +829,27 @@ class Comparator:
 
         # input noise; the buffer's differential input noise is taken as a
         # current at each decision node, half of it a side
-        at_output = [pair, load, bleed] + ([cross] if cross else [])
-        point.boost = self.boost(corner, level, point, load, cross, bleed)
+        at_output = [pair, load, bleed] + ([cross] if cross else []) + [hold] * 4
+        point.boost = self.boost(corner, level, point, load, cross, bleed, preamp_cascode,
+                                 hold)
         boost = point.boost
+        point.output_capacitance = (load.cgg + mirror.cgg + (2 * cross.cgg if cross else 0.0)
+                                    + DRAIN * (s.preamp_cascode_width + s.bleed_width
+                                               + s.load_width * s.load_fingers
+                                               + s.load_width * s.cross_ratio + s.hold_width)
+                                    + WIRE)
+        point.preamp_gain = pair.gm * boost / load.gm
+        point.preamp_tau = point.output_capacitance * boost / load.gm
+
+        # input capacitance; a ramp step moves the pair drain by the pair's
+        # current over the cascode's source conductance and by the cascode's
+        # drain conductance times what the output has moved by the end of the
+        # bench's window
+        device, body = preamp_cascode
+        moved = point.preamp_gain / 2 * (1 - math.exp(-CIN_WINDOW / point.preamp_tau))
+        point.drain_gain = (pair.gm / 2 + device.gds * moved) / (device.gm + body + device.gds)
+        point.input_capacitance = pair.cgg + OVERLAP * s.input_width * (1 + point.drain_gain)
+
         effective = device_a.gm - device_b.gm
         node_white = (mirror.white * excess * division ** 2 + cascode.white * (1 - division) ** 2
                       + device_a.white + device_b.white
@@ -564,8 +858,13 @@ class Comparator:
                         + cascode.flicker * (1 - division) ** 2
                         + device_a.flicker + device_b.flicker
                         + buffer_flicker * effective ** 2 / 2)
-        white = sum(d.white for d in at_output) + node_white / (gain * boost) ** 2
-        flicker = sum(d.flicker for d in at_output) + node_flicker / (gain * boost) ** 2
+        # the pair's drain conductance lets a little cascode noise out
+        device, body = preamp_cascode
+        share = (pair.gds / (device.gm + body + pair.gds)) ** 2
+        white = (sum(d.white for d in at_output) + device.white * share
+                 + node_white / (gain * boost) ** 2)
+        flicker = (sum(d.flicker for d in at_output) + device.flicker * share
+                   + node_flicker / (gain * boost) ** 2)
         low, high = NOISE_BAND
         refer = 2.0 / pair.gm ** 2
         point.white = math.sqrt(refer * white * (high - low))
@@ -583,6 +882,9 @@ class Comparator:
                 0.5 / area(s.load_width, s.load_length)
                 + 0.5 / area(s.load_width * s.mirror_ratio, s.load_length))
                 * point.diode / (boost * pair.gm),
+            # a hold's current returns into the other side, so it counts twice
+            "hold": 2 * hold.gm * AVT["pmos"] / math.sqrt(area(s.hold_width, s.hold_length))
+                    / pair.gm,
             "cross": 0.0 if cross is None else math.sqrt(2) * cross.gm * AVT["pmos"]
                 / math.sqrt(area(s.load_width * s.cross_ratio, s.load_length)) / pair.gm,
             "decision": math.hypot(
@@ -601,7 +903,8 @@ class Comparator:
             front = gain * boost * pair.gm / max(device_a.gm - device_b.gm, 1e-12)
             point.systematic = self.systematic_offset(corner, point, buffer_pair, front)
 
-        # delay: recovery, decision and buffer
+        # delay: recovery, decision and output chain, split as the delay bench
+        # splits it at the crossings of the preamplifier and decision nodes
         buffer_gates = 2 / 3 * s.buffer_input_width * s.buffer_input_length * tables.oxide(
             "nmos", corner, s.buffer_input_length)
         point.node_capacitance = device_a.cgg + device_b.cgg + buffer_gates + WIRE
@@ -609,38 +912,29 @@ class Comparator:
         if effective <= 0:
             point.decision = math.inf
         else:
+            # Every start of 10 mV or more takes the idle output up to its hold
+            # and the decision nodes through a full swing, so the starts give
+            # about the same delay. The idle output comes down on the diode's
+            # share, helped at first by its own hold, whose current falls one
+            # e-fold for each n VT / (1 + body) of the fall.
+            near = tables.point("pmos", corner, s.hold_length, s.hold_width, point.diode)
+            fold = 1 / (near.gm_id * (1 + PMOS_BODY[corner]))
+            swing = max(point.idle - point.preamp
+                        - fold * math.log(1 + point.steered_hold / point.diode), 0.0)
+            slew = point.output_capacitance * swing / point.diode
+            settle = point.preamp_tau * math.log(
+                max(1.0, 2 / load.gm_id / (point.preamp_gain * OVERDRIVE)))
+            point.recovery = slew + settle
+
+            # the decision nodes start back once the mirrors carry their balanced
+            # current; the idle node climbs one diode VGS on what its cross-coupled
+            # device leaves, and the difference then settles past the final value
             tau = point.node_capacitance / effective
-            final = gain * boost * pair.gm * OVERDRIVE / effective
-            start_size = min(LONGEST_START, max(level - RANGE[0], RANGE[1] - level))
-            start = min(gain * boost * pair.gm * start_size / effective, device_a.vgs)
-            point.decision = tau * math.log(1 + start / final)
-
-            # the preamplifier output settles from a swing of one load VSG to
-            # its gain times the overdrive, on the net conductance of its loads
-            output_capacitance = (load.cgg + mirror.cgg + (2 * cross.cgg if cross else 0.0)
-                                  + s.input_width * DRAIN + WIRE)
-            preamp_gain = pair.gm * boost / load.gm
-            point.recovery = output_capacitance * boost / load.gm * math.log(
-                max(1.0, load.vgs / (preamp_gain * OVERDRIVE)))
-
-            # a start that starves the ramp side turns its diode load off
-            starved = 2 * point.side / (1 + math.exp(start_size * pair.gm_id))
-            if starved < point.bleed:
-                # the bleed is off near VDD, so the first part of the swing runs on
-                # the whole side current and only the rest on the diode's share
-                knee = min(2.0 / bleed.gm_id, load.vgs)
-                point.recovery += output_capacitance * (knee / point.side
-                                                        + (load.vgs - knee) / point.diode)
+            point.final = gain * boost * pair.gm * OVERDRIVE / effective
+            climb = point.node_capacitance * device_a.vgs / ((1 - s.ratio) * point.mirror)
+            point.decision = max(tau * math.log(1 + device_a.vgs / point.final), climb - settle)
         if with_buffer:
-            # the buffer output swings the stage gate by a quarter of the supply,
-            # and the stage load alone pulls the inverter input down
-            stage_gate = s.stage_width * s.stage_length * tables.oxide(
-                "pmos", corner, s.stage_length) + WIRE
-            inverter = s.inverter_width * s.inverter_length * (
-                tables.oxide("nmos", corner, 0.5) + tables.oxide("pmos", corner, 0.5)) + WIRE
-            point.output = (stage_gate * vdd / 4 / max(point.buffer / 2, 1e-12)
-                            + inverter * vdd / 2 / max(point.stage, 1e-12)
-                            + LOAD * vdd / 2 / self.inverter_drive(corner))
+            point.output = self.output_chain(corner, point, buffer_pair)
         return point
 
     def all_points(self):
@@ -870,6 +1164,22 @@ def report(comparator, with_trade=True):
     text.append("\nCurrents (uA)")
     text.append(table(lines, ("corner", "level", "side", "b", "diode", "mirror",
                               "steered", "buffer", "balanced", "steered_total")))
+
+    text.append("\nBias cell replicas (V)")
+    text.append(table([(corner, f"{comparator.cascode_gate(corner):.3f}",
+                        f"{comparator.hold_gate(corner)[0]:.3f}") for corner in CORNERS],
+                      ("corner", "VBC", "VBH")))
+
+    lines = []
+    for (corner, level), p in points.items():
+        lines.append((corner, f"{level:.2f}", f"{p.drain:.3f}", f"{p.preamp:.3f}",
+                      f"{p.hold * 1e9:.2f}", f"{100 * p.hold / p.diode:.2f}",
+                      f"{p.idle:.3f}", f"{(p.idle - p.preamp) * 1e3:.0f}",
+                      f"{p.steered_hold * 1e6:.3f}", f"{p.preamp_gain:.1f}",
+                      f"{p.drain_gain:.2f}", f"{p.input_capacitance * 1e15:.1f}"))
+    text.append("\nPreamplifier: balanced, steered and input capacitance (V, nA, %, mV, uA, fF)")
+    text.append(table(lines, ("corner", "level", "drain", "output", "hold", "of diode",
+                              "idle", "above", "idle hold", "gain", "drain gain", "Cin")))
 
     lines = []
     for (corner, level), p in points.items():
