@@ -530,19 +530,27 @@ current per um of width grows with the width, so devices drawn in fingers
 are looked up finger by finger.
 
 The model (``python3 -m miramp.sizing.comparator``) solves the tail node,
-the replica bleed, the cross-coupled loads, the mirror current through the
-cascode at VBL, the buffer with its floor and the gain-stage load at each
-corner and level. Noise is the drain current noise of the devices at the
-preamplifier outputs, and of the mirror, cascode, decision devices and
-buffer referred through the mirror's small-signal current gain and the gain
-of the cross-coupled loads. Offset is the threshold mismatch of each device
-referred to the input, with the coefficients of 40-sample runs of
-diode-connected device pairs on the kit's mismatch models at tt (3.9 mV um
-NMOS, 3.0 mV um PMOS). The delay is the settling of the preamplifier output
-from one load VSG to its gain times the overdrive, on the net conductance of
-its loads, plus the slew of a starved ramp side, the decision stage's time
-constant over the same ratio, and the slews of the buffer output, the gain
-stage and the inverter.
+the replica bleed, the VBC and VBH replicas, the pair drain behind the
+cascode, the cross-coupled loads, the hold current, the mirror current
+through the cascode at VBL, the buffer with its floor and the gain-stage
+load at each corner and level. The PMOS tables hold no body effect, so the
+hold and its copy take a body coefficient of 0.17 V/V to 0.19 V/V from op
+runs. Noise is the drain current noise of the devices at the preamplifier
+outputs (hold devices included), and of the mirror, cascode, decision
+devices and buffer referred through the mirror's small-signal current gain
+and the gain of the cross-coupled loads. Offset is the threshold mismatch of
+each device referred to the input, with the coefficients of 40-sample runs
+of diode-connected device pairs on the kit's mismatch models at tt
+(3.9 mV um NMOS, 3.0 mV um PMOS). The input capacitance is the input
+device's intrinsic gate capacitance plus its gate-drain overlap (0.6 fF/um
+from op runs) times one plus the gain from the gate to the pair drain,
+which the cascode keeps small. The delay is split as the bench splits it.
+The recovery is the idle output's fall from its steered level, where its
+hold carries the idle bleed and cross-coupled load current or the hold
+cascode caps it, and the settling after it. The decision is the later of
+the decision stage's linear settling and the idle decision node's climb,
+and the output chain is the buffer output's swing to the gain stage's trip
+followed by the stage and inverter.
 
 The systematic offset comes from the output chain. At balance the buffer
 output sits one buffer-load VSG below VDD, while the gain stage trips with
@@ -552,86 +560,83 @@ gate current from the mirror diode, which the mirror copies to the output
 and which closes part of that gap with no input (0.14 nA on tt, 3.2 nA to
 3.5 nA on ff_hot, about 1.4 % of the buffer current there). The model takes
 the gap times the output conductance less the gate current, over the
-buffer's gm and the gain to the decision nodes, with the gate current fitted
+buffer's gm and the gain to the decision nodes (the pair's drain
+conductance divided by the cascode's gain), with the gate current fitted
 to op runs of one 0.15/16 NMOS at each corner. The model against the
-schematic's nominal offset (``signoff sim signoff/comparator.toml offset
---schematic --samples 0`` on 2026-12-22) is given in the table below, in mV,
+schematic's nominal offset (section 5) is given in the table below, in mV,
 as model and simulation.
 
 ======== =============== =============== ===============
 Corner   0.30 V          0.55 V          0.80 V
 ======== =============== =============== ===============
-tt       0.032 / 0.027   0.063 / 0.060   0.076 / 0.088
-ss_cold  0.014 / 0.012   0.069 / 0.068   0.085 / 0.087
-ff_hot   0.002 / -0.007  0.019 / 0.003   0.032 / 0.013
+tt       0.021 / 0.017   0.036 / 0.032   0.047 / 0.038
+ss_cold  0.010 / 0.007   0.045 / 0.037   0.049 / 0.042
+ff_hot   0.011 / -0.002  0.022 / 0.007   0.027 / 0.013
 ======== =============== =============== ===============
 
 On ff_hot the gate current nearly cancels the gap, and the remainder lies
 below what the model resolves: it extrapolates the VSG gap below the
-tables' 1 um width and takes the output conductance at a VDS of 0.4 V.
+tables' 1 um width and takes the output conductance at one drain voltage.
 
-The model is compared with the figures of sections 4 to 6 in the table
-below, as the model over the simulation. The current is the larger of the
-balanced and steered predictions against the worst row figure at the level,
-the offset is against the sigma of sign-off's 40 samples, and the delay is
-against the rise.
+The model at the sizes in use is compared with the figures of sections 4
+to 6 in the table below, as the model over the simulation. The current is
+the larger of the balanced and steered predictions against the worst row
+figure at the level, the offset is against the sigma of sign-off's 40
+samples, and the delay and its parts are against the rise rows. The model's
+figures were printed on 2026-12-22 at commit 9b1c2d4 or later by a working
+script, not kept, that evaluated ``Comparator(Sizing())`` at each point.
 
-======== ===== ===== ======= ====== ==============
-Corner   Level Noise Current Offset Delay (model)
-======== ===== ===== ======= ====== ==============
-tt       0.30  -8 %  +2 %    -35 %  -8 % (150 ns)
-tt       0.55  -9 %  +6 %    -35 %  -6 % (124 ns)
-tt       0.80  -13 % +1 %    -36 %  +12 % (116 ns)
-ss_cold  0.30  -12 % +4 %    -35 %  +7 % (284 ns)
-ss_cold  0.55  -12 % +4 %    -35 %  -2 % (119 ns)
-ss_cold  0.80  -15 % +1 %    -36 %  +12 % (114 ns)
-ff_hot   0.30  -12 % +0 %    -37 %  -4 % (160 ns)
-ff_hot   0.55  -11 % +2 %    -35 %  -23 % (117 ns)
-ff_hot   0.80  -12 % +2 %    -36 %  -14 % (108 ns)
-======== ===== ===== ======= ====== ==============
+======== ===== ====== ======= ====== ======== ======== ====== ======
+Corner   Level Noise  Current Offset Recovery Decision Output Delay
+======== ===== ====== ======= ====== ======== ======== ====== ======
+tt       0.30  -9 %   +3 %    -14 %  +17 %    -23 %    -9 %   -1 %
+tt       0.55  -9 %   +6 %    -17 %  +6 %     -9 %     +5 %   +3 %
+tt       0.80  -10 %  -0 %    -18 %  +5 %     -4 %     +13 %  +6 %
+ss_cold  0.30  -12 %  +5 %    -16 %  +53 %    -23 %    -9 %   +9 %
+ss_cold  0.55  -8 %   +2 %    -21 %  +10 %    -13 %    +40 %  +18 %
+ss_cold  0.80  -10 %  +0 %    -23 %  +17 %    -5 %     +41 %  +24 %
+ff_hot   0.30  -11 %  +1 %    -16 %  -6 %     -30 %    -27 %  -20 %
+ff_hot   0.55  -11 %  +3 %    -15 %  -14 %    -24 %    -18 %  -18 %
+ff_hot   0.80  -12 %  +3 %    -17 %  -7 %     -19 %    -13 %  -12 %
+======== ===== ====== ======= ====== ======== ======== ====== ======
 
-The model reads the current within 6 %, the noise 8 % to 15 % low and the
-delay within 23 %. Its offset is 35 % to 37 % below the sign-off samples.
-Against the scan deck's 40 draws at tt (section 5), the draws of
-tests/test_sizing_bench.py, with the sigma divided by N as that test does
-(1.55 mV, 1.66 mV and 1.76 mV at the three levels, run on 2026-12-22 by a
-working script, not kept), it is 15 % to 20 % low, and against sign-off's
-set drawn with ``--seed 2`` at tt 30 % to 31 % low. These sets differ by
-sampling (section 5), so the model's offset error is known only to within
-that spread.
+The model reads the current within 6 %, the noise 8 % to 12 % low, the
+offset 14 % to 23 % low and the delay within 24 %. Of the parts, the
+recovery at 0.30 V on ss_cold reads 53 % high (130.4 ns against 85.3 ns),
+because the 0.5 V start there also collapses the tail, which the model
+leaves out, and the output chain on ss_cold at 0.55 V and 0.80 V reads 40 %
+high. The model's input capacitance is 28.5 fF to 34.1 fF against 33.9 fF to
+36.4 fF from the bench (largest per corner: -7 %, -7 %, +1 %).
 
-A sensitivity run on the netlist of step 16 of section 8, made on 2026-12-22
-with a working script that was not kept, in which a 1 mV source in series
-with the gate of one device at a time moved the trip point, gave at 0.80 V
-on ss_cold 1.0 mV of input offset per mV for the pair, 0.14 for the buffer
-inputs, 0.26 for the decision diodes and 0.19 for the diode loads. Summed
-with the device-pair coefficients divided by the root of 2 for one device,
-it gave 2.2 mV, and with the same coefficients taken for one device 3.1 mV,
-against 3.0 mV from sign-off's samples on that netlist. Against sign-off's
-samples the kit's mismatch in the comparator therefore reads about the root
-of 2 higher than its diode-connected device pairs suggest. On the netlist of
-this datasheet sign-off's set of draws reads 17 % to 23 % above the scan
-deck's set (section 5), so part of that factor may be sampling. The cause
-was not found, and the model keeps the device-pair coefficients.
+The sensitivity run of the earlier circuit is kept here for its method. On
+the netlist of step 16 of section 8, a 1 mV source in series with the gate
+of one device at a time (a working script of 2026-12-22, not kept) moved
+the trip point at 0.80 V on ss_cold by 1.0 mV for the pair, 0.14 mV for the
+buffer inputs, 0.26 mV for the decision diodes and 0.19 mV for the diode
+loads. Summed with the device-pair coefficients divided by the root of 2
+for one device, it gave 2.2 mV, and with the same coefficients taken for
+one device 3.1 mV, against 3.0 mV from sign-off's samples on that netlist.
+The cause was not found, and the model keeps the device-pair coefficients.
 
 In pytest (tests/test_sizing_bench.py) the model's noise at 0.30 V on tt,
-0.80 V on ff_hot and 0.55 V and 0.80 V on ss_cold, its current at 0.80 V on
-ff_hot and its delay (rise at 0.55 V on tt) are held within 20 % (delay
-25 %) of fresh runs of the same benches, and its offset at 0.30 V on tt
-within 25 % of the scan deck's 40 draws with seeds 1 to 40 (section 5,
-sigma divided by N). The noise at 0.55 V and 0.80 V on ss_cold, listed
-misses on the earlier circuit (20 % and 25 % low), now lie within 20 % and
-run as ordinary cases. Its systematic offset at 0.80 V is held within 30 %
-of a fresh offset run on tt, and the same case on ff_hot
-(0.032 mV against 0.013 mV) is a listed miss. The fitted gate current is
-held within 10 % of a fresh op run of the 0.15/16 device at every corner.
-The tail solve agrees
-with a pair-and-tail run within 5 % in side current and 0.02 in tail ratio,
-except with the earlier 3.3 uA tail at ff_hot, where the model gives 0.870
-against 0.892, a listed miss. The model takes the input capacitance as the
-gate capacitance of one input device (18 fF to 23 fF), without the
-gate-drain capacitance that the idle output multiplies, so it reads the
-input capacitance row far too well.
+0.80 V on ff_hot and 0.55 V and 0.80 V on ss_cold and its current at 0.80 V
+on ff_hot are held within 20 % of fresh runs of the same benches. Its delay
+and each part of its split (recovery, decision and output chain) at the
+rise at 0.55 V on tt, where the worst start is the 62.5 mV coarse step and
+the tail does not collapse, and its input capacitance on ss_cold, the
+largest of all corners and a trip state as the model's, are held within
+25 %. Its offset at 0.30 V on tt is held within 25 % of the scan deck's
+40 draws with seeds 1 to 40 (section 5, sigma divided by N), VBC and VBH
+within 15 mV of an op run of the bias cell at every corner, and its
+systematic offset at 0.80 V within 30 % of a fresh offset run on tt. The
+same case on ff_hot (0.027 mV against 0.013 mV) is a listed miss. The
+fitted gate current is held within 10 % of a fresh op run of the 0.15/16
+device at every corner. The tail solve agrees with a pair-and-tail run
+within 5 % in side current and 0.02 in tail ratio, except at ff_hot with
+the 3.2 uA and 3.3 uA tails (0.864 and 0.862 against 0.891), two listed
+misses. There the tail runs with 0.17 V across it, between the output
+table's drain points of 0.1 V and 0.2 V, and the interpolation reads its
+current 4 % to 6 % low.
 
 8 Design attempts
 =================

@@ -552,7 +552,8 @@ class Comparator:
     def steered(self, corner, tail):
         """Idle output, its hold current and the conducting diode with one side
         carrying the whole tail. The idle output rises until its hold takes
-        its bleed and its cross-coupled load into the other pair drain."""
+        its bleed and its cross-coupled load into the other pair drain, or
+        until the bleed leaves saturation where the hold cascode caps it."""
         key = ("steered", corner, tail)
         if key in self._cache:
             return self._cache[key]
@@ -563,10 +564,14 @@ class Comparator:
         drain = self.pair_drain(corner, tail)
         load_width, cross_width = self.load_widths()
 
+        # the hold cascode shares gate and source with the conducting side's
+        # own, so the hold takes at most its width's share of the tail
+        share = s.hold_cascode_width / (s.hold_cascode_width + s.preamp_cascode_width)
+
         def hold(idle):
-            return tables.drain_current("pmos", corner, s.hold_length, s.hold_width,
-                                        idle - vbh - PMOS_BODY[corner] * (vdd - idle),
-                                        idle - drain)
+            return min(share * tail, tables.drain_current(
+                "pmos", corner, s.hold_length, s.hold_width,
+                idle - vbh - PMOS_BODY[corner] * (vdd - idle), idle - drain))
 
         def conducting(idle):
             # the conducting output's own cross-coupled load has its gate on the idle one
