@@ -583,7 +583,7 @@ to 6 in the table below, as the model over the simulation. The current is
 the larger of the balanced and steered predictions against the worst row
 figure at the level, the offset is against the sigma of sign-off's 40
 samples, and the delay and its parts are against the rise rows. The model's
-figures were printed on 2026-12-22 at commit 9b1c2d4 or later by a working
+figures were printed on 2026-12-22 at commit d2bf4f6 by a working
 script, not kept, that evaluated ``Comparator(Sizing())`` at each point.
 
 ======== ===== ====== ======= ====== ======== ======== ====== ======
