@@ -26,8 +26,10 @@ each node over a common-source diode that lifts the nodes.
 A hold PMOS runs from each preamplifier output, gate at VBH, through an
 NMOS hold cascode at VBC into the other side's pair drain. When the ramp is
 far from the pixel, the idle output rises until its hold carries its bleed
-into the conducting input device, about 190 mV to 220 mV above balance
-instead of to VDD. The hold cascode shares its gate and source with that
+and the current of its cross-coupled load (whose gate sits on the low
+conducting output) into the conducting input device, or until the bleed
+leaves saturation where the hold cascode caps the hold. It stops about
+190 mV to 280 mV above balance instead of at VDD. The hold cascode shares its gate and source with that
 side's own cascode, so the hold can take at most a third (2 um of 6 um) of
 the conducting side's current. Without that limit, at 0.30 V on ss_cold
 with the ramp 60 mV below the pixel, the starved tail (0.83 uA) could not
@@ -915,32 +917,35 @@ ss_cold, and 2 um was kept.
 
 - The layout of the comparator and bias cell, and every row after
   extraction. Each row stands in signoff/pending.
-- The six delay rows, 101 ns to 265 ns against 80 ns (sections 6 and 8.2),
-  and the input capacitance row, 69 fF to 152 fF against 40 fF. Both stand
-  in signoff/pending with their figures. Section 8.2 records the attempts
-  and the analysis. Whether these rows go through the specification's
-  out-of-reach procedure, or the topology changes, is left open.
-- Case D1 of the revision review: when a flat image moves all 64 columns
-  together, the drains of the tails and bleeds kick VBN and VBP through
-  their gate-drain capacitance, the bleed then exceeds the side current,
-  and at 0.30 V on ss_cold the delay grows from 264 ns to 856 ns. The fix
-  belongs to the bias cell (low-impedance VBN and VBP, or about 100 pF of
-  bypass on each) and is checked by the front-end tile's MRSS bench.
-- Case D2 of the revision review: at ff, -40 C, 1.32 V, a crossing outside
-  the locked corners, the column draws 4.90 uA 250 uV past the trip point
-  at 0.80 V, and 5.04 uA in one of 30 mismatch samples, because the
-  self-biased buffer tail carries 0.67 uA there.
-- The stretch row offset_spread misses on every corner (0.26 mV to
-  1.16 mV), worst on ss_cold, where the mirrors run near triode at 0.55 V
-  and 0.80 V (case W4).
-- The sizing model reads the offset sigma 35 % to 37 % below sign-off's
-  samples (15 % to 20 % below the scan deck's draws at tt) and takes no
-  Miller capacitance into the input capacitance (section 7).
+- The six delay rows, 86.7 ns to 222.5 ns against 80 ns (section 6.1). They
+  stand in signoff/pending with their figures and split. The output chain
+  (28.7 ns to 53.9 ns) and the decision stage at 0.30 V are the next
+  revision, and whether a row goes through the specification's
+  out-of-reach procedure is decided there.
+- Finding T5: at ss_cold the cascode window is closed in every steered
+  state and at balance at 0.80 V, and the cascodes leave saturation by up
+  to 78 mV (section 6.3). Loads wide enough to open it break the noise row
+  at ff_hot (section 8.3).
+- Finding F2 of the review of this revision: the idle output rises
+  190 mV to 280 mV above balance, because the idle side's cross-coupled
+  load feeds it and the hold cascode caps the hold, and the recovery is
+  85.3 ns at 0.30 V on ss_cold against the plan's budget of 30 ns.
+- Finding F3: at the crossings fs, 85 C, 1.08 V (43.3 fF), fs, -40 C, 1.08 V
+  (40.1 fF) and ss, 85 C, 1.08 V (40.3 fF) the input capacitance passes
+  40 fF in the reviewer's runs. Finding F6: 5.05 uA at ff, -40 C, 1.32 V.
+  Both stand under the crossings row of signoff/pending.
+- Case D1, a flat image. FLAT_OPEN
+- The bias cell draws 13.96 uA at tt and 14.81 uA at ff_hot with IREF,
+  against the plan's 13 uA (finding F7). The VBC replica runs on a whole
+  tail copy.
+- The stretch row offset_spread misses on tt (0.40 mV) and ss_cold
+  (1.06 mV) and meets it on ff_hot (0.20 mV).
+- The sizing model reads the offset sigma 14 % to 23 % below sign-off's
+  samples, the recovery at 0.30 V on ss_cold 53 % high and the output chain
+  on ss_cold at 0.55 V and 0.80 V 40 % high (section 7).
 - An xschem view of the comparator and bias cell. The SPICE netlists are
   the schematic views for now, and the CACE datasheet (cace/README.md)
-  reads them.
-- The sizing model's headroom check flags the bleed at ff_hot (2 / (gm/ID)
-  of the bleed above the load gate-source voltage by 9 mV to 41 mV), and
-  the steered mirror current at 0.80 V on tt and ff_hot is 1.16 and 1.31
-  times the balanced one in the model against the plan's 1.1. No bench
-  prints either.
+  reads them. CACE was not rerun on this revision.
+- The mirror output device runs 14 mV to 56 mV below its saturation
+  voltage at balance (finding F5), and the sizing model's headroom check
+  still flags the bleed at ff_hot. No row fails on either.

@@ -538,7 +538,7 @@ from the ``signoff sim`` run of 2026-12-22 at 19:12 UTC and
        VDD and came back on the diode's 0.09 uA, 137 ns of 265 ns.
      - high
      - Hold PMOS from each output into the other pair drain, gate at VBH
-       from the replica of T4. The idle output stops about 190 mV to 220 mV
+       from the replica of T4. The idle output stops about 190 mV to 280 mV
        above balance. The worst recovery is now 85.3 ns, at 0.30 V on
        ss_cold, where the hold cascode of H1 lets the hold take only a third
        of the conducting side's current, and 31.5 ns to 65.4 ns elsewhere.
