@@ -28,13 +28,14 @@ NMOS hold cascode at VBC into the other side's pair drain. When the ramp is
 far from the pixel, the idle output rises until its hold carries its bleed
 and the current of its cross-coupled load (whose gate sits on the low
 conducting output) into the conducting input device, or until the bleed
-leaves saturation where the hold cascode caps the hold. It stops about
-190 mV to 280 mV above balance instead of at VDD. The hold cascode shares its gate and source with that
-side's own cascode, so the hold can take at most a third (2 um of 6 um) of
-the conducting side's current. Without that limit, at 0.30 V on ss_cold
-with the ramp 60 mV below the pixel, the starved tail (0.83 uA) could not
-carry both bleeds (2 x 0.47 uA), the conducting output rose above the idle
-one and OUT took the wrong state (section 8.3).
+leaves saturation where the hold cascode caps the hold. It stops about 190
+mV to 280 mV above balance instead of at VDD. The hold cascode shares its
+gate and source with that side's own cascode, so the hold can take at most
+a third (2 um of 6 um) of the conducting side's current. Without that
+limit, at 0.30 V on ss_cold with the ramp 60 mV below the pixel, the
+starved tail (0.83 uA) could not carry both bleeds (2 x 0.47 uA), the
+conducting output rose above the idle one and OUT took the wrong state
+(section 8.3).
 
 The output buffer is an NMOS pair on the decision nodes into a PMOS mirror.
 Its tail is a floor device from VBN in parallel with a self-biased device
