@@ -140,3 +140,56 @@ def test_primitive_cells_are_the_comparator_devices():
     assert cells["current_mirror"].lines == comparator.load_cell(sizing).lines
     tails = [child for child in bias.subcircuit(sizing).children if child.name.endswith("_tail")]
     assert cells["current_mirror_n"].lines == tails[0].lines
+
+
+def test_bypass_avoids_inverted_nmos_above_vbn():
+    # an NMOS in inversion on VBC, VBL or VBH leaks enough at ff_hot to move
+    # the line, and a PMOS to VDD on VBN pushes the tail current up
+    found = devices(bias.subcircuit())
+    assert found["XBYPASS_VBN"][:2] == (["VSS", "VBN", "VSS", "VSS"], comparator.NMOS)
+    assert found["XBYPASS_VBC"][:2] == (["VSS", "VBC", "VSS", "VSS"], comparator.PMOS)
+    assert found["XBYPASS_VBL"][:2] == (["VDD", "VBL", "VDD", "VDD"], comparator.PMOS)
+    assert found["XBYPASS_VBH"][:2] == (["VDD", "VBH", "VDD", "VDD"], comparator.PMOS)
+
+
+@pytest.mark.parametrize("line, model, rail", [("VBN", comparator.NMOS, "VSS"),
+                                               ("VBC", comparator.PMOS, "VSS"),
+                                               ("VBH", comparator.PMOS, "VDD"),
+                                               ("VBL", comparator.NMOS, "VSS")])
+def test_bypass_ties_drain_source_and_bulk_to_its_rail(monkeypatch, line, model, rail):
+    monkeypatch.setitem(bias.BYPASS, line, (model, rail, 3))
+    found = devices(bias.subcircuit())
+    nodes, device, params = found[f"XBYPASS_{line}"]
+    assert nodes == [rail, line, rail, rail]
+    assert device == model
+    assert params == {"w": netlist.format_value("w", 3 * bias.BYPASS_WIDTH),
+                      "l": netlist.format_value("l", bias.BYPASS_LENGTH), "ng": "3"}
+
+
+def test_bypass_left_out_at_zero_fingers(monkeypatch):
+    for line, (model, rail, _) in list(bias.BYPASS.items()):
+        monkeypatch.setitem(bias.BYPASS, line, (model, rail, 0))
+    assert not any(name.startswith("XBYPASS") for name in devices(bias.subcircuit()))
+
+
+def test_bypass_sizes_are_unequal_per_line(monkeypatch):
+    monkeypatch.setitem(bias.BYPASS, "VBN", (comparator.NMOS, "VSS", 5))
+    monkeypatch.setitem(bias.BYPASS, "VBC", (comparator.PMOS, "VSS", 2))
+    found = devices(bias.subcircuit())
+    assert found["XBYPASS_VBN"][2]["ng"] == "5"
+    assert found["XBYPASS_VBC"][2]["ng"] == "2"
+
+
+@pytest.mark.parametrize("line, value", [("VBX", (comparator.NMOS, "VSS", 1)),
+                                         ("VDD", (comparator.PMOS, "VDD", 1)),
+                                         ("VBN", ("rppd", "VSS", 1)),
+                                         ("VBN", (comparator.NMOS, "VDD", 1)),
+                                         ("VBN", (comparator.PMOS, "VBP", 1)),
+                                         ("VBN", (comparator.NMOS, "VSS", -1)),
+                                         ("VBN", (comparator.NMOS, "VSS", 1.5)),
+                                         ("VBN", (comparator.NMOS, "VSS", "2")),
+                                         ("VBN", (comparator.NMOS, "VSS", True))])
+def test_garbled_bypass_fails(monkeypatch, line, value):
+    monkeypatch.setitem(bias.BYPASS, line, value)
+    with pytest.raises(netlist.NetlistError, match="bypass"):
+        bias.subcircuit()

@@ -3,7 +3,7 @@
 # ===========================================================================
 
 from miramp.blocks.comparator import NMOS, PMOS, pair_cell, whole
-from miramp.netlist import Subcircuit
+from miramp.netlist import NetlistError, Subcircuit
 from miramp.primitives.current_mirror import CurrentMirror
 from miramp.sizing.comparator import Sizing
 
@@ -14,6 +14,26 @@ PORTS = ("IREF", "VRB", "VRT", "VBN", "VBP", "VBL", "VBC", "VBH", "VDD", "VSS")
 FILTER_WIDTH  = 0.5
 FILTER_LENGTH = 10.0
 SHIFT_WIDTH   = 0.5
+
+# A flat image steps all 64 columns at once, and their tails, bleeds,
+# cascodes and holds kick the bias lines through their gates (case D1).
+# Each line can carry a bypass of kit MOS fingers with drain, source and
+# bulk tied to a rail. VBC takes a PMOS in a well at VSS, held in
+# accumulation, because an inverted NMOS at 1 V leaks enough gate current
+# at ff_hot to pull the line down by tens of mV, and a PMOS to VDD on VBN
+# would push it up the same way. VBH sees about 2 MOhm, so its bypass is
+# kept small: 400 um2 lifts it by about 3 mV on ss_cold. Fingers are 2 um
+# long, because the kit's NQS model loses 10 % to 50 % of a 10 um finger
+# between 30 MHz and 100 MHz, which the quasi-static benches do not show.
+BYPASS_WIDTH  = 10.0
+BYPASS_LENGTH = 2.0
+BYPASS = {            # line: (device, rail, fingers)
+    "VBN": (NMOS, "VSS", 1300),
+    "VBP": (PMOS, "VDD", 0),
+    "VBL": (PMOS, "VDD", 80),
+    "VBC": (PMOS, "VSS", 80),
+    "VBH": (PMOS, "VDD", 20),
+}
 
 
 def replica_fingers(sizing):
@@ -81,4 +101,15 @@ def subcircuit(sizing=None, name="comparator_bias"):
                 w=s.bleed_width, l=s.bleed_length, ng=s.bleed_fingers)
     cell.device("DIODE_HOLD", PMOS, ("VBH", "VBH", "hold_out", "VDD"),
                 w=s.hold_width * s.hold_copy_fingers, l=s.hold_length, ng=s.hold_copy_fingers)
+
+    # bypass
+    for line, (model, rail, fingers) in BYPASS.items():
+        if (line not in ("VBN", "VBP", "VBL", "VBC", "VBH") or model not in (NMOS, PMOS)
+                or rail not in ("VSS", "VDD") or (model, rail) == (NMOS, "VDD")):
+            raise NetlistError(f"{name}: no bypass {model} to {rail} on {line}")
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 0:
+            raise NetlistError(f"{name}: bypass on {line} has {fingers!r} fingers")
+        if fingers:
+            cell.device(f"BYPASS_{line}", model, (rail, line, rail, rail),
+                        w=BYPASS_WIDTH * fingers, l=BYPASS_LENGTH, ng=fingers)
     return cell
