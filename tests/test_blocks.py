@@ -148,6 +148,7 @@ def test_bypass_avoids_inverted_nmos_above_vbn():
     found = devices(bias.subcircuit())
     assert found["XBYPASS_VBN"][:2] == (["VSS", "VBN", "VSS", "VSS"], comparator.NMOS)
     assert found["XBYPASS_VBC"][:2] == (["VSS", "VBC", "VSS", "VSS"], comparator.PMOS)
+    assert found["XBYPASS_VBP"][:2] == (["VDD", "VBP", "VDD", "VDD"], comparator.PMOS)
     assert found["XBYPASS_VBL"][:2] == (["VDD", "VBL", "VDD", "VDD"], comparator.PMOS)
     assert found["XBYPASS_VBH"][:2] == (["VDD", "VBH", "VDD", "VDD"], comparator.PMOS)
 

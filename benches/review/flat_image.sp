@@ -42,6 +42,9 @@ Vp     inp    0 {pixel}
 Vm     inm    0 dc {pixel - trip + begin}
 +                 pwl(0 {pixel - trip + begin} 20n {pixel - trip + begin}
 +                     21n {pixel - trip + past})
+* The group's DC value holds columns 02 to 64 at 0.8 V through the search.
+* It is set to the start before the step, because ngspice takes the DC
+* value, not the waveform at time zero, for the transient's operating point.
 Vgroup group  0 dc {group}
 +                 pwl(0 {pixel - trip + begin} 20n {pixel - trip + begin}
 +                     21n {pixel - trip + past})

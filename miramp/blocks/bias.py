@@ -21,15 +21,17 @@ SHIFT_WIDTH   = 0.5
 # bulk tied to a rail. VBC takes a PMOS in a well at VSS, held in
 # accumulation, because an inverted NMOS at 1 V leaks enough gate current
 # at ff_hot to pull the line down by tens of mV, and a PMOS to VDD on VBN
-# would push it up the same way. VBH sees about 2 MOhm, so its bypass is
-# kept small: 400 um2 lifts it by about 3 mV on ss_cold. Fingers are 2 um
-# long, because the kit's NQS model loses 10 % to 50 % of a 10 um finger
-# between 30 MHz and 100 MHz, which the quasi-static benches do not show.
+# would push it up the same way. The PMOS to VDD still leaks: it lifts VBP
+# by about 5 mV at ff_hot, and VBH, which sees about 2 MOhm, by about 3 mV
+# on ss_cold, so neither is made larger than its kick needs. Fingers are
+# 2 um long, because the kit's NQS model loses 10 % to 50 % of a 10 um
+# finger between 30 MHz and 100 MHz, which the quasi-static benches do not
+# show.
 BYPASS_WIDTH  = 10.0
 BYPASS_LENGTH = 2.0
 BYPASS = {            # line: (device, rail, fingers)
     "VBN": (NMOS, "VSS", 1300),
-    "VBP": (PMOS, "VDD", 0),
+    "VBP": (PMOS, "VDD", 300),
     "VBL": (PMOS, "VDD", 80),
     "VBC": (PMOS, "VSS", 80),
     "VBH": (PMOS, "VDD", 20),
