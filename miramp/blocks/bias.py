@@ -21,12 +21,12 @@ SHIFT_WIDTH   = 0.5
 # bulk tied to a rail. VBC takes a PMOS in a well at VSS, held in
 # accumulation, because an inverted NMOS at 1 V leaks enough gate current
 # at ff_hot to pull the line down by tens of mV, and a PMOS to VDD on VBN
-# would push it up the same way. The PMOS to VDD still leaks: it lifts VBP
-# by about 5 mV at ff_hot, and VBH, which sees about 2 MOhm, by about 3 mV
-# on ss_cold, so neither is made larger than its kick needs. Fingers are
-# 2 um long, because the kit's NQS model loses 10 % to 50 % of a 10 um
-# finger between 30 MHz and 100 MHz, which the quasi-static benches do not
-# show.
+# would push it up the same way. The PMOS to VDD still leaks, and with the
+# whole bypass VBP sits 7 mV higher at ff_hot and VBH, which sees about 2
+# MOhm, moves by 2 mV to 3 mV. Neither is made larger than its kick needs.
+# Fingers are 2 um long, because the kit's NQS model loses 10 % to 50 % of
+# a 10 um finger between 30 MHz and 100 MHz, which the quasi-static benches
+# do not show.
 BYPASS_WIDTH  = 10.0
 BYPASS_LENGTH = 2.0
 BYPASS = {            # line: (device, rail, fingers)
