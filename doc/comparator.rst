@@ -69,6 +69,16 @@ whose source is the replica's output. VBH is therefore one hold VSG below
 the balanced output at VRB, and the column's hold carries a fixed small
 share of the diode current at balance (section 6.3).
 
+A flat image steps all 64 columns at once, and their tails, bleeds,
+cascodes and holds kick the bias lines through their gates (case D1). Each
+line therefore carries a bypass of kit MOS fingers (10 um x 2 um) with
+drain, source and bulk tied to a rail, 35,600 um2 of gate in all, and no
+current. VBN takes NMOS fingers to VSS, VBC PMOS fingers in a well at VSS
+(held in accumulation, because an inverted NMOS at 1 V leaks enough gate
+current at ff_hot to pull the line down), and the other lines PMOS fingers
+to VDD. Fingers longer than 2 um lose much of their capacitance above
+30 MHz in the kit's non-quasi-static model, which the benches do not use.
+
 The netlists are written by ``make views`` (``python3 -m miramp.build``)
 into build/spice/comparator.spice and build/spice/comparator_bias.spice from
 miramp/blocks/comparator.py and miramp/blocks/bias.py, with the sizes of
@@ -154,6 +164,11 @@ VBC cascode diode         nmos  0.5    0.5    bias cell
 VBH tail copy             nmos  5      8      bias cell, gate at IREF
 VBH pair finger           nmos  1      1      bias cell, gate at VRB
 VBH hold copy             pmos  4      0.5    bias cell, four 1 um fingers
+VBN bypass                nmos  13000  2      1300 10 um fingers, to VSS
+VBP bypass                pmos  3000   2      300 fingers, well at VDD
+VBL bypass                pmos  800    2      80 fingers, well at VDD
+VBC bypass                pmos  800    2      80 fingers, well at VSS
+VBH bypass                pmos  200    2      20 fingers, well at VDD
 ========================= ===== ====== ====== ===============================
 
 The VBC and VBH replicas also hold one copy each of the preamplifier
@@ -166,8 +181,8 @@ of section 5, and the other sizes by the attempts of section 8.
 
 The figures of sections 4 to 6 were printed by
 ``signoff sim signoff/comparator.toml noise supply offset delay cin
---schematic -j 2``, run on 2026-12-22 at 19:12 UTC on the netlists of
-``make views`` at commit 0134033 (the circuit of this datasheet). The noise bench holds the trip point with a
+--schematic -j 4``, run on 2026-12-22 at 20:57 UTC on the netlists of
+``make views`` at commit d682557 (the circuit of this datasheet). The noise bench holds the trip point with a
 DC-only servo and integrates the input noise from 1 Hz to 10 MHz. It first
 takes the gain from INP to OUT at 1 Hz, and prints no noise figure at a
 level whose gain is below half the supply over 250 uV (2160 to 2640 from
@@ -179,9 +194,9 @@ the limit of 150 uV.
 ======== ====== ====== ====== ==================
 Corner   0.30 V 0.55 V 0.80 V Margin at worst
 ======== ====== ====== ====== ==================
-tt       120.2  118.0  118.6  29.8 uV (20 %)
-ss_cold  136.6  111.6  112.6  13.4 uV (8.9 %)
-ff_hot   144.4  141.0  140.7  5.6 uV (3.7 %)
+tt       120.7  118.5  119.1  29.3 uV (20 %)
+ss_cold  136.7  111.7  112.7  13.3 uV (8.9 %)
+ff_hot   145.4  142.4  142.3  4.6 uV (3.1 %)
 ======== ====== ====== ====== ==================
 
 The supply bench finds the trip point at each level (pixel at the level,
@@ -196,13 +211,13 @@ figures are given in the table below, in uA, against the limit of 5 uA.
 Corner   0.30 V       0.55 V       0.80 V       Ramp
          low / high   low / high   low / high
 ======== ============ ============ ============ =========
-tt       4.39 / 4.54  4.44 / 4.31  4.72 / 4.58  4.26
-ss_cold  4.16 / 4.22  4.33 / 4.23  4.63 / 4.53  4.00
-ff_hot   4.68 / 4.72  4.68 / 4.51  4.73 / 4.72  4.51
+tt       4.38 / 4.52  4.44 / 4.30  4.71 / 4.57  4.25
+ss_cold  4.16 / 4.21  4.32 / 4.23  4.62 / 4.53  4.00
+ff_hot   4.61 / 4.65  4.61 / 4.45  4.69 / 4.65  4.44
 ======== ============ ============ ============ =========
 
-The worst current is 4.73 uA at 0.80 V on ff_hot with the output low,
-0.27 uA (5.4 %) inside the limit. The ramp column is the mean over a staircase ramp from 0.3 V to
+The worst current is 4.71 uA at 0.80 V on tt with the output low,
+0.29 uA (5.7 %) inside the limit. The ramp column is the mean over a staircase ramp from 0.3 V to
 0.8 V in 64 steps at 10 MHz with the pixel at 0.55 V (current_ramp).
 
 The bias cell current, printed by the same supply runs, is given in the
@@ -213,25 +228,25 @@ tail copy (3.2 uA).
 ======== ========= ===============
 Corner   Bias cell Share of column
 ======== ========= ===============
-tt       13.96 uA  0.218 uA
-ss_cold  11.63 uA  0.182 uA
-ff_hot   14.81 uA  0.231 uA
+tt       13.93 uA  0.218 uA
+ss_cold  11.62 uA  0.182 uA
+ff_hot   14.66 uA  0.229 uA
 ======== ========= ===============
 
 The preamplifier currents at balance were printed by
 ``python3 -m miramp.scan --bench tail`` (benches/tail.sp) on the same
 netlists on 2026-12-22. They are given in the table below, in uA. The tail
 ratio is I(0.3 V) / I(0.8 V), held at 0.85 or more at ff_hot for finding
-V1. The diode at 0.30 V on ss_cold carries 0.078 uA, 0.13 of the side
+V1. The diode at 0.30 V on ss_cold carries 0.079 uA, 0.13 of the side
 current (finding S3).
 
 ======== ======== ======== ========== ========= =========
 Corner   Side at  Side at  Tail ratio Bleed at  Diode at
          0.30 V   0.80 V              0.30 V    0.30 V
 ======== ======== ======== ========== ========= =========
-tt       1.343    1.707    0.787      1.058     0.161
-ss_cold  0.612    1.651    0.371      0.474     0.078
-ff_hot   1.558    1.749    0.891      1.189     0.207
+tt       1.339    1.700    0.788      1.044     0.167
+ss_cold  0.612    1.649    0.371      0.472     0.079
+ff_hot   1.534    1.721    0.891      1.145     0.218
 ======== ======== ======== ========== ========= =========
 
 5 Offset and hysteresis
@@ -264,7 +279,7 @@ Corner   0.30 V  0.55 V  0.80 V
 ======== ======= ======= =======
 tt       0.017   0.032   0.038
 ss_cold  0.007   0.037   0.042
-ff_hot   -0.002  0.007   0.013
+ff_hot   0.002   0.008   0.013
 ======== ======= ======= =======
 
 The offset sigma of 40 samples is given in the table below, in mV, against
@@ -274,12 +289,12 @@ the limit of 3 mV, with the sigma of vos_080 - vos_030 in each sample
 ======== ====== ====== ====== ======
 Corner   0.30 V 0.55 V 0.80 V Spread
 ======== ====== ====== ====== ======
-tt       1.56   1.72   1.79   0.40
-ss_cold  1.59   2.21   2.28   1.06
-ff_hot   1.64   1.69   1.74   0.20
+tt       1.54   1.73   1.80   0.43
+ss_cold  1.56   2.24   2.31   1.05
+ff_hot   1.69   1.74   1.79   0.24
 ======== ====== ====== ====== ======
 
-The worst offset sigma is 2.28 mV at 0.80 V on ss_cold, 0.72 mV (24 %)
+The worst offset sigma is 2.31 mV at 0.80 V on ss_cold, 0.69 mV (23 %)
 inside the limit. The hysteresis was 0 in every one of the 120 samples at
 every level, so each upward and downward sweep crossed in the same 5 uV
 interval. The spread misses its stretch target on tt and ss_cold and meets
@@ -389,41 +404,43 @@ of 80 ns and the budget of 30 ns, 25 ns and 20 ns for the three parts.
 ======== ========= ======= ======== ========= ========= =======
 Corner   Row       Delay   Start    Recovery  Decision  Output
 ======== ========= ======= ======== ========= ========= =======
-tt       rise 0.30 122.9   10 mV    55.5      32.7      34.7
-tt       rise 0.55 100.9   10 mV    47.1      20.2      33.5
-tt       rise 0.80 96.5    10 mV    44.1      18.6      33.8
-tt       fall 0.30 107.2   10 mV    55.0      23.5      28.7
-tt       fall 0.55 90.0    10 mV    47.1      13.9      29.0
-tt       fall 0.80 86.8    0.5 V    43.4      14.1      29.2
-ss_cold  rise 0.30 222.5   0.5 V    85.3      98.6      38.6
-ss_cold  rise 0.55 91.9    250 mV   35.8      17.4      38.7
-ss_cold  rise 0.80 86.7    10 mV    31.5      15.6      39.6
-ss_cold  fall 0.30 161.1   10 mV    65.4      65.4      30.3
-ss_cold  fall 0.55 87.9    250 mV   36.0      12.7      39.2
-ss_cold  fall 0.80 88.2    0.5 V    35.0      12.3      40.9
-ff_hot   rise 0.30 136.2   62.5 mV  51.1      31.2      53.9
-ff_hot   rise 0.55 126.8   62.5 mV  52.7      25.0      49.1
-ff_hot   rise 0.80 115.5   10 mV    46.4      22.3      46.8
-ff_hot   fall 0.30 105.4   10 mV    47.2      16.0      42.1
-ff_hot   fall 0.55 104.5   62.5 mV  52.7      13.8      38.0
-ff_hot   fall 0.80 102.1   62.5 mV  52.5      12.6      37.0
+tt       rise 0.30 121.9   10 mV    54.6      32.1      35.1
+tt       rise 0.55 103.6   250 mV   48.8      20.7      34.0
+tt       rise 0.80 96.7    10 mV    43.7      18.6      34.3
+tt       fall 0.30 106.0   10 mV    54.4      22.8      28.7
+tt       fall 0.55 92.4    250 mV   49.0      14.2      29.2
+tt       fall 0.80 90.3    0.5 V    47.7      12.8      29.8
+ss_cold  rise 0.30 210.5   0.5 V    75.2      96.7      38.6
+ss_cold  rise 0.55 94.3    250 mV   38.5      17.0      38.8
+ss_cold  rise 0.80 87.3    10 mV    31.7      15.8      39.8
+ss_cold  fall 0.30 163.0   10 mV    68.8      63.8      30.4
+ss_cold  fall 0.55 90.8    250 mV   39.1      12.2      39.6
+ss_cold  fall 0.80 90.8    0.5 V    37.7      11.8      41.3
+ff_hot   rise 0.30 133.0   62.5 mV  52.2      29.0      51.8
+ff_hot   rise 0.55 125.5   62.5 mV  53.2      23.8      48.5
+ff_hot   rise 0.80 115.2   10 mV    46.2      21.8      47.2
+ff_hot   fall 0.30 105.1   10 mV    47.4      15.3      42.4
+ff_hot   fall 0.55 105.2   62.5 mV  53.1      13.1      39.0
+ff_hot   fall 0.80 102.8   62.5 mV  52.6      12.1      38.1
 ======== ========= ======= ======== ========= ========= =======
 
-Every delay row still misses, by 6.8 ns (fall at 0.80 V on tt) to 142.5 ns
-(rise at 0.30 V on ss_cold). Against the circuit before this revision (101
-ns to 265 ns, section 8.2) the worst case fell by 42 ns. The output chain
-takes 28.7 ns to 53.9 ns in every row and never meets its 20 ns budget, and
-it is the largest part at ff_hot. The worst case is the rise at 0.30 V on
-ss_cold from the 0.5 V start. There the idle output, held by its hold
-device about 200 mV above balance rather than at VDD, comes back in
-85.3 ns, and the decision nodes then swing on the diode's share of a side
-current of 0.61 uA (0.078 uA). The hold may take only a third of the
-conducting side's current (section 1), so at 0.30 V on ss_cold it cannot
-carry the whole idle bleed, and the idle output rises further than at the
-other levels. Without that limit the same case recovered in 31.8 ns
-(203.1 ns in all), but the comparator took the wrong state far from
-balance (section 8.3). The decision stage and output chain are the subject
-of the next revision.
+Every delay row still misses, by 7.3 ns (rise at 0.80 V on ss_cold) to
+130.5 ns (rise at 0.30 V on ss_cold). Against the circuit before this
+revision (101 ns to 265 ns, section 8.2) the worst case fell by 54 ns. The
+output chain takes 28.7 ns to 51.8 ns in every row and never meets its 20
+ns budget, and it is the largest part at ff_hot. The worst case is the rise
+at 0.30 V on ss_cold from the 0.5 V start. There the idle output, held
+about 280 mV above balance rather than at VDD, comes back in 75.2 ns, and
+the decision nodes then swing on the diode's share of a side current of
+0.61 uA (0.079 uA). The hold may take only a third of the conducting side's
+current (section 1), so at 0.30 V on ss_cold it cannot carry the whole idle
+bleed, and the idle output rises further than at the other levels. Without
+that limit, and before the bias lines were bypassed, the same case
+recovered in 31.8 ns (203.1 ns in all), but the comparator took the wrong
+state far from balance (section 8.3). The bypass also shortened the delay
+of a single column, whose own bench's bias cell it kicks (the same case was
+222.5 ns before the bypass). The decision stage and output chain are the
+subject of the next revision.
 
 6.2 Input capacitance
 ---------------------
@@ -441,12 +458,12 @@ limit of 40 fF.
 Corner   Largest Output    Output     At trip  Where the largest occurs
                  low       high       point
 ======== ======= ========= ========== ======== =========================
-tt       36.3    30.8      36.3       33.5     ramp 0.8 V, pixel +2 mV
-ss_cold  36.4    35.6      36.0       36.4     ramp 0.8 V, at the trip
-ff_hot   33.9    31.7      33.9       33.1     ramp 0.8 V, pixel +2 mV
+tt       34.9    32.5      34.9       33.7     ramp 0.8 V, pixel +2 mV
+ss_cold  35.9    35.9      35.6       35.4     ramp 0.8 V, pixel -2 mV
+ff_hot   33.5    32.4      33.5       33.1     ramp 0.8 V, pixel +2 mV
 ======== ======= ========= ========== ======== =========================
 
-The row is met in every state, with 3.6 fF (9 %) of margin at ss_cold. The
+The row is met in every state, with 4.1 fF (10 %) of margin at ss_cold. The
 cascodes hold the pair drains still, so the idle output no longer multiplies
 the input device's gate-drain capacitance (finding P1), and the largest
 figures now come at the top of the range, where the input device carries
@@ -465,7 +482,7 @@ least a quarter of the larger side current. The window's low end is the
 lowest VBC at which every counted pair device is saturated, its high end
 the highest at which every counted cascode is. The states are balanced
 (INM at the level) and steered (INM at 0.30 V or 0.80 V). The windows from
-the run of 2026-12-22 at 19:26 UTC (commit bdb72e7, 5 s) are given in the
+the run of 2026-12-22 at 21:02 UTC (commit d682557, 5 s) are given in the
 table below, in V, with the margins of the bias cell's VBC in mV. A star
 marks an end on the limit of the sweep.
 
@@ -474,9 +491,9 @@ Corner   Level State        Low     High    Width  VBC     To low  To high
 ======== ===== ============ ======= ======= ====== ======= ======= =======
 tt       0.30  balanced     0.500*  1.095   595    0.991   491     104
 tt       0.30  steered 0.80 0.960   1.020   60     0.991   31      29
-tt       0.55  balanced     0.710   1.075   365    0.991   281     84
+tt       0.55  balanced     0.710   1.070   360    0.991   281     79
 tt       0.55  steered 0.30 0.700   1.025   325    0.991   291     34
-tt       0.80  balanced     0.970   1.070   100    0.991   21      79
+tt       0.80  balanced     0.970   1.065   95     0.991   21      74
 tt       0.80  steered 0.30 0.960   1.020   60     0.991   31      29
 ss_cold  0.30  balanced     0.500*  0.990   490    0.978   478     12
 ss_cold  0.30  steered 0.80 0.945   0.900   -45    0.978   33      -78
@@ -484,17 +501,17 @@ ss_cold  0.55  balanced     0.690   0.940   250    0.978   288     -38
 ss_cold  0.55  steered 0.30 0.685   0.905   220    0.978   293     -73
 ss_cold  0.80  balanced     0.955   0.940   -15    0.978   23      -38
 ss_cold  0.80  steered 0.30 0.945   0.900   -45    0.978   33      -78
-ff_hot   0.30  balanced     0.500*  1.215   715    0.997   497     218
-ff_hot   0.30  steered 0.80 0.975   1.130   155    0.997   22      133
-ff_hot   0.55  balanced     0.720   1.205   485    0.997   277     208
-ff_hot   0.55  steered 0.30 0.715   1.135   420    0.997   282     138
-ff_hot   0.80  balanced     0.980   1.200   220    0.997   17      203
-ff_hot   0.80  steered 0.30 0.975   1.130   155    0.997   22      133
+ff_hot   0.30  balanced     0.500*  1.210   710    0.995   495     215
+ff_hot   0.30  steered 0.80 0.975   1.130   155    0.995   20      135
+ff_hot   0.55  balanced     0.720   1.200   480    0.995   275     205
+ff_hot   0.55  steered 0.30 0.710   1.135   425    0.995   285     140
+ff_hot   0.80  balanced     0.980   1.195   215    0.995   15      200
+ff_hot   0.80  steered 0.30 0.975   1.130   155    0.995   20      135
 ======== ===== ============ ======= ======= ====== ======= ======= =======
 
 The states 0.55 V steered to 0.80 V repeat 0.30 V steered to 0.80 V to the
 printed digits and are left out. At tt and ff_hot every window is open and
-VBC lies inside with at least 17 mV to each end. At ss_cold the windows of
+VBC lies inside with at least 15 mV to each end. At ss_cold the windows of
 every steered state and of balance at 0.80 V are closed, and VBC sits
 23 mV to 33 mV above the pair's low end and up to 78 mV above the cascodes'
 high end, so there the cascodes run out of saturation while the pair stays
@@ -502,7 +519,8 @@ saturated. This is finding T5, and the loads that would open the window
 cost the noise row at ff_hot (section 8.3). The replica keeps the pair side
 because the input capacitance at 0.80 V on ss_cold grew as VBC fell: in a
 working sweep of the cin bench with VBC as an ideal source (section 8.3)
-it was 44.7 fF at 0.90 V, 36.6 fF at 0.94 V and 35.8 fF from the replica.
+it was 44.7 fF at 0.90 V, 36.6 fF at 0.94 V and 35.8 fF from the replica,
+on the circuit of step 20 of that section.
 
 The hold's current at balance, as a share of the diode load's current,
 from the same run, is given in the table below in %, against the plan's
@@ -511,9 +529,9 @@ bound of 10 %, with VBC and VBH.
 ======== ======= ======= ====== ====== ======
 Corner   VBC (V) VBH (V) 0.30 V 0.55 V 0.80 V
 ======== ======= ======= ====== ====== ======
-tt       0.991   0.601   1.45   0.29   0.20
-ss_cold  0.978   0.289   1.88   0.01   0.01
-ff_hot   0.997   0.896   4.42   2.46   1.74
+tt       0.991   0.598   1.47   0.31   0.21
+ss_cold  0.978   0.292   1.66   0.01   0.01
+ff_hot   0.995   0.893   4.16   2.38   1.70
 ======== ======= ======= ====== ====== ======
 
 The share is largest at 0.30 V, where the replica sits, and falls at higher
@@ -592,24 +610,26 @@ script, not kept, that evaluated ``Comparator(Sizing())`` at each point.
 ======== ===== ====== ======= ====== ======== ======== ====== ======
 Corner   Level Noise  Current Offset Recovery Decision Output Delay
 ======== ===== ====== ======= ====== ======== ======== ====== ======
-tt       0.30  -9 %   +3 %    -14 %  +17 %    -23 %    -9 %   -1 %
-tt       0.55  -9 %   +6 %    -17 %  +6 %     -9 %     +5 %   +3 %
-tt       0.80  -10 %  -0 %    -18 %  +5 %     -4 %     +13 %  +6 %
-ss_cold  0.30  -12 %  +5 %    -16 %  +53 %    -23 %    -9 %   +9 %
-ss_cold  0.55  -8 %   +2 %    -21 %  +10 %    -13 %    +40 %  +18 %
-ss_cold  0.80  -10 %  +0 %    -23 %  +17 %    -5 %     +41 %  +24 %
-ff_hot   0.30  -11 %  +1 %    -16 %  -6 %     -30 %    -27 %  -20 %
-ff_hot   0.55  -11 %  +3 %    -15 %  -14 %    -24 %    -18 %  -18 %
-ff_hot   0.80  -12 %  +3 %    -17 %  -7 %     -19 %    -13 %  -12 %
+tt       0.30  -9 %   +3 %    -13 %  +19 %    -22 %    -10 %  +0 %
+tt       0.55  -9 %   +6 %    -17 %  +2 %     -11 %    +4 %   +0 %
+tt       0.80  -10 %  -0 %    -19 %  +6 %     -4 %     +11 %  +6 %
+ss_cold  0.30  -12 %  +5 %    -14 %  +73 %    -21 %    -9 %   +15 %
+ss_cold  0.55  -8 %   +2 %    -22 %  +2 %     -10 %    +39 %  +15 %
+ss_cold  0.80  -10 %  +0 %    -24 %  +16 %    -6 %     +40 %  +23 %
+ff_hot   0.30  -11 %  +3 %    -18 %  -8 %     -25 %    -24 %  -18 %
+ff_hot   0.55  -12 %  +5 %    -18 %  -15 %    -20 %    -17 %  -17 %
+ff_hot   0.80  -13 %  +3 %    -19 %  -6 %     -17 %    -14 %  -11 %
 ======== ===== ====== ======= ====== ======== ======== ====== ======
 
-The model reads the current within 6 %, the noise 8 % to 12 % low, the
-offset 14 % to 23 % low and the delay within 24 %. Of the parts, the
-recovery at 0.30 V on ss_cold reads 53 % high (130.4 ns against 85.3 ns),
+The model reads the current within 6 %, the noise 8 % to 13 % low, the
+offset 13 % to 24 % low and the delay within 23 %. Of the parts, the
+recovery at 0.30 V on ss_cold reads 73 % high (130.4 ns against 75.2 ns),
 because the 0.5 V start there also collapses the tail, which the model
 leaves out, and the output chain on ss_cold at 0.55 V and 0.80 V reads 40 %
-high. The model's input capacitance is 28.5 fF to 34.1 fF against 33.9 fF to
-36.4 fF from the bench (largest per corner: -7 %, -7 %, +1 %).
+high. The model's input capacitance is 28.5 fF to 34.1 fF against 33.5 fF to
+35.9 fF from the bench (largest per corner: -3 %, -6 %, +2 %). The model
+has no bias-line bypass, which changes the bench's figures by at most
+12 ns of delay and 1.4 uV of noise (section 8.3).
 
 The sensitivity run of the earlier circuit is kept here for its method. On
 the netlist of step 16 of section 8, a 1 mV source in series with the gate
@@ -887,7 +907,8 @@ The steps to the circuit of this datasheet are given in the table below,
 each the worst over the three corners and levels of the benches of
 sections 4 to 6. Steps 19 and 20 are runs of the working script. Step 21
 is the ``signoff sim`` run of 18:50 UTC on the netlists of commit 0c86349,
-and step 22 the run of section 4 on commit 0134033.
+step 22 the same run at 19:12 UTC on commit 0134033, and step 23 the run of
+section 4 on commit d682557.
 
 ==== ============================================= ===== ======= ====== =====
 Step Circuit                                       Noise Current Delay  Cin
@@ -897,7 +918,8 @@ Step Circuit                                       Noise Current Delay  Cin
 19   1/1 loads, VBH from the pair-finger replica   139.2 4.55    198    50.3
 20   2/0.5 loads, tail 3.1 uA                      146.1 4.59    206    36.2
 21   2/0.5 loads, tail 3.2 uA                      144.4 4.73    203    36.5
-22   hold cascode of 2/0.5 (this datasheet)        144.4 4.73    222    36.4
+22   hold cascode of 2/0.5                         144.4 4.73    222    36.4
+23   bias-line bypass (this datasheet)             145.4 4.71    210    35.9
 ==== ============================================= ===== ======= ====== =====
 
 Step 21 printed no offset at 0.30 V on ss_cold, nominal or in 34 of 40
@@ -912,6 +934,48 @@ the conducting side. With a 1 um hold cascode (a fifth) the worst delay was
 third) 222.5 ns and 85.3 ns, against 203.1 ns and 31.8 ns with no cap. Both
 found one clean trip in the nominal run and in 12 mismatch samples at
 ss_cold, and 2 um was kept.
+
+The flat image of case D1 was run with benches/review/flat_image.sp, which
+feeds 64 comparators written out from one bias cell at 0.30 V on ss_cold
+and steps every ramp input from the 0.5 V start of the delay bench, and
+flat_image_single.sp, the same run with one column (``make review``). On
+the circuit of step 21 without bypass, 64 columns took 392.0 ns against
+203.1 ns for one, and 20 ns after the step VBC had moved by +43.3 mV, VBN
+by -20.7 mV, VBL by -19.5 mV and VBH by +11.0 mV. Low-impedance outputs
+were not tried: the bias cell's output resistances on ss_cold are 23.9 kohm
+(VBN), 68 kohm (VBP), 17.5 kohm (VBL), 71.8 kohm (VBC) and 2.0 Mohm (VBH),
+VBN takes about 1.2 pC at each step, and settling that within 40 ns needs
+about 250 ohm, or about 100 times the reference current. Bypass of kit MOS
+fingers was sized in 15 variants of 6,800 um2 to 31,400 um2 on that circuit
+(a working script, not kept). NMOS fingers to VSS and PMOS fingers to VDD on
+VBC, and PMOS fingers to VDD on VBN, leaked enough gate current at ff_hot to
+move their lines by 45 mV to 81 mV, so VBC takes PMOS fingers in a well at
+VSS and VBN NMOS fingers. Without bypass on VBP the flat image still moved
+VBP by -14.8 mV at tt and -24.6 mV at ff_hot. The bypass kept (section 3,
+35,600 um2) gave 210.7 ns against 193.3 ns at ss_cold (+9.0 %), 118.4 ns
+against 111.1 ns at tt and 133.2 ns against 128.3 ns at ff_hot on that
+circuit, with every line within 5 mV of its value 20 ns after the step.
+With the bypass the gate leakage moves VBP by +7.0 mV and VBH by about
+-2.5 mV at ff_hot and VBH by +2.3 mV at ss_cold. On the circuit of this
+datasheet (``make review`` on commit d682557, 2026-12-22) the flat image
+gives the figures in the table below, in mV, at ss_cold: the largest
+deviation of each line after the step and its move 20 ns after the step.
+The delay is 234.6 ns with 64 columns against 210.4 ns with one (+11.5 %).
+
+==== ===== ========== =========== ===========
+Line Value Kick, 64   Move at     Move at
+     (V)   columns    40 ns, 64   40 ns, one
+==== ===== ========== =========== ===========
+VBN  0.339 4.26       -4.23       -0.08
+VBP  0.511 1.67       +0.18       +0.00
+VBL  0.559 3.17       -3.06       -0.05
+VBC  0.978 4.61       +2.08       +0.04
+VBH  0.292 13.09      +2.49       +0.05
+==== ===== ========== =========== ===========
+
+The flat image thus adds 24.2 ns (11.5 %) to the worst delay case, which
+already misses its row. No row that the single column meets is broken by
+it, and the tt and ff_hot runs were not repeated on this circuit.
 
 9 Open items
 ============
@@ -935,7 +999,11 @@ ss_cold, and 2 um was kept.
   (40.1 fF) and ss, 85 C, 1.08 V (40.3 fF) the input capacitance passes
   40 fF in the reviewer's runs. Finding F6: 5.05 uA at ff, -40 C, 1.32 V.
   Both stand under the crossings row of signoff/pending.
-- Case D1, a flat image. FLAT_OPEN
+- Case D1, a flat image: with the bypass, 64 columns take 234.6 ns
+  against 210.4 ns for one at 0.30 V on ss_cold (+11.5 %), and every line
+  is within 4.3 mV 20 ns after the step (section 8.3). The bypass is
+  35,600 um2 of MOS gate. The front-end tile's MRSS bench, with its
+  flat-image inputs, is the check on the tile.
 - The bias cell draws 13.96 uA at tt and 14.81 uA at ff_hot with IREF,
   against the plan's 13 uA (finding F7). The VBC replica runs on a whole
   tail copy.

@@ -512,7 +512,7 @@ The figures of the failing cases are those of the probes and of the
 reviewer's decks, which are not in the repository. The cases, what was
 built and what covers each are given in the table below. Figures of the
 circuit now in use are in the column comparator datasheet, sections 4 to 6,
-from the ``signoff sim`` run of 2026-12-22 at 19:12 UTC and
+from the ``signoff sim`` run of 2026-12-22 at 20:57 UTC and
 ``python3 -m miramp.cascode``.
 
 .. list-table::
@@ -531,7 +531,7 @@ from the ``signoff sim`` run of 2026-12-22 at 19:12 UTC and
        ss_cold against 40 fF.
      - high
      - NMOS cascodes (4/0.5) on the pair drains, gate at VBC. The input
-       capacitance is now 33.9 fF to 36.4 fF in every state and corner.
+       capacitance is now 33.5 fF to 35.9 fF in every state and corner.
      - comparator row input_cap (cin bench) at tt, ss_cold and ff_hot
    * - P2
      - From the 0.5 V start at 0.30 V on ss_cold the idle output had risen to
@@ -539,9 +539,9 @@ from the ``signoff sim`` run of 2026-12-22 at 19:12 UTC and
      - high
      - Hold PMOS from each output into the other pair drain, gate at VBH
        from the replica of T4. The idle output stops about 190 mV to 280 mV
-       above balance. The worst recovery is now 85.3 ns, at 0.30 V on
+       above balance. The worst recovery is now 75.2 ns, at 0.30 V on
        ss_cold, where the hold cascode of H1 lets the hold take only a third
-       of the conducting side's current, and 31.5 ns to 65.4 ns elsewhere.
+       of the conducting side's current, and 31.7 ns to 68.8 ns elsewhere.
      - recovery figures of the delay bench for every row; delay rows in
        signoff/pending
    * - P3
@@ -550,7 +550,7 @@ from the ``signoff sim`` run of 2026-12-22 at 19:12 UTC and
        and more decision current broke the 5 uA row.
      - high
      - None yet. The decision stage and output chain are the next revision
-       of the comparator. The output chain now takes 28.7 ns to 53.9 ns
+       of the comparator. The output chain now takes 28.7 ns to 51.8 ns
        against its 20 ns budget.
      - decision and output-chain figures of the delay bench; delay rows in
        signoff/pending
@@ -599,7 +599,7 @@ from the ``signoff sim`` run of 2026-12-22 at 19:12 UTC and
        at 0.30 V on ff_hot and up to 12 times it on ss_cold.
      - medium
      - VBH one hold VSG below the balanced output of a replica at VRB. The
-       hold carries 0.01 % to 4.42 % of the diode current at balance, most
+       hold carries 0.01 % to 4.16 % of the diode current at balance, most
        at 0.30 V on ff_hot. The first replica, which fed its hold copy
        through a cascode copy, gave no hold at ss_cold and was replaced by
        a narrow pair finger.
@@ -611,7 +611,7 @@ from the ``signoff sim`` run of 2026-12-22 at 19:12 UTC and
        every corner.
      - medium
      - VBC from a replica at VRT: windows open at tt and ff_hot with at
-       least 17 mV of margin to each end. The loads are 2/0.5, not the
+       least 15 mV of margin to each end. The loads are 2/0.5, not the
        plan's 8/0.5, because every load that opened the window at 0.80 V on
        ss_cold raised the noise at 0.30 V on ff_hot above 150 uV (8/0.5:
        25 mV of window, 162.1 uV). At ss_cold the windows of every steered
@@ -632,7 +632,7 @@ from the ``signoff sim`` run of 2026-12-22 at 19:12 UTC and
      - The hold reaches the other pair drain through a hold cascode (2/0.5)
        at VBC beside that side's own (4/0.5), so it takes at most a third of
        the conducting side's current. The worst recovery rose from 31.8 ns to
-       85.3 ns.
+       85.3 ns, and is 75.2 ns with the bias-line bypass of F1.
      - comparator rows offset_030, offset_sigma_030 and hysteresis_030 at
        ss_cold (the coarse sweep covers +/-64 mV)
 
@@ -665,8 +665,13 @@ repository. The cases and what was done are given in the table below.
        VBL by -42 mV and VBN by -21 mV. At 0.80 V on ss_cold, falling from
        0.30 V, VBH moved by -223 mV and VBC by -131 mV.
      - high
-     - FLAT_FIX
-     - FLAT_COVER
+     - Bypass of kit MOS fingers (10 um x 2 um) on every line, 35,600 um2
+       in all and no current, sized in 15 variants. Low-impedance outputs
+       would need about 100 times the reference current on VBN. With it,
+       64 columns take 234.6 ns against 210.4 ns for one at 0.30 V on
+       ss_cold, and every line is within 4.3 mV 20 ns after the step.
+     - benches/review/flat_image.sp and flat_image_single.sp
+       (``make review``); the column comparator datasheet, section 8.3
    * - F2
      - The hold does not keep the idle output near balance. With the ramp
        at 0.80 V and the pixel at 0.30 V the idle output sat at 1.125 V
@@ -683,7 +688,7 @@ repository. The cases and what was done are given in the table below.
        The recovery belongs to the delay work that follows (limiting the
        cross-coupled load in the steered state, or the equalizing switch
        of finding U1).
-     - recovery figures of the delay bench (85.3 ns at 0.30 V on ss_cold);
+     - recovery figures of the delay bench (75.2 ns at 0.30 V on ss_cold);
        delay rows in signoff/pending
    * - F3
      - At crossings on 1.08 V the input capacitance passes 40 fF: 43.3 fF
@@ -724,7 +729,9 @@ repository. The cases and what was done are given in the table below.
      - The bias cell draws 11.61 uA from its supply at ff_hot, and 14.81 uA
        with the 3.2 uA of IREF against the plan's 13 uA (13.96 uA at tt).
      - low
-     - FLAT_F7
+     - None in this revision. The bypass added no current (14.66 uA at
+       ff_hot with IREF). The VBC replica runs on a whole tail copy, and
+       a smaller one is left for the layout of the bias cell.
      - bias cell current of the supply bench (idd_bias)
 
 The cases that held in the reviewer's runs were the hold's share at balance
