@@ -646,9 +646,9 @@ In pytest (tests/test_sizing_bench.py) the model's noise at 0.30 V on tt,
 on ff_hot are held within 20 % of fresh runs of the same benches. Its delay
 and each part of its split (recovery, decision and output chain) at the
 rise at 0.55 V on tt, where the worst start is the 62.5 mV coarse step and
-the tail does not collapse, and its input capacitance on ss_cold, the
-largest of all corners and a trip state as the model's, are held within
-25 %. Its offset at 0.30 V on tt is held within 25 % of the scan deck's
+the tail does not collapse, and its input capacitance against the trip
+states on ss_cold (the model evaluates the balanced state, and those lie
+within 2 % of the largest figure of all corners) are held within 25 %. Its offset at 0.30 V on tt is held within 25 % of the scan deck's
 40 draws with seeds 1 to 40 (section 5, sigma divided by N), VBC and VBH
 within 15 mV of an op run of the bias cell at every corner, and its
 systematic offset at 0.80 V within 30 % of a fresh offset run on tt. The

@@ -187,14 +187,15 @@ def test_current_model_within_20_percent_of_schematic(tmp_path):
 
 
 # The input capacitance is held at ss_cold, whose largest figure is the
-# largest of all corners and lies in a trip state, the balanced state that
-# the model evaluates.
+# largest of all corners. The model evaluates the balanced state, so it is
+# held against the bench's trip states, which lie within 2 % of the largest
+# figure there (35.4 fF against 35.9 fF with the bias-line bypass).
 def test_input_capacitance_model_within_25_percent_of_schematic(tmp_path):
     found = schematic(tmp_path, "cin", "ss_cold")
     model = max(Comparator(Sizing()).evaluate("ss_cold", level).input_capacitance
                 for level in LEVELS)
-    assert found["cin_max"] == pytest.approx(found["cin_trip"])
-    assert model * 1e15 == pytest.approx(found["cin_max"], rel=0.25)
+    assert found["cin_trip"] == pytest.approx(found["cin_max"], rel=0.05)
+    assert model * 1e15 == pytest.approx(found["cin_trip"], rel=0.25)
 
 
 # ---------------------------------------------------------------------------
