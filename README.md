@@ -18,11 +18,11 @@ On a fresh machine with the tools below, from the repository root:
     make test     # pytest, then `signoff run` on every signoff/NAME.toml
 
 Without PDK_ROOT the build stops with a message that names the variable.
-`make test` takes about nine minutes (`bash .ci/run`, which installs what it
-needs and then runs it, took 526 s on a fresh clone with an empty HOME on the
-8-core machine of 2026-12-22, of which pytest took 253 s and the primitives'
-sign-off about 140 s), and `signoff run` starts eight ngspice runs at once
-there.
+`make test` takes about ten minutes (`bash .ci/run`, which installs what it
+needs and then runs it, took 620 s on a fresh clone of commit 84d1b18 with
+an empty HOME on the 8-core machine of 2026-12-22, of which pytest took
+357 s and the comparator's sign-off about 190 s), and `signoff run` starts
+eight ngspice runs at once there.
 
 `make tables` rewrites the device tables of the sizing code from ngspice
 sweeps of the kit (`make tables TABLES=triode,rppd PARALLEL=2` rewrites only
