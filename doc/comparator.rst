@@ -645,21 +645,21 @@ In pytest (tests/test_sizing_bench.py) the model's noise at 0.30 V on tt,
 0.80 V on ff_hot and 0.55 V and 0.80 V on ss_cold and its current at 0.80 V
 on ff_hot are held within 20 % of fresh runs of the same benches. Its delay
 and each part of its split (recovery, decision and output chain) at the
-rise at 0.55 V on tt, where the worst start is the 62.5 mV coarse step and
-the tail does not collapse, and its input capacitance against the trip
-states on ss_cold (the model evaluates the balanced state, and those lie
-within 2 % of the largest figure of all corners) are held within 25 %. Its offset at 0.30 V on tt is held within 25 % of the scan deck's
-40 draws with seeds 1 to 40 (section 5, sigma divided by N), VBC and VBH
-within 15 mV of an op run of the bias cell at every corner, and its
-systematic offset at 0.80 V within 30 % of a fresh offset run on tt. The
-same case on ff_hot (0.027 mV against 0.013 mV) is a listed miss. The
-fitted gate current is held within 10 % of a fresh op run of the 0.15/16
-device at every corner. The tail solve agrees with a pair-and-tail run
-within 5 % in side current and 0.02 in tail ratio, except at ff_hot with
-the 3.2 uA and 3.3 uA tails (0.864 and 0.862 against 0.891), two listed
-misses. There the tail runs with 0.17 V across it, between the output
-table's drain points of 0.1 V and 0.2 V, and the interpolation reads its
-current 4 % to 6 % low.
+rise at 0.55 V on tt, where no start collapses the tail, and its input
+capacitance against the trip states on ss_cold (the model evaluates the
+balanced state, and those lie within 2 % of the largest figure of all
+corners) are held within 25 %. Its offset at 0.30 V on tt is held within 25
+% of the scan deck's 40 draws with seeds 1 to 40 (section 5, sigma divided
+by N), VBC and VBH within 15 mV of an op run of the bias cell at every
+corner, and its systematic offset at 0.80 V within 30 % of a fresh offset
+run on tt. The same case on ff_hot (0.027 mV against 0.013 mV) is a listed
+miss. The fitted gate current is held within 10 % of a fresh op run of the
+0.15/16 device at every corner. The tail solve agrees with a pair-and-tail
+run within 5 % in side current and 0.02 in tail ratio, except at ff_hot
+with the 3.2 uA and 3.3 uA tails (0.864 and 0.862 against 0.891), two
+listed misses. There the tail runs with 0.17 V across it, between the
+output table's drain points of 0.1 V and 0.2 V, and the interpolation reads
+its current 4 % to 6 % low.
 
 8 Design attempts
 =================

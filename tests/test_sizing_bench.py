@@ -10,8 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from miramp import scan
-from miramp.blocks import bias
-from miramp.sizing import comparator, sweep
+from miramp.sizing import sweep
 from miramp.sizing.comparator import CORNERS, LEVELS, Comparator, Sizing
 from miramp.sizing.tables import TEMPERATURE
 
@@ -145,10 +144,6 @@ def test_bias_replicas_match_ngspice(tmp_path, corner):
     assert model.hold_gate(corner)[0] == pytest.approx(found["vbh"], abs=0.015)
 
 
-def test_shift_width_is_the_bias_cell_one():
-    assert comparator.SHIFT_WIDTH == bias.SHIFT_WIDTH
-
-
 def test_garbled_bias_output_fails():
     with pytest.raises(AssertionError, match="expected VBC and VBH"):
         bias_voltages("vbc = 0.99\nvbh\n")
@@ -202,7 +197,7 @@ def test_input_capacitance_model_within_25_percent_of_schematic(tmp_path):
 # Delay and offset of the model against the schematic
 # ---------------------------------------------------------------------------
 # The delay and its split are held at one point, the rise at 0.55 V on tt,
-# whose worst start is the 62.5 mV coarse step of the conversion. At 0.30 V
+# where no start drops the tail current. At 0.30 V
 # the 0.5 V start also drops the tail current with the ramp, which the model
 # leaves out. The offset sigma is held at 0.30 V on tt against 40 mismatch
 # samples (seeds 1 to 40) of the scan's offset deck, which loads the

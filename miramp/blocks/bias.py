@@ -5,7 +5,7 @@
 from miramp.blocks.comparator import NMOS, PMOS, pair_cell, whole
 from miramp.netlist import NetlistError, Subcircuit
 from miramp.primitives.current_mirror import CurrentMirror
-from miramp.sizing.comparator import Sizing
+from miramp.sizing.comparator import SHIFT_WIDTH, Sizing
 
 PORTS = ("IREF", "VRB", "VRT", "VBN", "VBP", "VBL", "VBC", "VBH", "VDD", "VSS")
 
@@ -13,7 +13,6 @@ PORTS = ("IREF", "VRB", "VRT", "VBN", "VBP", "VBL", "VBC", "VBH", "VDD", "VSS")
 # filters the reference and keeps IREF and VBN apart as nets.
 FILTER_WIDTH  = 0.5
 FILTER_LENGTH = 10.0
-SHIFT_WIDTH   = 0.5
 
 # A flat image steps all 64 columns at once, and their tails, bleeds,
 # cascodes and holds kick the bias lines through their gates (case D1).

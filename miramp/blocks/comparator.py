@@ -71,7 +71,8 @@ def subcircuit(sizing=None, name="comparator"):
     # beside that side's own, so that it takes at most a fixed share of the
     # conducting side's current
     for side, other in (("p", "m"), ("m", "p")):
-        cell.device(f"HOLD_{side.upper()}", PMOS, (f"held_{side}", "VBH", f"preamp_{side}", "VDD"),
+        cell.device(f"HOLD_{side.upper()}", PMOS,
+                    (f"held_{side}", "VBH", f"preamp_{side}", "VDD"),
                     w=s.hold_width, l=s.hold_length, ng=1)
         cell.device(f"HOLD_CASCODE_{side.upper()}", NMOS,
                     (f"held_{side}", "VBC", f"drain_{other}", "VSS"),

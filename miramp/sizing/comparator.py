@@ -115,8 +115,7 @@ PMOS_BODY = {"tt": 0.18, "ss_cold": 0.17, "ff_hot": 0.19}
 OVERLAP = 0.6e-15
 CIN_WINDOW = 20e-9
 
-# Width of the VBC replica's rppd in um, as the bias cell draws it; the
-# sizing imports no block, so the figure is kept here too.
+# Width of the VBC replica's rppd in um; the bias cell draws it from here.
 SHIFT_WIDTH = 0.5
 
 WIRE = 3e-15
@@ -842,7 +841,8 @@ class Comparator:
         point.output_capacitance = (load.cgg + mirror.cgg + (2 * cross.cgg if cross else 0.0)
                                     + DRAIN * (s.preamp_cascode_width + s.bleed_width
                                                + s.load_width * s.load_fingers
-                                               + s.load_width * s.cross_ratio + s.hold_width)
+                                               + s.load_width * s.load_fingers * s.cross_ratio
+                                               + s.hold_width)
                                     + WIRE)
         point.preamp_gain = pair.gm * boost / load.gm
         point.preamp_tau = point.output_capacitance * boost / load.gm
